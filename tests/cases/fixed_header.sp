@@ -1,0 +1,3 @@
+* header for the ideal cases
+.param vdd=1.2
+.temp 25

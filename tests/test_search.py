@@ -1,0 +1,79 @@
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from trim import characterise, search
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def flags(window):
+    return [code in window for code in range(8)]
+
+
+@pytest.mark.parametrize("window, code", [
+    ({6, 7}, 7), ({7}, 7), ({0}, 0), ({0, 1, 2}, 1), ({0, 1}, 0),
+    ({1, 2, 4, 5, 6}, 5), ({2, 3, 4, 5}, 3), (set(range(8)), 4), ({0, 1, 5, 6}, 0),
+])
+def test_decision_on_oracle_windows(window, code):
+    print(f"window {sorted(window)}")
+    chosen, lo, hi = search.decide(flags(window))
+    assert chosen == code
+    assert lo <= chosen <= hi and all(c in window for c in range(lo, hi + 1))
+
+
+def test_no_passing_code():
+    assert search.decide(flags(set())) is None
+    with pytest.raises(search.SearchError):
+        search.decide([True] * 7)
+
+
+def rows(passing):
+    return [characterise.Margins(code, 1.0, 0.99, 0.2, 0.01, 0.2 if ok else -0.1, 0.02) for code, ok in enumerate(passing)]
+
+
+def test_search_with_no_passing_code_exits_non_zero(monkeypatch, capsys):
+    def empty(*arguments, **keywords):
+        raise search.SearchError("no code passes", rows([False] * 8))
+    monkeypatch.setattr(search, "search", empty)
+    assert search.main([]) != 0
+    printed = capsys.readouterr().out
+    assert re.search(r"^found = 0$", printed, re.M)
+    assert not re.search(r"^code = ", printed, re.M)
+
+
+def test_search_reports_the_window(monkeypatch, capsys):
+    monkeypatch.setattr(search, "search", lambda *a, **k: search.Result(*search.decide(flags({2, 3, 4})), rows(flags({2, 3, 4}))))
+    assert search.main([]) == 0
+    printed = capsys.readouterr().out
+    assert "code = 3" in printed and "lo = 2" in printed and "hi = 4" in printed and "found = 1" in printed
+
+
+def test_margins_pass_at_three_sigma():
+    passing = characterise.Margins(0, 1.0, 1.0, 0.031, 0.01, 0.2, 0.02)
+    failing = characterise.Margins(0, 1.0, 1.0, 0.2, 0.01, 0.059, 0.02)
+    assert passing.passes and not failing.passes
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    with pytest.raises(search.SearchError):
+        search.search(tmp_path, str(header), str(tmp_path / "missing.spice"), levels_given=([1.0] * 8, [1.0] * 8))
+
+
+@pytest.mark.slow
+@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not installed")
+def test_two_seeds_give_one_code():
+    print("running the snm testbench for two samples at ff")
+    done = subprocess.run(["signoff", "sim", "signoff/sram16x16.toml", "snm", "--corner", "ff", "--samples", "2", "-j", "2"],
+                          cwd=ROOT, capture_output=True, text=True)
+    logs = sorted((ROOT / "build/signoff/sram16x16.sim.snm/spec/snm").glob("ff_sample_*/command.log"))
+    assert len(logs) == 2, done.stdout + done.stderr
+    codes = [re.search(r"^code = (\d)$", log.read_text(), re.M) for log in logs]
+    assert all(codes), "a sample printed no code"
+    assert codes[0][1] == codes[1][1]
