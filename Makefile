@@ -1,0 +1,34 @@
+# sram16x16 build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlists test unit signoff checker clean
+
+all: build checker
+
+build: netlists
+
+# regenerate the array netlist and fail if it differs from the committed one
+netlists:
+	$(PYTHON) scripts/gen_array.py
+	git diff --exit-code -- cells/sram_array.sp
+
+checker: build
+	$(SIGNOFF) sim signoff/sram16x16.toml checker --corner tt -j $(JOBS)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+
+test: build unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Checkerboard and its complement written to all 16 words and read back at 50 MHz."""
+
+import sys
+import pathlib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import macro
+
+SETTLE_NS = 200.0
+SAMPLE_NS = 18.0  # Q is read just before the next rising edge, so a Q that does not hold is caught
+WL_WINDOW_NS = 10.0
+
+
+def program(code):
+    cycles = []
+    for inverted in (False, True):
+        cycles += [macro.Cycle(ce=1, we=1, address=w, data=macro.checkerboard(w, inverted)) for w in range(macro.WORDS)]
+        cycles += [macro.Cycle(ce=1, we=0, address=w) for w in range(macro.WORDS)]
+    return macro.Program(cycles, settle_ns=SETTLE_NS, code=code)
+
+
+def measures(program):
+    lines = []
+    for n, cycle in enumerate(program.cycles):
+        edge = program.edge_ns(n)
+        for row in range(macro.WORDS):
+            lines.append(f".meas tran wl_{n}_{row} max v(xdut.wl{row}) from={edge:.3f}n to={edge + WL_WINDOW_NS:.3f}n")
+        if cycle.ce and not cycle.we:
+            for bit in range(macro.BITS):
+                lines.append(f".meas tran q_{n}_{bit} find v(q{bit}) at={edge + SAMPLE_NS:.3f}n")
+    return lines
+
+
+def expected(program):
+    """Data each read must return, by cycle."""
+    memory, reads = {}, {}
+    for n, cycle in enumerate(program.cycles):
+        if cycle.ce and cycle.we:
+            memory[cycle.address] = cycle.data
+        elif cycle.ce:
+            reads[n] = memory.get(cycle.address)
+    return reads
+
+
+def score(program, found, vdd, vwl):
+    """(bits_ok, wl_wrong). A bit is right only beyond 30 % of the swing from the wrong rail. In each access
+    exactly the addressed word line must pass half of VWL; any other, or a missing one, is a wrong word line,
+    and any wrong word line makes bits_ok 0."""
+    bits_ok = 0
+    for n, data in expected(program).items():
+        for bit in range(macro.BITS):
+            level = found[f"q_{n}_{bit}"]
+            if data is None:
+                continue
+            if (data >> bit) & 1:
+                bits_ok += level > 0.7 * vdd
+            else:
+                bits_ok += level < 0.3 * vdd
+    wl_wrong = 0
+    for n, cycle in enumerate(program.cycles):
+        if not cycle.ce:
+            continue
+        for row in range(macro.WORDS):
+            high = found[f"wl_{n}_{row}"] > 0.5 * vwl
+            wl_wrong += high != (row == cycle.address)
+    return (0 if wl_wrong else bits_ok), wl_wrong
+
+
+def body():
+    result = macro.trim_code()
+    chosen = program(result.code)
+    lines = measures(chosen)
+    saves = [f"v(q{bit})" for bit in range(macro.BITS)] + [f"v(xdut.wl{row})" for row in range(macro.WORDS)]
+    before = macro.cpu_seconds()
+    log = macro.run(macro.deck(chosen, lines, saves, "checkerboard at 50 MHz"), "checker")
+    cpu = macro.cpu_seconds() - before
+    wanted = {line.split()[2].lower() for line in lines}
+    found = macro.values(log, wanted)
+    bits_ok, wl_wrong = score(chosen, found, macro.vdd(), result.vwl_dc[result.code])
+    macro.report("code", result.code)
+    macro.report("wl_wrong", wl_wrong)
+    macro.report("bits_ok", bits_ok)
+    macro.report("cpu_s", cpu)
+    macro.report("cpu_per_cycle_s", cpu / len(chosen.cycles))
+
+
+if __name__ == "__main__":
+    macro.main(body)

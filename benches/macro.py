@@ -1,0 +1,169 @@
+"""Stimulus, deck assembly, ngspice runs and result parsing for the whole-macro testbenches."""
+
+import dataclasses
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PERIOD_NS = 20.0
+RAMP_NS = 0.1
+WORDS = 16
+BITS = 16
+INPUTS = ["clk", "ce", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)] + [f"trim{i}" for i in range(3)] + ["stress"]
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Cycle:
+    ce: int = 0
+    we: int = 0
+    address: int = 0
+    data: int = 0
+
+
+@dataclasses.dataclass
+class Program:
+    """Cycles at 50 MHz after a settle with CLK low. Cycle n's rising edge is at settle_ns + n * PERIOD_NS."""
+
+    cycles: list
+    settle_ns: float = 40.0
+    code: int = 7
+    stress: int = 0
+
+    def edge_ns(self, n):
+        return self.settle_ns + n * PERIOD_NS
+
+    @property
+    def stop_ns(self):
+        return self.edge_ns(len(self.cycles))
+
+
+def checkerboard(word, inverted=False):
+    pattern = 0x5555 if word % 2 == 0 else 0xAAAA
+    return pattern ^ 0xFFFF if inverted else pattern
+
+
+def levels(program):
+    """Each input pin's level (0 or 1) as a list of (time_ns, level) changes, starting at time 0."""
+    waves = {name: [(0.0, 0)] for name in INPUTS}
+    for bit in range(3):
+        waves[f"trim{bit}"] = [(0.0, (program.code >> bit) & 1)]
+    waves["stress"] = [(0.0, program.stress)]
+    for n, cycle in enumerate(program.cycles):
+        edge = program.edge_ns(n)
+        waves["clk"] += [(edge, 1), (edge + PERIOD_NS / 2, 0)]
+        # inputs change half a period ahead of the edge that samples them
+        change = edge - PERIOD_NS / 2
+        values = {"ce": cycle.ce, "we": cycle.we}
+        values |= {f"a{i}": (cycle.address >> i) & 1 for i in range(4)}
+        values |= {f"d{i}": (cycle.data >> i) & 1 for i in range(BITS)}
+        for name, value in values.items():
+            if waves[name][-1][1] != value:
+                waves[name].append((change, value))
+    return waves
+
+
+def pwl(changes):
+    points = []
+    for time, level in changes:
+        if not points:
+            points.append(f"0 {{{level}*vdd}}")
+            continue
+        before = 1 - level
+        points.append(f"{time:.4f}n {{{before}*vdd}} {time + RAMP_NS:.4f}n {{{level}*vdd}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stimulus(program):
+    """Sources and kit buffers for every input, kit loads on every output, and the two supplies."""
+    lines = ["* supplies: the macro alone on vdd_macro, drivers and loads on vdd_io",
+             "Vmacro vdd_macro 0 {vdd}", "Vio vdd_io 0 {vdd}"]
+    for name, changes in levels(program).items():
+        lines.append(f"Vs_{name} s_{name} 0 {pwl(changes)}")
+        lines.append(f"Xb_{name} {name} s_{name} vdd_io 0 sg13g2_buf_1")
+    for bit in range(BITS):
+        lines.append(f"Xl_q{bit} qn{bit} q{bit} vdd_io 0 sg13g2_inv_1")
+        lines.append(f"Cl_q{bit} q{bit} 0 10f")
+    pins = " ".join(INPUTS[:23]) + " " + " ".join(f"q{bit}" for bit in range(BITS)) + " trim0 trim1 trim2 stress"
+    lines.append(f"Xdut {pins} vdd_macro 0 sram16x16")
+    return lines
+
+
+def deck(program, measures, saves, title, step_ps=20):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this bench through signoff")
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "cells" / "sram16x16.sp"}"']
+    lines += stimulus(program)
+    lines.append(".save " + " ".join(saves))
+    lines.append(f".tran {step_ps}p {program.stop_ns:.3f}n")
+    lines += measures
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(text, name, folder=None):
+    """Run one deck in the bench's folder; return the log. Any ngspice error raises."""
+    folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"running {path.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+def values(log, wanted):
+    """{name: float} for each wanted measure. A missing, failed or unparsed measure raises."""
+    found = {}
+    for line in log.split("\n"):
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1].lower() in wanted:
+            name = match[1].lower()
+            if not NUMBER.match(match[2]):
+                raise BenchError(f"measure {name} gave {match[2]!r}")
+            found[name] = float(match[2])
+        failed = re.match(r"\s*(?:\.?meas\w*\s+\w+\s+)?(\w+)\s.*failed", line, re.I) or re.match(r"(?i)\s*error: measure\s+(\w+)", line)
+        if failed and failed[1].lower() in wanted:
+            raise BenchError(f"measure {failed[1].lower()} failed")
+    if missing := [name for name in wanted if name not in found]:
+        raise BenchError(f"no value for {', '.join(sorted(missing)[:5])}")
+    return found
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(body):
+    """Run a bench's body; any BenchError ends it with a message and a non-zero exit."""
+    try:
+        body()
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is missing or not a number") from None

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and arithmetic, against the specification and
+the locked limits. Each finding below was shown with a failing case. The plan carries every fix, and no
+limit was eased. The last column names the test or run of this project that covers the finding, or says
+plainly that none does yet.
+
+A second reading of the plan and the specification added the cases S1 to S3. They were found by reading
+alone, and each is listed with the run that checks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - At sf, 1.08 V, a stress window of codes {6, 7} broken towards the lower code returns 6, next to the
+       failing code 5, which leaves about 29 mV of write margin against the 40 mV required.
+     - Blocks the margin rows
+     - Ties are broken away from the failing side, the window must span at least 3 codes at every corner,
+       and the margin rows are judged at the returned code.
+     - The oracle windows of ``tests/test_search.py`` ({6, 7}, {7}, {0}, {0, 1, 2}, {0, 1}, one with a
+       hole, none), and the read_snm and write_margin rows at the returned code.
+   * - DR2
+     - A search per mismatch sample characterises each sample's own draw, so the code jitters between
+       samples and a weak draw can empty a narrow window.
+     - Wrong statistic
+     - The trim search characterises with the kit's mismatch switched off, so every sample of a corner
+       gets that corner's code. A search that finds no code exits non-zero, and no testbench falls back
+       to a default.
+     - The two-seed test in ``tests/test_search.py`` and the no-code test of the search.
+   * - DR3
+     - With five replica cells the replica bitline falls in about 0.1 ns against 0.35 to 0.4 ns of fixed
+       loop delay, so the split stops tracking the code and STRESS barely shortens the pulse.
+     - Costs margin
+     - One or two replica cells with extra bitline load, discharge at least twice the fixed loop delay,
+       stress pulse at most 0.6 of normal.
+     - The replica testbench and its rows replica_pulse_ratio and replica_split.
+   * - DR4
+     - Word line and replica word line draw about 55 fF of charge from VWL together, so a 4 pF capacitor
+       droops by half a code step, and a write margin taken at the DC tap is optimistic.
+     - Wrong measurement
+     - At least 6 pF on VWL, and the write-margin testbench and the search use the loaded level.
+     - The levels testbench (DC and loaded level of every code) and the wm testbench, which fires the
+       bank ten times at 50 MHz before its sweep.
+   * - DR5
+     - A sigma from the threshold term alone is about 25 % low for the small pull-up, so the weakest
+       cell of the model sits near 2.1 sigma instead of 3.
+     - Costs margin
+     - Sensitivities to all four mismatch terms of every cell device.
+     - The search prints its predicted sigma of SNM and write trip point; comparing it with the
+       30-sample transistor sigma is not automated yet.
+   * - DR6
+     - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
+     - Breaks CI
+     - One search under 30 s of CPU, CI under 150 CPU-minutes.
+     - The wall time printed by ``.ci/run``.
+   * - DR7
+     - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
+     - Breaks sign-off
+     - CLK held low through a 200 ns settle, the checker bench given 45 minutes, its CPU time recorded.
+     - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner.
+   * - S1
+     - The code is fused once at sort, but every testbench searches again at its own supply and
+       temperature, so no run holds one code while the supply and temperature move.
+     - Could hide a field failure
+     - Sort is defined at 1.08 V and 25 C. The search can run at the sort condition with the corner's
+       process.
+     - Not covered yet: the rows that hold the sort code at the corners' supply and temperature are
+       listed in signoff/pending.
+   * - S2
+     - A decoder that ignores three address bits still passes a checkerboard, because a word's data
+       depends only on A[0].
+     - Could hide a wiring fault
+     - In every checker access exactly the addressed word line must rise above half of VWL. Any other
+       word line, or a missing one, sets bits_ok to 0.
+     - The checker bench (``wl_wrong``) and its scoring test in ``tests/test_benches.py``.
+   * - S3
+     - A model that fails a code at 40 mV of margin picks a narrower window than the tester, which sees
+       only wrong data, so the tester fuses another code than the one the margins were judged at.
+     - Margins judged at the wrong code
+     - The search fails a code only at zero margin for the weakest cell (z = 3). The 40 mV limits apply
+       only in the read_snm and write_margin rows, at the returned code.
+     - The read_snm and write_margin rows.
