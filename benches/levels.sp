@@ -16,12 +16,19 @@ XBT0 trim0 trim0_in vdd 0 sg13g2_buf_1
 XBT1 trim1 trim1_in vdd 0 sg13g2_buf_1
 XBT2 trim2 trim2_in vdd 0 sg13g2_buf_1
 
-* ten 1.2 ns pulses at 50 MHz, 150 ns into each slot
-Vfire fire 0 pwl(0 0 150n 0 150.1n {vdd} 151.2n {vdd} 151.3n 0 170n 0 170.1n {vdd} 171.2n {vdd}
-+ 171.3n 0 190n 0 190.1n {vdd} 191.2n {vdd} 191.3n 0 210n 0 210.1n {vdd} 211.2n {vdd} 211.3n 0
-+ 230n 0 230.1n {vdd} 231.2n {vdd} 231.3n 0 250n 0 250.1n {vdd} 251.2n {vdd} 251.3n 0 270n 0
-+ 270.1n {vdd} 271.2n {vdd} 271.3n 0 290n 0 290.1n {vdd} 291.2n {vdd} 291.3n 0 310n 0 310.1n {vdd}
-+ 311.2n {vdd} 311.3n 0 330n 0 330.1n {vdd} 331.2n {vdd} 331.3n 0 340n 0) r=0 td=100n
+* up to ten 1.2 ns pulses at 50 MHz, the first 150 ns into each slot; pulses past the parameter fires
+* have no height, so that the trim search can take fewer
+.param fires=10
+Vfire fire 0 pwl(0 0 150n 0 150.1n {vdd*(fires>=1)} 151.2n {vdd*(fires>=1)} 151.3n 0
++ 170n 0 170.1n {vdd*(fires>=2)} 171.2n {vdd*(fires>=2)} 171.3n 0
++ 190n 0 190.1n {vdd*(fires>=3)} 191.2n {vdd*(fires>=3)} 191.3n 0
++ 210n 0 210.1n {vdd*(fires>=4)} 211.2n {vdd*(fires>=4)} 211.3n 0
++ 230n 0 230.1n {vdd*(fires>=5)} 231.2n {vdd*(fires>=5)} 231.3n 0
++ 250n 0 250.1n {vdd*(fires>=6)} 251.2n {vdd*(fires>=6)} 251.3n 0
++ 270n 0 270.1n {vdd*(fires>=7)} 271.2n {vdd*(fires>=7)} 271.3n 0
++ 290n 0 290.1n {vdd*(fires>=8)} 291.2n {vdd*(fires>=8)} 291.3n 0
++ 310n 0 310.1n {vdd*(fires>=9)} 311.2n {vdd*(fires>=9)} 311.3n 0
++ 330n 0 330.1n {vdd*(fires>=10)} 331.2n {vdd*(fires>=10)} 331.3n 0 340n 0) r=0 td=100n
 XBS0 sel0 fire vdd 0 sg13g2_buf_1
 XBS1 rsel fire vdd 0 sg13g2_buf_1
 
@@ -58,6 +65,24 @@ XR3 vdd rout3 vdd rwl vdd 0 sram_half
 * run at 1e-4 within 0.1 mV.
 .option reltol=1e-3
 
+* lowest level during the last pulse of each slot, and during the fourth
+.meas tran vwl_load0 min v(vwl) from={250n+(fires-1)*20n} to={253n+(fires-1)*20n}
+.meas tran vwl_load7 min v(vwl) from={590n+(fires-1)*20n} to={593n+(fires-1)*20n}
+.meas tran vwl_load6 min v(vwl) from={930n+(fires-1)*20n} to={933n+(fires-1)*20n}
+.meas tran vwl_load5 min v(vwl) from={1270n+(fires-1)*20n} to={1273n+(fires-1)*20n}
+.meas tran vwl_load4 min v(vwl) from={1610n+(fires-1)*20n} to={1613n+(fires-1)*20n}
+.meas tran vwl_load3 min v(vwl) from={1950n+(fires-1)*20n} to={1953n+(fires-1)*20n}
+.meas tran vwl_load2 min v(vwl) from={2290n+(fires-1)*20n} to={2293n+(fires-1)*20n}
+.meas tran vwl_load1 min v(vwl) from={2630n+(fires-1)*20n} to={2633n+(fires-1)*20n}
+.meas tran vwl_fourth0 min v(vwl) from=310n to=313n
+.meas tran vwl_fourth7 min v(vwl) from=650n to=653n
+.meas tran vwl_fourth6 min v(vwl) from=990n to=993n
+.meas tran vwl_fourth5 min v(vwl) from=1330n to=1333n
+.meas tran vwl_fourth4 min v(vwl) from=1670n to=1673n
+.meas tran vwl_fourth3 min v(vwl) from=2010n to=2013n
+.meas tran vwl_fourth2 min v(vwl) from=2350n to=2353n
+.meas tran vwl_fourth1 min v(vwl) from=2690n to=2693n
+
 .control
 save v(vwl) i(vbank)
 tran 1n 2820n 0 5n
@@ -71,16 +96,6 @@ meas tran vwl_dc4 find v(vwl) at=1605n
 meas tran vwl_dc3 find v(vwl) at=1945n
 meas tran vwl_dc2 find v(vwl) at=2285n
 meas tran vwl_dc1 find v(vwl) at=2625n
-
-* take the lowest level during the tenth pulse
-meas tran vwl_load0 min v(vwl) from=430n to=433n
-meas tran vwl_load7 min v(vwl) from=770n to=773n
-meas tran vwl_load6 min v(vwl) from=1110n to=1113n
-meas tran vwl_load5 min v(vwl) from=1450n to=1453n
-meas tran vwl_load4 min v(vwl) from=1790n to=1793n
-meas tran vwl_load3 min v(vwl) from=2130n to=2133n
-meas tran vwl_load2 min v(vwl) from=2470n to=2473n
-meas tran vwl_load1 min v(vwl) from=2810n to=2813n
 
 * string current, idle at code 0
 meas tran ibank avg i(vbank) from=200n to=245n

@@ -150,6 +150,8 @@ def header_lines(header, vdd=None, temp=None):
             line = f".temp {temp}"
         if vdd is not None and re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
             line = f".param vdd={vdd}"
+        # a sample's header loads the kit's mismatch sections; the nominal ones stand in for them
+        line = re.sub(r"^(\s*\.lib\s+\S+\s+\w+)_mismatch\s*$", r"\1", line, flags=re.I)
         lines.append(line)
     for kind in ("nmos", "pmos"):
         lines += [f".param sg13g2_lv_{kind}_{term}_mm=0" for term in TERMS]

@@ -90,7 +90,7 @@ def printed_values(log, wanted):
     """{name: float} from 'name = number' lines; a missing or garbled value raises."""
     found = {}
     for line in log.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)(?:\s+(?:at|from|targ|trig)=.*)?\s*$", line)
         if match and match[1].lower() in wanted:
             if not NUMBER.match(match[2]):
                 raise MeasureError(f"{match[1]} reads {match[2]!r}")

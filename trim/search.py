@@ -16,6 +16,7 @@ from trim import characterise, measure  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS_DECK = ROOT / "benches" / "levels.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SEARCH_FIRES = 4
 
 
 class SearchError(RuntimeError):
@@ -69,6 +70,12 @@ def levels(folder, header, netlist, vdd=None, temp=None):
     head = characterise.header_lines(header, vdd, temp)
     body = [line for line in LEVELS_DECK.read_text().splitlines()[1:]
             if not re.match(r"\s*\.include\s+\S*cells/", line, re.I)]
+    # Four pulses reach the steady droop, because the capacitor recovers within a period; the levels
+    # testbench prints the fourth and the tenth pulse's levels side by side.
+    fires = [n for n, line in enumerate(body) if re.match(r"\s*\.param\s+fires\s*=", line, re.I)]
+    if len(fires) != 1:
+        raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must set the parameter fires once")
+    body[fires[0]] = f".param fires={SEARCH_FIRES}"
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     deck = ["* word-line levels for the trim search"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"'] + body
     log = characterise.run_log(folder, "levels", deck)
