@@ -154,3 +154,12 @@ def test_pwl_ramps_in_100_ps():
 def test_checkerboard_alternates_rows_and_columns():
     assert macro.checkerboard(0) == 0x5555 and macro.checkerboard(1) == 0xAAAA
     assert macro.checkerboard(0, inverted=True) == 0xAAAA
+
+
+def test_sort_margins_take_three_sigma_off_each():
+    from benches import sort
+    from trim.characterise import Margins
+
+    row = Margins(code=5, vwl_dc=1.1, vwl_load=1.09, snm=0.200, snm_sigma=0.015, wtp=0.150, wtp_sigma=0.020)
+    read, write = sort.margins_mv(row)
+    assert read == pytest.approx(155) and write == pytest.approx(90)

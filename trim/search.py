@@ -18,6 +18,10 @@ LEVELS_DECK = ROOT / "benches" / "levels.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEARCH_FIRES = 4
 
+# wafer sort, where the code is searched and fused
+SORT_VDD = 1.08
+SORT_TEMP = 25.0
+
 
 class SearchError(RuntimeError):
     def __init__(self, message, rows=None):
