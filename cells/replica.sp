@@ -6,13 +6,16 @@
 XA1 vdd ra1 rbl rwl vdd vss sram_half
 XA2 vdd ra2 rbl rwl vdd vss sram_half
 
-* stress cells
+* Eight stress cells, so that the stress pulse stays under 0.6 of the normal one at ss with the
+* macro's fixed loop delay of about 0.7 ns; six gave 0.62.
 XS1 stress rs1 rbl rwl vdd vss sram_half
 XS2 stress rs2 rbl rwl vdd vss sram_half
 XS3 stress rs3 rbl rwl vdd vss sram_half
 XS4 stress rs4 rbl rwl vdd vss sram_half
 XS5 stress rs5 rbl rwl vdd vss sram_half
 XS6 stress rs6 rbl rwl vdd vss sram_half
+XS7 stress rs7 rbl rwl vdd vss sram_half
+XS8 stress rs8 rbl rwl vdd vss sram_half
 
 * dummy rows
 XD1 vss rd1 rbl vss vdd vss sram_half

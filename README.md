@@ -1,0 +1,95 @@
+# sram16x16
+
+sram16x16 is a 16-word by 16-bit single-port 6T SRAM hard macro for the line buffers of an
+image-sensor readout chip on IHP SG13G2. It runs at 50 MHz from one supply of 1.08 to 1.32 V
+between -40 and 105 C, and it is built from sg13_lv transistors, rsil resistors and cap_cmim
+capacitors, all hand-written SPICE.
+
+Its word-line high level (VWL) is trimmed in production. A 3-bit code on the TRIM pins selects a
+tap of an rsil string, and the tap, held by a 6 pF MIM capacitor, is the source supply of every
+word-line driver, the replica's included. A lower level restores read stability at fast NMOS and
+high temperature, and a higher one restores writability at slow NMOS and low temperature. The
+tester searches for the code in a stress mode at sort (1.08 V, 25 C), fuses it, and the macro sees
+it as a pin.
+
+```
+  TRIM[2:0]                                  VDD
+     |                                        |
+ +-------------+   VWL (cap_cmim to VSS)
+ | wl_levelgen |---------+---------------------------------------+
+ +-------------+         |                                       |
+               +---------v--------+  WL[15:0]   +-----------------v-+
+ A[3:0] ------>| row_decoder      |============>| sram_array 16x16  |
+               | wl_driver x17    |             | one word per row  |
+               | (wl_bank)        |---RWL--+    +---------+---------+
+               +--------^---------+        |     BL, BLB x16|
+ CLK, CE, WE   +--------+---------+  +-----v------------+   +-v--------------------+
+ STRESS ------>| ctrl             |<-| replica          |   | col_io x16           |
+ D[15:0] ----->| input latches,   |  | 2 cells, 8 more  |   | sense_amp x16        |--> Q[15:0]
+               | access pulse     |  | in STRESS        |   |                      |
+               +------------------+  +------------------+   +----------------------+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | input | A rising edge starts an access |
+| CE | input | Access enable, sampled at the rising edge of CLK |
+| WE | input | 1 writes and 0 reads, sampled at the rising edge |
+| A[3:0] | input | Word address, sampled at the rising edge |
+| D[15:0] | input | Write data, sampled at the rising edge |
+| Q[15:0] | output | Read data, held until the next read |
+| TRIM[2:0] | input | Fused word-line code. The level rises with the code, and code 7 is VDD |
+| STRESS | input | Test mode in which eight more replica cells shorten the access pulse |
+
+## Operation
+
+The inputs are held by latches that are transparent while CLK is low and close at its rising
+edge, so the sampled values are kept while CLK is high. At the rising edge a self-timed access
+pulse starts. Precharge is released, the addressed word line and the replica word line rise to
+VWL, and in a write the write drivers pull one bitline of each column low. Two replica cells
+discharge the replica bitline, and its detector ends the pulse. In a read the sense amplifiers are
+then cut off from the bitlines and fired, and Q follows. Precharge returns once the word line is
+low. CLK must stay high for at least the access time (4 ns), because the latches open again when
+CLK falls.
+
+TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
+must wait 10 cycles (200 ns) before the next access, so that VWL settles. Stored data is kept
+across such changes.
+
+The code is chosen by a search in closed form (`trim/search.py`). It characterises the bitcell at
+the run's corner with the kit's mismatch switched off, so every mismatch sample of a corner gets
+the same code. A code passes where the weakest of the 256 cells, three sigma out, still reads and
+writes (read SNM and write trip point above zero), because the tester sees only wrong data. The
+search returns the middle of the longest run of passing codes. A run of even length is broken away
+from its failing side. With no passing code the search and every testbench that asked for it fail.
+The specification's 40 mV margins are then judged at the returned code.
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+The project needs these tools on the PATH:
+
+- `signoff`, the project's sign-off tool. It runs the testbenches at every corner and holds each
+  figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+  that everything that failed is listed in `signoff/pending`.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded by `signoff`).
+- Python 3 with pytest, and GNU make.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the netlists and runs the checkerboard testbench at tt, printing the result |
+| `make test` | Builds everything, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+
+`.ci/run` installs pytest and runs `make test`. The open items, each with its reason, are in
+`signoff/pending`, and CI prints them.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
+- `doc/notes/`: the design failures met so far, each with its cause and fix.

@@ -1,0 +1,12 @@
+# Stress pulse ratio in the whole macro
+
+With six stress cells the replica testbench on the whole macro gave a stress pulse of 1.04 ns
+against a normal one of 1.68 ns at ss, code 5, a ratio of 0.62 against the 0.6 of the plan's replica
+budget (replica testbench, ss, schematic). The column testbench had assumed a fixed loop of 0.3 ns,
+but in the macro the loop from the pulse latch through the replica word-line driver, the detector
+and back to the end of the pulse takes about 0.7 ns at ss, and that delay is in both pulses.
+
+Two more stress cells (eight in all) shorten the stress-mode discharge to a fifth of the normal
+one. The ratio is then 0.58 at ss (replica testbench, ss, schematic). The normal pulse, and so the
+access time, is unchanged. At ff the ratio is 0.68, because the loop is a larger share of the
+shorter pulse there; the plan holds the ratio at the slow corners only.
