@@ -32,10 +32,10 @@ XMPB y b n1 vdd sg13_lv_pmos w={wp} l=0.13u $ series pair
 XMTN d ckb x vss sg13_lv_nmos w=0.30u l=0.13u $ input gate, on while ck is low
 XMTP d ck x vdd sg13_lv_pmos w=0.30u l=0.13u $ input gate
 XI1 x xb vdd vss ctrl_inv
-XI2 xb fb vdd vss ctrl_inv wn=0.15u wp=0.15u
+XI2 xb fb vdd vss ctrl_inv wn=0.15u wp=0.15u $ weak keeper, overridden by the input gate
 XMFN fb ck x vss sg13_lv_nmos w=0.15u l=0.13u $ keeper gate, on while ck is high
 XMFP fb ckb x vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper gate
-XI3 xb q vdd vss ctrl_inv wn=0.50u wp=1.00u
+XI3 xb q vdd vss ctrl_inv wn=0.50u wp=1.00u $ drives the decoder or one column's write data
 .ends ctrl_latch
 
 .subckt ctrl clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -43,9 +43,9 @@ XI3 xb q vdd vss ctrl_inv wn=0.50u wp=1.00u
 + wlen pre_n wen sae vdd vss
 
 * clock buffer
-XCK1 clk ckb vdd vss ctrl_inv wn=0.60u wp=1.20u
-XCK2 ckb ck vdd vss ctrl_inv wn=1.50u wp=3.00u
-XCK3 ck ckb2 vdd vss ctrl_inv wn=1.50u wp=3.00u
+XCK1 clk ckb vdd vss ctrl_inv wn=0.60u wp=1.20u $ one kit buffer's load on the CLK pin
+XCK2 ckb ck vdd vss ctrl_inv wn=1.50u wp=3.00u $ drives 22 latches, the edge pulse and the sense-enable hold
+XCK3 ck ckb2 vdd vss ctrl_inv wn=1.50u wp=3.00u $ drives the 22 latches' inverted clock
 
 * input latches
 XLCE ce ce_q ck ckb2 vdd vss ctrl_latch
@@ -85,12 +85,12 @@ XACT set_n act_n act vdd vss ctrl_nand2
 XACTN act rst_n act_n vdd vss ctrl_nand2
 
 * word-line enable
-XW1 act wlen_n vdd vss ctrl_inv wn=0.60u wp=1.20u
-XW2 wlen_n wlen vdd vss ctrl_inv wn=2.00u wp=4.00u
+XW1 act wlen_n vdd vss ctrl_inv wn=0.60u wp=1.20u $ taper of three into the next stage
+XW2 wlen_n wlen vdd vss ctrl_inv wn=2.00u wp=4.00u $ eight predecoder gates, the replica driver and 20 um of wire
 
 * write enable
-XWE1 act we_q wen_n vdd vss ctrl_nand2 wn=1.00u wp=1.00u
-XWE2 wen_n wen vdd vss ctrl_inv wn=2.00u wp=4.00u
+XWE1 act we_q wen_n vdd vss ctrl_nand2 wn=1.00u wp=1.00u $ taper into the write-enable driver
+XWE2 wen_n wen vdd vss ctrl_inv wn=2.00u wp=4.00u $ 32 write-driver gates and 40 um of wire
 
 * Precharge stays off for ten inverter delays after the pulse, so the word line is low and the
 * sense amplifiers are cut off before the bitlines are pulled up again.
@@ -104,16 +104,16 @@ XD7 p6 p7 vdd vss ctrl_inv
 XD8 p7 p8 vdd vss ctrl_inv
 XD9 p8 p9 vdd vss ctrl_inv
 XD10 p9 p10 vdd vss ctrl_inv
-XPRE act p10 pre_nn vdd vss ctrl_nor2 wn=0.60u wp=2.40u
-XPB1 pre_nn pre_x vdd vss ctrl_inv wn=0.60u wp=1.20u
-XPB2 pre_x pre_y vdd vss ctrl_inv wn=1.50u wp=3.00u
-XPB3 pre_y pre_n vdd vss ctrl_inv wn=4.00u wp=8.00u
+XPRE act p10 pre_nn vdd vss ctrl_nor2 wn=0.60u wp=2.40u $ series PMOS pair at four times the NMOS
+XPB1 pre_nn pre_x vdd vss ctrl_inv wn=0.60u wp=1.20u $ taper of about three
+XPB2 pre_x pre_y vdd vss ctrl_inv wn=1.50u wp=3.00u $ taper of about three
+XPB3 pre_y pre_n vdd vss ctrl_inv wn=4.00u wp=8.00u $ 48 precharge gates, the replica precharge and 40 um of wire
 
 * sense enable, set by the replica in a read, cleared when CLK falls
 XRD we_q rd vdd vss ctrl_inv
 XSS rbl_done rd sae_set_n vdd vss ctrl_nand2
 XSL sae_set_n sae_hold sae_l vdd vss ctrl_nand2
 XSH sae_l ck sae_hold vdd vss ctrl_nand2
-XSB1 sae_l sae_x vdd vss ctrl_inv wn=1.00u wp=2.00u
-XSB2 sae_x sae vdd vss ctrl_inv wn=3.00u wp=6.00u
+XSB1 sae_l sae_x vdd vss ctrl_inv wn=1.00u wp=2.00u $ taper into the sense-enable driver
+XSB2 sae_x sae vdd vss ctrl_inv wn=3.00u wp=6.00u $ 16 sense amplifiers and 40 um of wire
 .ends ctrl
