@@ -1,7 +1,6 @@
 """Measurement code of the whole-macro testbenches."""
 
 import pathlib
-import shutil
 
 import pytest
 
@@ -95,7 +94,6 @@ def test_power_averages_eight_cycles_or_more():
     assert (stop - start) / macro.PERIOD_NS >= 8
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 def test_power_known_resistor(tmp_path):
     log = macro.run((CASES / "supply_resistor.sp").read_text(), "supply", tmp_path)
     # 1.2 V into 1 kOhm; the 1 pF is charged at the operating point, so its branch draws nothing

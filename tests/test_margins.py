@@ -1,6 +1,5 @@
 import math
 import pathlib
-import shutil
 
 import pytest
 
@@ -11,7 +10,6 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 # The ideal halves' low level is set by the read disturb: VDD * 10k / (10k + 20k).
 LOW = VDD / 3
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def inverter(threshold, low=LOW, width=0.002):
@@ -156,7 +154,6 @@ def test_bench_parsers_reject_bad_logs():
 
 
 # the testbench decks on ideal halves
-@needs_ngspice
 @pytest.mark.parametrize("first, second, upper, lower", [(0.5, 0.6, 0.1, 0.2), (0.6, 0.5, 0.2, 0.1)])
 def test_snm_deck_known_answer(tmp_path, first, second, upper, lower):
     print(f"snm deck with thresholds {first} and {second}")
@@ -168,7 +165,6 @@ def test_snm_deck_known_answer(tmp_path, first, second, upper, lower):
     assert snm.snm_mv(log) == pytest.approx(1e3 * min(upper, lower), abs=5)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("first, second, bl_side, blb_side", [(0.9, 0.85, 0.15, 0.30), (0.85, 0.9, 0.30, 0.15)])
 def test_wm_deck_known_answer(tmp_path, first, second, bl_side, blb_side):
     # q falls through the second half's threshold when bl = 3 * threshold - 2 * VDD

@@ -1,7 +1,6 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -67,12 +66,11 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not installed")
-def test_two_seeds_give_one_code():
+def test_two_seeds_give_one_code(tmp_path):
     print("running the snm testbench for two samples at ff")
-    done = subprocess.run(["signoff", "sim", "signoff/sram16x16.toml", "snm", "--corner", "ff", "--samples", "2", "-j", "2"],
-                          cwd=ROOT, capture_output=True, text=True)
-    logs = sorted((ROOT / "build/signoff/sram16x16.sim.snm/spec/snm").glob("ff_sample_*/command.log"))
+    done = subprocess.run(["signoff", "sim", "signoff/sram16x16.toml", "snm", "--corner", "ff", "--samples", "2", "-j", "2",
+                           "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    logs = sorted((tmp_path / "spec/snm").glob("ff_sample_*/command.log"))
     assert len(logs) == 2, done.stdout + done.stderr
     codes = [re.search(r"^code = (\d)$", log.read_text(), re.M) for log in logs]
     assert all(codes), "a sample printed no code"
