@@ -46,15 +46,20 @@ alone, and each is listed with the run that checks it.
        droops by half a code step, and a write margin taken at the DC tap is optimistic.
      - Wrong measurement
      - At least 6 pF on VWL, and the write-margin testbench and the search use the loaded level.
-     - The levels testbench (DC and loaded level of every code) and the wm testbench, which fires the
-       bank ten times at 50 MHz before its sweep.
+     - The levels testbench prints the DC level and the level during the tenth pulse of ten at
+       50 MHz for every code. The wm testbench takes its loaded level from the levels run inside its
+       own trim search, which fires four pulses a code; the levels testbench prints the fourth and the
+       tenth pulse's levels side by side, and they agree within 0.05 mV at tt.
    * - DR5
      - A sigma from the threshold term alone is about 25 % low for the small pull-up, so the weakest
        cell of the model sits near 2.1 sigma instead of 3.
      - Costs margin
      - Sensitivities to all four mismatch terms of every cell device.
-     - The search prints its predicted sigma of SNM and write trip point; comparing it with the
-       30-sample transistor sigma is not automated yet.
+     - The search prints its predicted sigma of SNM and write trip point at every code. Beside the
+       30-sample transistor runs at the returned code it gave 22.5 and 22.0 mV for the write trip
+       point at ss and sf against 21.6 and 21.7 mV, and 14.4 mV for the SNM at ff against 7.4 mV,
+       because it takes the sigma of one lobe and the testbench the worse of two. The comparison
+       is not automated.
    * - DR6
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI
@@ -71,8 +76,10 @@ alone, and each is listed with the run that checks it.
      - Could hide a field failure
      - Sort is defined at 1.08 V and 25 C. The search can run at the sort condition with the corner's
        process.
-     - Not covered yet: the rows that hold the sort code at the corners' supply and temperature are
-       listed in signoff/pending.
+     - The rows sort_read_snm (ff, fs) and sort_write_margin (ss, sf) take the code searched at
+       sort and judge the margins at the corner's supply and temperature, from the search's
+       sensitivities. A checkerboard with the sort code is not run yet and is listed in
+       signoff/pending.
    * - S2
      - A decoder that ignores three address bits still passes a checkerboard, because a word's data
        depends only on A[0].
