@@ -103,9 +103,9 @@ def deck(program, measures, saves, title, step_ps=1000):
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this bench through signoff")
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "cells" / "sram16x16.sp"}"']
-    # Relax the tolerance for the whole macro: at 1e-3 a 64-cycle run takes half the CPU time of 1e-4,
+    # Relax the tolerances for the whole macro: at reltol 1e-3 a 64-cycle run takes half the CPU time of 1e-4,
     # and the access time moves by under 2 %.
-    lines.append(".option reltol=1e-3")
+    lines.append(".option reltol=1e-3 abstol=1e-10 vntol=1e-5")
     lines += stimulus(program)
     # Start the access-pulse latch idle; without this the operating point fails at ss and -40 C.
     lines.append(".nodeset v(xdut.xctrl.act)=0")
