@@ -18,7 +18,9 @@ def program(code):
     for inverted in (False, True):
         cycles += [macro.Cycle(ce=1, we=1, address=w, data=macro.checkerboard(w, inverted)) for w in range(macro.WORDS)]
         cycles += [macro.Cycle(ce=1, we=0, address=w) for w in range(macro.WORDS)]
-    return macro.Program(cycles, settle_ns=SETTLE_NS, code=code)
+    # every cell powers up holding the complement of its first write, so each write must flip it
+    initial = {w: macro.checkerboard(w, inverted=True) for w in range(macro.WORDS)}
+    return macro.Program(cycles, settle_ns=SETTLE_NS, code=code, initial=initial)
 
 
 def measures(program):

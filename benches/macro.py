@@ -37,6 +37,7 @@ class Program:
     settle_ns: float = 40.0
     code: int = 7
     stress: int = 0
+    initial: dict = dataclasses.field(default_factory=dict)  # word: data held at power-up; other words hold 0
 
     def edge_ns(self, n):
         return self.settle_ns + n * PERIOD_NS
@@ -94,6 +95,13 @@ def stimulus(program):
         lines.append(f"Cl_q{bit} q{bit} 0 10f")
     pins = " ".join(INPUTS[:23]) + " " + " ".join(f"q{bit}" for bit in range(BITS)) + " trim0 trim1 trim2 stress"
     lines.append(f"Xdut {pins} vdd_macro 0 sram16x16")
+    # Start every cell in a known state. At a plain operating point the symmetric cells sit at their
+    # metastable point, and which way each one falls then depends on the solver's tolerances.
+    for word in range(WORDS):
+        data = program.initial.get(word, 0)
+        levels_ = [f"v(xdut.xarray.xc{word}_{bit}.q)={{{(data >> bit) & 1}*vdd}} v(xdut.xarray.xc{word}_{bit}.qb)={{{1 - ((data >> bit) & 1)}*vdd}}"
+                   for bit in range(BITS)]
+        lines.append(".ic " + " ".join(levels_))
     return lines
 
 

@@ -161,3 +161,11 @@ def test_sort_margins_take_three_sigma_off_each():
     row = Margins(code=5, vwl_dc=1.1, vwl_load=1.09, snm=0.200, snm_sigma=0.015, wtp=0.150, wtp_sigma=0.020)
     read, write = sort.margins_mv(row)
     assert read == pytest.approx(155) and write == pytest.approx(90)
+
+
+def test_cells_start_as_the_complement_of_the_first_write():
+    program = checker.program(5)
+    lines = [line for line in macro.stimulus(program) if line.startswith(".ic")]
+    assert len(lines) == macro.WORDS
+    assert "v(xdut.xarray.xc0_0.q)={0*vdd}" in lines[0] and "v(xdut.xarray.xc0_1.q)={1*vdd}" in lines[0]
+    assert "v(xdut.xarray.xc1_0.q)={1*vdd}" in lines[1] and "v(xdut.xarray.xc1_0.qb)={0*vdd}" in lines[1]
