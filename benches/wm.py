@@ -1,28 +1,13 @@
 #!/usr/bin/env python3
 """Write trip point of one bitcell at the code that the trim search returns."""
 
-import os
 import pathlib
-import re
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from trim import characterise, measure, search  # noqa: E402
-
-
-def deck(header, netlist, level):
-    """The wm testbench on this sample's header and netlist, with the word line at the loaded level."""
-    lines = (ROOT / "benches" / "wm.sp").read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if re.match(r"\s*\.include\s+\S*cells/", line, re.I):
-            continue
-        if re.match(r"\s*\.param\s+vwl_load\s*=", line, re.I):
-            line = f".param vwl_load={level:.6f}"
-        body.append(line)
-    return ["* write trip point at the searched code", f'.include "{header}"', f'.include "{netlist}"'] + body
+from benches import at_code  # noqa: E402
+from trim import measure  # noqa: E402
 
 
 def wm_mv(log):
@@ -34,20 +19,5 @@ def wm_mv(log):
     return 1e3 * found["wm"]
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = search.search(folder / "search")
-        search.report(result.rows, result)
-        level = result.rows[result.code].vwl_load
-        log = characterise.run_log(folder, "wm", deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], level))
-        value = wm_mv(log)
-    except (search.SearchError, characterise.CharacteriseError, measure.MeasureError, KeyError) as error:
-        print(f"wm failed: {error}", file=sys.stderr)
-        return 1
-    print(f"wm_mv = {value:.3f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(at_code.main("wm", "write trip point at the searched code", "vwl_load", lambda row: row.vwl_load, wm_mv))

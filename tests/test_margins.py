@@ -3,7 +3,7 @@ import pathlib
 
 import pytest
 
-from benches import snm, wm
+from benches import at_code, snm, wm
 from trim import characterise, measure
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -157,7 +157,7 @@ def test_bench_parsers_reject_bad_logs():
 @pytest.mark.parametrize("first, second, upper, lower", [(0.5, 0.6, 0.1, 0.2), (0.6, 0.5, 0.2, 0.1)])
 def test_snm_deck_known_answer(tmp_path, first, second, upper, lower):
     print(f"snm deck with thresholds {first} and {second}")
-    lines = snm.deck(str(CASES / "fixed_header.sp"), case_netlist(tmp_path, first, second), VDD)
+    lines = at_code.deck("snm", "read SNM", "vwl", VDD, str(CASES / "fixed_header.sp"), case_netlist(tmp_path, first, second))
     lines = [line.replace(" sram_half", " sram_half_second") if line.startswith("X2 ") else line for line in lines]
     log = characterise.run_log(tmp_path, "snm", lines)
     found = measure.printed_values(log, {"upper", "lower"})
@@ -169,7 +169,8 @@ def test_snm_deck_known_answer(tmp_path, first, second, upper, lower):
 def test_wm_deck_known_answer(tmp_path, first, second, bl_side, blb_side):
     # q falls through the second half's threshold when bl = 3 * threshold - 2 * VDD
     print(f"wm deck with thresholds {first} and {second}")
-    log = characterise.run_log(tmp_path, "wm", wm.deck(str(CASES / "fixed_header.sp"), case_netlist(tmp_path, first, second), VDD))
+    lines = at_code.deck("wm", "write trip point", "vwl_load", VDD, str(CASES / "fixed_header.sp"), case_netlist(tmp_path, first, second))
+    log = characterise.run_log(tmp_path, "wm", lines)
     found = measure.printed_values(log, {"wtp_bl", "wtp_blb"})
     assert (found["wtp_bl"], found["wtp_blb"]) == pytest.approx((bl_side, blb_side), abs=0.005)
     assert wm.wm_mv(log) == pytest.approx(150, abs=5)
