@@ -49,7 +49,7 @@ def body():
     result = macro.trim_code()
     chosen = program(result.code)
     lines = measures(chosen)
-    log = macro.run(macro.deck(chosen, lines, ["v(clk)", f"v(q{BIT})"], "read access time"), "access")
+    log = macro.simulate(chosen, lines, ["v(clk)", f"v(q{BIT})"], "read access time", "access")
     found = macro.values(log, {"t_read1", "t_read0"})
     macro.report("code", result.code)
     macro.report("t_read1_ns", found["t_read1"] * 1e9)

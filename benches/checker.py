@@ -76,7 +76,7 @@ def body():
     lines = measures(chosen)
     saves = [f"v(q{bit})" for bit in range(macro.BITS)] + [f"v(xdut.wl{row})" for row in range(macro.WORDS)]
     before = macro.cpu_seconds()
-    log = macro.run(macro.deck(chosen, lines, saves, "checkerboard at 50 MHz"), "checker")
+    log = macro.simulate(chosen, lines, saves, "checkerboard at 50 MHz", "checker")
     cpu = macro.cpu_seconds() - before
     wanted = {line.split()[2].lower() for line in lines}
     found = macro.values(log, wanted)

@@ -37,7 +37,7 @@ def supply_ua(found):
 def body():
     result = macro.trim_code()
     chosen = program(result.code)
-    log = macro.run(macro.deck(chosen, measures(chosen), ["i(vmacro)"], "supply current"), "power")
+    log = macro.simulate(chosen, measures(chosen), ["i(vmacro)"], "supply current", "power")
     found = macro.values(log, {"i_macro"})
     macro.report("code", result.code)
     macro.report("idd_ua", supply_ua(found))

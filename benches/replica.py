@@ -52,7 +52,7 @@ def body():
         chosen = program(result.code, stress)
         lines = measures(chosen)
         saves = ["v(xdut.wlen)", "v(xdut.sae)", f"v(xdut.bl{COLUMN})", f"v(xdut.blb{COLUMN})"]
-        log = macro.run(macro.deck(chosen, lines, saves, "replica timing"), f"replica_{'stress' if stress else 'normal'}")
+        log = macro.simulate(chosen, lines, saves, "replica timing", f"replica_{'stress' if stress else 'normal'}")
         outcome[stress] = figures(macro.values(log, {line.split()[2].lower() for line in lines}))
     macro.report("pulse_ns", outcome[0][0])
     macro.report("pulse_stress_ns", outcome[1][0])

@@ -29,7 +29,7 @@ XD8 vss rd8 rbl vss vdd vss sram_half
 
 * wire and extra load
 XCW1 rbl vss cparasitic c=8f $ 16 rows of bitline wire, as on a data column
-XC1 rbl vss cap_cmim w=5u l=5u $ sets the discharge to about 0.8 ns at ss and code 7
+XC1 rbl vss cap_cmim w=6u l=6u $ makes the discharge long against the fixed loop delay, so the stress pulse stays under 0.6 of normal at ss and sf
 
 * precharge and detector
 XMPP rbl pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ same strength as the bitline precharge

@@ -64,12 +64,17 @@ alone, and each is listed with the run that checks it.
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
-     - The wall time printed by ``.ci/run``.
+     - The wall and CPU time printed by ``.ci/run``. The sign-off run recorded in the README took
+       1,605 s of wall time and 191 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan,
+       mostly in the five checkerboard runs and the 120 margin samples.
    * - DR7
      - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
      - Breaks sign-off
      - CLK held low through a 200 ns settle, the checker bench given 45 minutes, its CPU time recorded.
-     - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner.
+     - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. In the sign-off
+       run recorded in the README it took 970 to 1,224 s at ff, fs, sf and tt, so the 15-minute aim
+       is missed at every corner. The bench now has 90 minutes, because a run that ngspice stops on
+       its time step is repeated at the kit's tolerances.
    * - S1
      - The code is fused once at sort, but every testbench searches again at its own supply and
        temperature, so no run holds one code while the supply and temperature move.

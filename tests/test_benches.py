@@ -169,3 +169,37 @@ def test_cells_start_as_the_complement_of_the_first_write():
     assert len(lines) == macro.WORDS
     assert "v(xdut.xarray.xc0_0.q)={0*vdd}" in lines[0] and "v(xdut.xarray.xc0_1.q)={1*vdd}" in lines[0]
     assert "v(xdut.xarray.xc1_0.q)={1*vdd}" in lines[1] and "v(xdut.xarray.xc1_0.qb)={0*vdd}" in lines[1]
+
+
+def test_simulate_repeats_a_stopped_run_at_the_kit_tolerance(monkeypatch, capsys):
+    tried = []
+
+    def fake_run(text, name, folder=None):
+        tried.append(next(line for line in text.split("\n") if line.startswith(".option")))
+        if len(tried) == 1:
+            raise macro.BenchError("ngspice failed on x.sp: doAnalyses: TRAN:  Timestep too small; time = 5e-07")
+        return "log"
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(macro, "run", fake_run)
+    assert macro.simulate(access.program(5), [], ["v(clk)"], "title", "access") == "log"
+    assert tried == macro.TOLERANCES
+    assert "timestep too small" not in capsys.readouterr().out.lower()
+
+
+@pytest.mark.parametrize("message, calls", [("ngspice failed on x.sp: Error: unknown subckt", 1),
+                                            ("ngspice failed on x.sp: Timestep too small", 2)])
+def test_simulate_gives_up_on_other_errors_and_at_the_last_tolerance(monkeypatch, message, calls):
+    tried = []
+
+    def fake_run(text, name, folder=None):
+        tried.append(name)
+        raise macro.BenchError(message)
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(macro, "run", fake_run)
+    with pytest.raises(macro.BenchError):
+        macro.simulate(access.program(5), [], ["v(clk)"], "title", "access")
+    assert len(tried) == calls

@@ -12,3 +12,8 @@ The checkerboard at reltol 1e-3 then stopped 0.5 ns after the first clock edge t
 whole-macro testbenches now set these three options after the kit's header. The checkerboard takes
 851 s at tt, 874 s at ff and 1,094 s at ss (checker testbench, schematic), the last over the
 plan's 15 minutes.
+
+In a later sign-off run the checkerboard at ss stopped the same way at 581.8 ns, with abstol and
+vntol relaxed as well. The whole-macro testbenches now repeat a run that stops on its time step at
+the kit's tolerances (reltol 1e-4), and take nothing from the stopped run. The checker testbench is
+given 90 minutes, because a repeated run at ss costs the time of both.

@@ -10,3 +10,10 @@ Two more stress cells (eight in all) shorten the stress-mode discharge to a fift
 one. The ratio is then 0.58 at ss (replica testbench, ss, schematic). The normal pulse, and so the
 access time, is unchanged. At ff the ratio is 0.68, because the loop is a larger share of the
 shorter pulse there; the plan holds the ratio at the slow corners only.
+
+After the cells were given a set starting state, the sign-off run put the ratio at 0.604 at sf
+(replica testbench, sf, schematic), again just over 0.6. The replica bitline's MIM capacitor was
+enlarged from 5 by 5 um to 6 by 6 um, which lengthens the normal discharge against the same fixed
+loop delay.
+The ratio is then 0.54 at ss and 0.56 at sf (replica testbench, ss and sf, schematic, before the
+sign-off run recorded in the README).
