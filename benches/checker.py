@@ -76,7 +76,9 @@ def body():
     lines = measures(chosen)
     saves = [f"v(q{bit})" for bit in range(macro.BITS)] + [f"v(xdut.wl{row})" for row in range(macro.WORDS)]
     before = macro.cpu_seconds()
-    log = macro.simulate(chosen, lines, saves, "checkerboard at 50 MHz", "checker")
+    # The checkerboard runs at the kit's tolerance alone: at the relaxed one, reads came back wrong in
+    # runs that a shorter run of the same accesses read right.
+    log = macro.simulate(chosen, lines, saves, "checkerboard at 50 MHz", "checker", tolerances=macro.TOLERANCES[1:])
     cpu = macro.cpu_seconds() - before
     wanted = {line.split()[2].lower() for line in lines}
     found = macro.values(log, wanted)

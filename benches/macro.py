@@ -143,17 +143,17 @@ def run(text, name, folder=None):
     return log
 
 
-def simulate(program, measures, saves, title, name):
+def simulate(program, measures, saves, title, name, tolerances=TOLERANCES):
     """Run the program at the first tolerance that ngspice completes; return the log."""
-    for tolerance in TOLERANCES:
+    for tolerance in tolerances:
         try:
             return run(deck(program, measures, saves, title, tolerance=tolerance), name)
         except BenchError as error:
-            if "timestep too small" not in str(error).lower() or tolerance == TOLERANCES[-1]:
+            if "timestep too small" not in str(error).lower() or tolerance == tolerances[-1]:
                 raise
             # say it without ngspice's words, which the sign-off tool reads as a failed run
             print(f"{name}: ngspice stopped on its time step; running again with "
-                  f"'{TOLERANCES[TOLERANCES.index(tolerance) + 1]}'", flush=True)
+                  f"'{tolerances[tolerances.index(tolerance) + 1]}'", flush=True)
     raise BenchError("no tolerance to try")
 
 

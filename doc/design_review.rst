@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and arithmetic, against the specification and
+The plan, *sram16x16 architecture*, was reviewed before any design work, by reading and arithmetic, against the specification and
 the locked limits. Each finding below was shown with a failing case. The plan carries every fix, and no
 limit was eased. The last column names the test or run of this project that covers the finding, or says
 plainly that none does yet.
@@ -65,12 +65,13 @@ alone, and each is listed with the run that checks it.
      - Breaks CI
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
      - The wall and CPU time printed by ``.ci/run``. The sign-off run recorded in the README took
-       1,605 s of wall time and 191 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan,
-       mostly in the five checkerboard runs and the 120 margin samples.
+       1,605 s of wall time and 191 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
+       (Budgets, Simulation time), mostly in the five checkerboard runs and the 120 margin samples.
    * - DR7
      - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
      - Breaks sign-off
-     - CLK held low through a 200 ns settle, the checker bench given 45 minutes, its CPU time recorded.
+     - CLK held low through a 200 ns settle, the checker bench given a time-out of its own, its CPU time
+       recorded.
      - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. In the sign-off
        run recorded in the README it took 970 to 1,224 s at ff, fs, sf and tt, so the 15-minute aim
        is missed at every corner. The bench now has 90 minutes, because a run that ngspice stops on

@@ -91,5 +91,5 @@ The project needs these tools on the PATH:
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
+- `doc/design_review.rst`: the findings of the review of *sram16x16 architecture* and the test or run that covers each.
 - `doc/notes/`: the design failures met so far, each with its cause and fix.

@@ -11,7 +11,7 @@ The checkerboard at reltol 1e-3 then stopped 0.5 ns after the first clock edge t
 10 uV as well made it run through (44.7 s for the first 230 ns, where reltol 1e-4 took 73.8 s). The
 whole-macro testbenches now set these three options after the kit's header. The checkerboard takes
 851 s at tt, 874 s at ff and 1,094 s at ss (checker testbench, schematic), the last over the
-plan's 15 minutes.
+15 minutes of *sram16x16 architecture* (Budgets, Simulation time).
 
 In a later sign-off run the checkerboard at ss stopped the same way at 581.8 ns, with abstol and
 vntol relaxed as well. The whole-macro testbenches now repeat a run that stops on its time step at
