@@ -55,27 +55,29 @@ alone, and each is listed with the run that checks it.
        cell of the model sits near 2.1 sigma instead of 3.
      - Costs margin
      - Sensitivities to all four mismatch terms of every cell device.
-     - The search prints its predicted sigma of SNM and write trip point at every code. Beside the
-       30-sample transistor runs at the returned code it gave 22.5 and 22.0 mV for the write trip
-       point at ss and sf against 21.6 and 21.7 mV, and 14.4 mV for the SNM at ff against 7.4 mV,
-       because it takes the sigma of one lobe and the testbench the worse of two. The comparison
-       is not automated.
+     - The search prints its predicted sigma of SNM and write trip point at every code. In the
+       sign-off run of commit 0f1fa00 (schematic) it gave 22.4 and 21.9 mV for the write trip point
+       at ss and sf, code 5, against 21.6 and 21.8 mV over the 30 transistor samples, and 14.4 and
+       14.6 mV for the SNM at ff and fs, code 4, against 7.4 mV, because it takes the sigma of one
+       lobe and the testbench the worse of two. The comparison is not automated.
    * - DR6
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
-     - The wall and CPU time printed by ``.ci/run``. The sign-off run recorded in the README took
-       1,605 s of wall time and 191 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
-       (Budgets, Simulation time), mostly in the five checkerboard runs and the 120 margin samples.
+     - The wall and CPU time printed by ``.ci/run``. The sign-off run of commit 0f1fa00 took
+       4,053 s of wall time and 311 CPU-minutes on 8 cores, twice the 150 CPU-minutes of the plan
+       (Budgets, Simulation time). Most of it went to the five checkerboard runs, two of which
+       were repeated at the kit's tolerances, and to the 120 margin samples. Not met.
    * - DR7
      - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
      - Breaks sign-off
      - CLK held low through a 200 ns settle, the checker bench given a time-out of its own, its CPU time
        recorded.
-     - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. In the sign-off
-       run recorded in the README it took 970 to 1,224 s at ff, fs, sf and tt, so the 15-minute aim
-       is missed at every corner. The bench now has 90 minutes, because a run that ngspice stops on
-       its time step is repeated at the kit's tolerances.
+     - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. At the relaxed
+       tolerance it took 1,129 to 1,242 s at ff, fs and tt in the sign-off run of commit 0f1fa00,
+       over the 15-minute aim. At the kit's tolerances, which it now uses alone, the ss and sf runs
+       of that sign-off run took 3,633 and 3,965 s including the stopped first attempt. The bench
+       has a time-out of 90 minutes. Not met.
    * - S1
      - The code is fused once at sort, but every testbench searches again at its own supply and
        temperature, so no run holds one code while the supply and temperature move.

@@ -69,7 +69,45 @@ The specification's 40 mV margins are then judged at the returned code.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic: no block is drawn yet, so the rows that the
+specification asks for with the extracted driver bank are judged on the schematic bank. Unless
+a row says otherwise, its figure is from the sign-off run of commit 0f1fa00 (`signoff run
+signoff/sram16x16.toml` on 8 cores, 4,053 s of wall time and 311 CPU-minutes for the whole CI run).
+The checkerboard now runs at the kit's tolerances alone (see doc/notes). Its figures at ss and sf
+are from that sign-off run, where the runs at the relaxed tolerance had stopped and were repeated
+at the kit's, and its figures at tt, ff and fs are from `signoff sim` of the checker testbench at
+commit 81e901b.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| checkerboard_tt | at least 512 bits | 512 bits | tt | schematic, `signoff sim` at 81e901b (2,328 s of CPU) |
+| checkerboard | at least 512 bits | 512 bits at every corner | tt, ss, ff, sf, fs | schematic; ss and sf from the sign-off run, tt, ff and fs from `signoff sim` at 81e901b |
+| access_time | at most 4.0 ns | 3.16 ns (sf 2.43 ns) | ss | schematic, sign-off run |
+| read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 211.8 mV (ff 214.3 mV) | fs | schematic, sign-off run |
+| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 79.9 mV (ss 116.5 mV) | sf | schematic, sign-off run |
+| trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
+| trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | schematic, sign-off run |
+| supply_current | at most 400 uA | 204.9 uA | tt | schematic, sign-off run |
+| trim_search (passing codes on the model) | at least 1 | not built | every corner | open |
+| model_agreement | at most 15 % | not built | every corner | open |
+| logic_bench, logic_reset | 0 | not built | none | open |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
+| standby_leakage (stretch) | at most 1.5 nA | 3.71 nA, missed | ff | schematic, sign-off run |
+| access_time_stretch (stretch) | at most 3.0 ns | 3.16 ns, missed | ss | schematic, sign-off run |
+
+The project adds rows of its own, from the same sign-off run:
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt |
+| replica_split | at least 100 mV | 1,040.6 mV (ss 1,044.4 mV) | sf |
+| replica_pulse_ratio | at most 0.6 | 0.561 (ss 0.536) | sf |
+| sort_read_snm, from the search's sigma | at least 40 mV | 198.4 mV (ff 201.8 mV) | fs |
+| sort_write_margin, from the search's sigma | at least 40 mV | 87.0 mV (ss 121.6 mV) | sf |
+
+The trim search returned code 4 at tt, ff and fs (window 0 to 7) and code 5 at ss (window 2 to 7)
+and sf (window 3 to 7). At sort (1.08 V, 25 C) it returned code 4 for the ff and fs processes and
+code 5 for ss and sf.
 
 ## Building and testing
 
