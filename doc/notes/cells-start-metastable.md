@@ -10,3 +10,5 @@ show which access went wrong.
 The whole-macro testbenches now start every cell from a set state with .ic. The checker starts each
 cell at the complement of its first write, so that every write of both patterns must flip its cell.
 The other testbenches start the cells at 0.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

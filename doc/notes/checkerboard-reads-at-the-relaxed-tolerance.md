@@ -12,3 +12,5 @@ The shorter testbenches keep the relaxed tolerance first. The access and replica
 outright when a read goes wrong (no Q edge, or a split of the wrong sign), and the access time at
 the two tolerances differs by under 2 %. The power testbench measures current only and does not
 see a wrong read.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

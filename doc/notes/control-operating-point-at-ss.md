@@ -9,3 +9,5 @@ operating-point search wandered between the two.
 The testbenches now start the latch idle with `.nodeset v(xdut.xctrl.act)=0` (whole macro) or the
 same node in the control testbench. The circuit is unchanged, since a real power-up also ends with
 the pulse latch cleared by the replica.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

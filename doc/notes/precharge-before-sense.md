@@ -7,3 +7,5 @@ the split at SAE read 61 mV at tt although the bitline had moved by more than 1 
 PRE_N must fall only after SAE has risen and the isolation devices are off. The testbench now
 lets PRE_N fall 0.5 ns after the word line, 0.2 ns after SAE, which is the order of the access
 sequence in the architecture.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

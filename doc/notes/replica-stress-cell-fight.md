@@ -10,3 +10,5 @@ The detector was skewed to trip near 0.6 VDD (strong PMOS, long weak NMOS), abov
 which the idle cells start to fight. The floor then sits 0.3 to 0.45 V below the threshold at tt
 and ss. Fewer stress cells (four) also lowered the floor but left the stress delay at 0.40 of the
 normal one, too close to the limit of 0.6 on the pulse once the fixed delays are added.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

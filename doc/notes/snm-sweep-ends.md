@@ -7,3 +7,5 @@ halves run past the rails (down to -0.14 V and up to 1.47 V), so the curves leav
 box and their difference grows without bound there. The testbench now keeps only the points at
 which both inputs lie between 0 and VDD, and it prints the count of such points so that a sweep
 that misses the butterfly fails. Both methods then agree within 0.1 mV (197.0 mV at ff, code 7).
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

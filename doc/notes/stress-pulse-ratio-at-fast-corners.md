@@ -9,3 +9,5 @@ The cell current rises 3.2 times from ss to ff while gate delays rise about 2 ti
 takes a larger share of the pulse at the fast corners. The ratio stays at or below 0.6 when the
 loop (detector output to word-line fall) is at most 0.26 ns at tt and 0.15 ns at ff at code 7. More
 RBL load relaxes this but lengthens the access at ss beyond its 0.8 ns replica budget.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

@@ -7,3 +7,5 @@ matrix into about 293,000 fill-in entries, about a second a factorisation.
 
 The deck now sets the KLU solver (`.option klu`), and the same short run takes 2 s. The full run
 at ss takes about 3 minutes, as at the other corners.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

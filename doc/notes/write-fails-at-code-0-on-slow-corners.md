@@ -8,3 +8,5 @@ at these corners. At code 7 the same write flips the cell in 0.21 ns (ss) and 0.
 
 This is the writability loss at slow and cold that the trimmed word-line level exists for, and it
 is not a fault of the column periphery. The trim search must return a high code at these corners.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

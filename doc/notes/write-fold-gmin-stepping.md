@@ -8,3 +8,5 @@ positive gain the loop has a singular Jacobian whenever the gain times the acces
 reaches one. The bitline source is now a bounded expression whose gain has the stabilising sign
 and rises from 1 to 1e9 over the first twelve steps of the sweep, so that the operating point
 starts from a plain bitline at 0.5 V. The write deck now takes about 5 s.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.

@@ -6,3 +6,5 @@ it, so every cell's bitline jumped to the bound of its source and each jump sent
 stepping. The minimum of the bitline level, which is the trip point, lies between 0.66 and 0.76
 VDD at every corner. The sweep now stops at 0.60 VDD, and the search fails if the minimum is not
 inside the sweep.
+
+The figures in this note come from schematic simulations, in the testbench runs it names.
