@@ -99,9 +99,9 @@ def stimulus(program):
     # metastable point, and which way each one falls then depends on the solver's tolerances.
     for word in range(WORDS):
         data = program.initial.get(word, 0)
-        levels_ = [f"v(xdut.xarray.xc{word}_{bit}.q)={{{(data >> bit) & 1}*vdd}} v(xdut.xarray.xc{word}_{bit}.qb)={{{1 - ((data >> bit) & 1)}*vdd}}"
+        nodes = [f"v(xdut.xarray.xc{word}_{bit}.q)={{{(data >> bit) & 1}*vdd}} v(xdut.xarray.xc{word}_{bit}.qb)={{{1 - ((data >> bit) & 1)}*vdd}}"
                    for bit in range(BITS)]
-        lines.append(".ic " + " ".join(levels_))
+        lines.append(".ic " + " ".join(nodes))
     return lines
 
 
