@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists test unit signoff checker clean
+.PHONY: all build netlists test unit signoff checker crossings clean
 
 all: build checker
 
@@ -29,6 +29,14 @@ signoff: build
 	done
 
 test: build unit signoff
+
+# each block's shortest testbench once at the crossing corners; the logs land in build/crossings
+CROSSING_CORNERS := ss_hv_hot,ff_lv_hot,fs_lv_hot,sf_hv_cold,ss_hv_cold,ss_bcs,ff_wcs
+CROSSING_BENCHES := snm wm levels wordline ctrl column sa_offset replica
+
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

@@ -70,24 +70,49 @@ def score(program, found, vdd, vwl):
     return (0 if wl_wrong else bits_ok), wl_wrong
 
 
-def body():
-    result = macro.trim_code()
-    chosen = program(result.code)
+def checkerboard_at(code, vwl, name):
+    """(bits_ok, wl_wrong, cpu_s) of one full checkerboard run at this code."""
+    chosen = program(code)
     lines = measures(chosen)
     saves = [f"v(q{bit})" for bit in range(macro.BITS)] + [f"v(xdut.wl{row})" for row in range(macro.WORDS)]
     before = macro.cpu_seconds()
-    # The checkerboard runs at the kit's tolerance alone: at the relaxed one, reads came back wrong in
-    # runs that a shorter run of the same accesses read right.
-    log = macro.simulate(chosen, lines, saves, "checkerboard at 50 MHz", "checker", tolerances=macro.TOLERANCES[1:])
+    log = macro.simulate(chosen, lines, saves, "checkerboard at 50 MHz", name)
     cpu = macro.cpu_seconds() - before
     wanted = {line.split()[2].lower() for line in lines}
-    found = macro.values(log, wanted)
-    bits_ok, wl_wrong = score(chosen, found, macro.vdd(), result.vwl_dc[result.code])
-    macro.report("code", result.code)
+    bits_ok, wl_wrong = score(chosen, macro.values(log, wanted), macro.vdd(), vwl)
+    return bits_ok, wl_wrong, cpu
+
+
+def combined(results):
+    """(bits_ok, wl_wrong) over the runs: the fewest bits read right, and every wrong word line."""
+    results = list(results)
+    if not results:
+        raise macro.BenchError("no checkerboard run to score")
+    return min(bits for bits, _, _ in results), sum(wrong for _, wrong, _ in results)
+
+
+def body():
+    own = macro.trim_code()
+    fused = macro.sort_code()
+    # run the code fused at sort, and the corner's own code where it differs
+    codes = {"sort": fused.code}
+    if own.code != fused.code:
+        codes["own"] = own.code
+    results = {}
+    for kind, code in codes.items():
+        results[kind] = checkerboard_at(code, own.vwl_dc[code], f"checker_{kind}")
+        bits_ok, wl_wrong, cpu = results[kind]
+        macro.report(f"bits_ok_{kind}", bits_ok)
+        macro.report(f"wl_wrong_{kind}", wl_wrong)
+        macro.report(f"cpu_{kind}_s", cpu)
+    macro.report("code", own.code)
+    macro.report("sort_code", fused.code)
+    bits_ok, wl_wrong = combined(results.values())
     macro.report("wl_wrong", wl_wrong)
     macro.report("bits_ok", bits_ok)
+    cpu = sum(seconds for _, _, seconds in results.values())
     macro.report("cpu_s", cpu)
-    macro.report("cpu_per_cycle_s", cpu / len(chosen.cycles))
+    macro.report("cpu_per_cycle_s", cpu / (len(program(own.code).cycles) * len(results)))
 
 
 if __name__ == "__main__":

@@ -27,6 +27,9 @@ class Cycle:
     we: int = 0
     address: int = 0
     data: int = 0
+    code: int = None  # a new TRIM code, applied with the other inputs of this cycle
+    stress: int = None  # a new STRESS level, likewise
+    clock: int = 1  # 0 holds CLK low through this cycle
 
 
 @dataclasses.dataclass
@@ -38,6 +41,7 @@ class Program:
     code: int = 7
     stress: int = 0
     initial: dict = dataclasses.field(default_factory=dict)  # word: data held at power-up; other words hold 0
+    power_up_ns: float = 0.0  # when set, the supplies ramp from 0 over this time and no node is preset
 
     def edge_ns(self, n):
         return self.settle_ns + n * PERIOD_NS
@@ -60,12 +64,17 @@ def levels(program):
     waves["stress"] = [(0.0, program.stress)]
     for n, cycle in enumerate(program.cycles):
         edge = program.edge_ns(n)
-        waves["clk"] += [(edge, 1), (edge + PERIOD_NS / 2, 0)]
+        if cycle.clock:
+            waves["clk"] += [(edge, 1), (edge + PERIOD_NS / 2, 0)]
         # inputs change half a period ahead of the edge that samples them
         change = edge - PERIOD_NS / 2
         values = {"ce": cycle.ce, "we": cycle.we}
         values |= {f"a{i}": (cycle.address >> i) & 1 for i in range(4)}
         values |= {f"d{i}": (cycle.data >> i) & 1 for i in range(BITS)}
+        if cycle.code is not None:
+            values |= {f"trim{bit}": (cycle.code >> bit) & 1 for bit in range(3)}
+        if cycle.stress is not None:
+            values["stress"] = cycle.stress
         for name, value in values.items():
             if waves[name][-1][1] != value:
                 waves[name].append((change, value))
@@ -85,8 +94,9 @@ def pwl(changes):
 
 def stimulus(program):
     """Sources and kit buffers for every input, kit loads on every output, and the two supplies."""
+    supply = f"pwl(0 0 {program.power_up_ns:.3f}n {{vdd}})" if program.power_up_ns else "{vdd}"
     lines = ["* supplies: the macro alone on vdd_macro, drivers and loads on vdd_io",
-             "Vmacro vdd_macro 0 {vdd}", "Vio vdd_io 0 {vdd}"]
+             f"Vmacro vdd_macro 0 {supply}", f"Vio vdd_io 0 {supply}"]
     for name, changes in levels(program).items():
         lines.append(f"Vs_{name} s_{name} 0 {pwl(changes)}")
         lines.append(f"Xb_{name} {name} s_{name} vdd_io 0 sg13g2_buf_1")
@@ -95,6 +105,8 @@ def stimulus(program):
         lines.append(f"Cl_q{bit} q{bit} 0 10f")
     pins = " ".join(INPUTS[:23]) + " " + " ".join(f"q{bit}" for bit in range(BITS)) + " trim0 trim1 trim2 stress"
     lines.append(f"Xdut {pins} vdd_macro 0 sram16x16")
+    if program.power_up_ns:
+        return lines
     # Start every cell in a known state. At a plain operating point the symmetric cells sit at their
     # metastable point, and which way each one falls then depends on the solver's tolerances.
     for word in range(WORDS):
@@ -105,13 +117,15 @@ def stimulus(program):
     return lines
 
 
-# Solver tolerances, tried in order. The first halves the CPU time of a 64-cycle run against the kit's
-# reltol of 1e-4 and moves the access time by under 2 %, but ngspice can stop on it with "timestep too
-# small"; such a run is repeated at the kit's tolerance, never taken as a result.
-TOLERANCES = [".option reltol=1e-3 abstol=1e-10 vntol=1e-5", ".option reltol=1e-4 abstol=1e-12 vntol=1e-6"]
+# Solver settings, tried in order, both at the kit's tolerances. Trapezoidal integration needs about a
+# quarter fewer iterations than gear; a run that stops on its time step is repeated with gear, and
+# nothing is taken from the stopped run. No looser tolerance is used, because the cells and latches
+# are held by leakage currents that a looser abstol ignores.
+TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap",
+              ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear"]
 
 
-def deck(program, measures, saves, title, step_ps=1000, tolerance=TOLERANCES[0]):
+def deck(program, measures, saves, title, step_ps=2500, tolerance=TOLERANCES[0]):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -120,7 +134,8 @@ def deck(program, measures, saves, title, step_ps=1000, tolerance=TOLERANCES[0])
     lines.append(tolerance)
     lines += stimulus(program)
     # Start the access-pulse latch idle; without this the operating point fails at ss and -40 C.
-    lines.append(".nodeset v(xdut.xctrl.act)=0")
+    if not program.power_up_ns:
+        lines.append(".nodeset v(xdut.xctrl.act)=0")
     lines.append(".save " + " ".join(saves))
     lines.append(f".tran {step_ps}p {program.stop_ns:.3f}n")
     lines += measures
@@ -208,15 +223,23 @@ class Trim:
     vwl_dc: list
 
 
-def trim_code(vdd=None, temp=None):
+def trim_code(vdd=None, temp=None, prefix=""):
     """Run the trim search for this run's corner (or another supply and temperature with its process).
     No code is never replaced by a default: the bench fails."""
     from trim import search
 
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{prefix}search"
     try:
-        result = search.search(vdd=vdd, temp=temp)
+        result = search.search(folder, vdd=vdd, temp=temp)
     except search.SearchError as error:
-        print("found = 0", flush=True)
+        print(f"{prefix}found = 0", flush=True)
         raise BenchError(f"trim search: {error}") from None
-    print(f"lo = {result.lo}\nhi = {result.hi}\nfound = 1", flush=True)
+    print(f"{prefix}lo = {result.lo}\n{prefix}hi = {result.hi}\n{prefix}found = 1", flush=True)
     return Trim(result.code, result.lo, result.hi, [row.vwl_dc for row in result.rows])
+
+
+def sort_code():
+    """The code that sort (1.08 V, 25 C) fuses for this run's process."""
+    from trim import search
+
+    return trim_code(vdd=search.SORT_VDD, temp=search.SORT_TEMP, prefix="sort_")

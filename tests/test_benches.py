@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from benches import access, checker, leak, macro, power, replica
+from benches import access, checker, leak, macro, power, replica, startup
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
@@ -203,3 +203,77 @@ def test_simulate_gives_up_on_other_errors_and_at_the_last_tolerance(monkeypatch
     with pytest.raises(macro.BenchError):
         macro.simulate(access.program(5), [], ["v(clk)"], "title", "access")
     assert len(tried) == calls
+
+
+def startup_found(program, vdd=VDD, vwl=VWL):
+    found = {f"wl_early_{row}": 0.0 for row in range(macro.WORDS)}
+    found |= {"rwl_early": 0.02, "t_vwl": 180e-9}
+    for n, data in startup.reads(program).items():
+        for bit in range(macro.BITS):
+            found[f"q_{n}_{bit}"] = vdd if (data >> bit) & 1 else 0.0
+    return found
+
+
+def test_startup_reads_three_words_after_the_mode_changes():
+    program = startup.program(4, 2, 7)
+    reads = startup.reads(program)
+    assert list(reads.values()) == [startup.FIRST_DATA, startup.SECOND_DATA, startup.FIRST_DATA]
+    changes = [n for n, cycle in enumerate(program.cycles) if cycle.code is not None or cycle.stress is not None]
+    assert all(not program.cycles[n].ce for n in changes)
+    last_change = max(n for n, cycle in enumerate(program.cycles) if cycle.code is not None)
+    assert min(n for n in reads if n > last_change) - last_change >= 10
+
+
+@pytest.mark.parametrize("code, lo, hi, other", [(4, 2, 7, 7), (5, 2, 7, 2), (3, 3, 3, 3)])
+def test_startup_moves_trim_to_the_far_end_of_the_window(code, lo, hi, other):
+    assert startup.other_code(code, lo, hi) == other
+
+
+def test_startup_score_known_answer():
+    program = startup.program(4, 2, 7)
+    found = startup_found(program)
+    assert startup.score(program, found, VDD, VWL) == (0, 48, pytest.approx(80.0))
+
+
+def test_startup_counts_early_word_lines_and_wrong_bits():
+    program = startup.program(4, 2, 7)
+    found = startup_found(program)
+    found["wl_early_9"] = 0.6 * VWL
+    found["rwl_early"] = 0.9 * VWL
+    first = next(iter(startup.reads(program)))
+    found[f"q_{first}_0"] = VDD / 2
+    assert startup.score(program, found, VDD, VWL)[:2] == (2, 47)
+
+
+def test_startup_trim_and_stress_reach_the_pins():
+    program = startup.program(4, 2, 7)
+    waves = macro.levels(program)
+    assert waves["trim0"][0] == (0.0, 0) and waves["trim2"][0] == (0.0, 1)
+    assert [level for _, level in waves["trim0"]] == [0, 1, 0]
+    assert [level for _, level in waves["stress"]] == [0, 1, 0]
+    assert "pwl(0 0 100.000n {vdd})" in macro.stimulus(program)[1]
+    assert not [line for line in macro.stimulus(program) if line.startswith(".ic")]
+
+
+def test_startup_missing_measure_fails():
+    program = startup.program(4, 2, 7)
+    found = startup_found(program)
+    del found["t_vwl"]
+    with pytest.raises(KeyError):
+        startup.score(program, found, VDD, VWL)
+
+
+@pytest.mark.parametrize("runs", [[(512, 0, 1.0), (384, 0, 1.0)], [(384, 0, 1.0), (512, 0, 1.0)]])
+def test_checker_takes_the_worse_of_the_two_codes(runs):
+    assert checker.combined(runs) == (384, 0)
+
+
+def test_checker_adds_wrong_word_lines_of_both_codes():
+    assert checker.combined([(0, 2, 1.0), (512, 0, 1.0)]) == (0, 2)
+    with pytest.raises(macro.BenchError):
+        checker.combined([])
+
+
+def test_a_cycle_without_clock_keeps_clk_low():
+    program = macro.Program([macro.Cycle(ce=1), macro.Cycle(clock=0), macro.Cycle(ce=1)], settle_ns=100.0)
+    assert macro.levels(program)["clk"] == [(0.0, 0), (100.0, 1), (110.0, 0), (140.0, 1), (150.0, 0)]

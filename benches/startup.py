@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Power-up and mode changes of the whole macro."""
+
+import sys
+import pathlib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import macro
+
+RAMP_NS = 100.0
+SETTLE_NS = 200.0  # ten cycles with CLK low, as the README asks after power-up
+SAMPLE_NS = 18.0
+FIRST, SECOND = 3, 12
+FIRST_DATA, SECOND_DATA = 0x5A5A, 0xC3C3
+SETTLE_STEP_V = 0.010  # VWL counts as settled within a quarter of a code step of its DC level
+
+
+def other_code(code, lo, hi):
+    """The far end of the passing window from the searched code, so that TRIM really moves."""
+    return hi if code - lo < hi - code else lo
+
+
+def program(code, lo, hi):
+    def idle(clock=0, **change):
+        return macro.Cycle(clock=clock, **change)
+
+    cycles = [
+        macro.Cycle(ce=1, we=1, address=FIRST, data=FIRST_DATA),
+        macro.Cycle(ce=1, we=0, address=FIRST),
+        macro.Cycle(ce=1, we=1, address=SECOND, data=SECOND_DATA),
+    ]
+    # move TRIM away for five cycles, then back for the full ten, CLK held low except for a run of
+    # CE-low cycles in which STRESS is toggled
+    cycles += [idle(code=other_code(code, lo, hi))] + [idle() for _ in range(4)]
+    cycles += [idle(code=code)] + [idle() for _ in range(6)]
+    cycles += [idle(clock=1, stress=1), idle(clock=1, stress=0), idle(clock=1)]
+    cycles += [macro.Cycle(ce=1, we=0, address=SECOND), macro.Cycle(ce=1, we=0, address=FIRST)]
+    return macro.Program(cycles, settle_ns=RAMP_NS + SETTLE_NS, code=code, power_up_ns=RAMP_NS)
+
+
+def reads(program):
+    """{cycle: data} that each read must return."""
+    memory, found = {}, {}
+    for n, cycle in enumerate(program.cycles):
+        if cycle.ce and cycle.we:
+            memory[cycle.address] = cycle.data
+        elif cycle.ce:
+            found[n] = memory[cycle.address]
+    return found
+
+
+def measures(program, vwl_dc):
+    first_edge = program.edge_ns(0)
+    lines = [f".meas tran wl_early_{row} max v(xdut.wl{row}) from=0 to={first_edge - 1.0:.3f}n" for row in range(macro.WORDS)]
+    lines.append(f".meas tran rwl_early max v(xdut.rwl) from=0 to={first_edge - 1.0:.3f}n")
+    lines.append(f".meas tran t_vwl when v(xdut.vwl)={vwl_dc - SETTLE_STEP_V:.5f} rise=1")
+    for n in reads(program):
+        for bit in range(macro.BITS):
+            lines.append(f".meas tran q_{n}_{bit} find v(q{bit}) at={program.edge_ns(n) + SAMPLE_NS:.3f}n")
+    return lines
+
+
+def score(program, found, vdd, vwl_dc):
+    """(wl_early, bits_ok, settle_ns). wl_early counts the word lines, the replica's included, that pass
+    half of VWL before the first access. A bit is right only beyond 30 % of the swing from the wrong rail."""
+    wl_early = sum(found[f"wl_early_{row}"] > 0.5 * vwl_dc for row in range(macro.WORDS))
+    wl_early += found["rwl_early"] > 0.5 * vwl_dc
+    bits_ok = 0
+    for n, data in reads(program).items():
+        for bit in range(macro.BITS):
+            level = found[f"q_{n}_{bit}"]
+            bits_ok += level > 0.7 * vdd if (data >> bit) & 1 else level < 0.3 * vdd
+    settle_ns = found["t_vwl"] * 1e9 - RAMP_NS
+    return wl_early, bits_ok, settle_ns
+
+
+def body():
+    result = macro.trim_code()
+    chosen = program(result.code, result.lo, result.hi)
+    vwl_dc = result.vwl_dc[result.code]
+    lines = measures(chosen, vwl_dc)
+    saves = [f"v(q{bit})" for bit in range(macro.BITS)] + [f"v(xdut.wl{row})" for row in range(macro.WORDS)]
+    saves += ["v(xdut.rwl)", "v(xdut.vwl)"]
+    before = macro.cpu_seconds()
+    log = macro.simulate(chosen, lines, saves, "power-up and mode changes", "startup")
+    found = macro.values(log, {line.split()[2].lower() for line in lines})
+    wl_early, bits_ok, settle_ns = score(chosen, found, macro.vdd(), vwl_dc)
+    macro.report("code", result.code)
+    macro.report("other_code", other_code(result.code, result.lo, result.hi))
+    macro.report("wl_early", wl_early)
+    macro.report("bits_ok", bits_ok)
+    macro.report("vwl_settle_ns", settle_ns)
+    macro.report("cpu_s", macro.cpu_seconds() - before)
+
+
+if __name__ == "__main__":
+    macro.main(body)

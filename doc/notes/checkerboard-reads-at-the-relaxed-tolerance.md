@@ -2,15 +2,22 @@
 
 In the sign-off run of commit 0f1fa00 the checkerboard at tt read 384 of 512 bits. Every read of
 the second pattern returned 0x5555, so the eight even words were wrong. The run used reltol 1e-3,
-abstol 1e-10 A and vntol 10 uV. A run of five accesses from the same deck and tolerances, starting
-from the array state that the first pattern leaves (read word 15, write words 0 and 1 with the
-second pattern, read them back), wrote and read both words correctly. The same tolerances had also
-stopped the runs at ss and sf on their time step. The cause inside the long run was not found.
+abstol 1e-10 A and vntol 10 uV.
 
-The checker testbench now runs at the kit's tolerances (reltol 1e-4, abstol 1 pA, vntol 1 uV) alone.
-The shorter testbenches keep the relaxed tolerance first. The access and replica testbenches fail
-outright when a read goes wrong (no Q edge, or a split of the wrong sign), and the access time at
-the two tolerances differs by under 2 %. The power testbench measures current only and does not
-see a wrong read.
+The cause is the solver, not the circuit. In the 64-cycle run at these tolerances the cells of rows
+0, 2 to 12 and 15 jump to the data on their bitlines during the write of word 13 (cycle 45), within
+one time step of 141 ps, while their word lines sit between -2 and +20 mV. A cell whose access
+devices are off cannot be written through them in 140 ps. A stored level is held only by the
+leakage and the on-current of the pull-up and pull-down, and at an abstol of 100 pA the Newton
+iteration accepts a solution in which these currents are not resolved, so the solver settles into
+the cell's other state. A run of five accesses from the same state happened to stay on the right
+side, which is why the shorter testbenches did not see it.
 
-The figures in this note come from schematic simulations, in the testbench runs it names.
+No testbench that holds state (the cells, the control latches, the Q latches) uses a relaxed abstol
+now. Every whole-macro testbench runs at the kit's tolerances (reltol 1e-4, abstol 1 pA, vntol
+1 uV), with trapezoidal integration first and gear where trapezoidal stops on its time step. A
+solver setting is adopted only after the checkerboard has read all 512 bits with it over the full
+64 cycles at every corner.
+
+The figures in this note come from schematic simulations of the checker testbench at commits
+0f1fa00 and 2e1ecaa.
