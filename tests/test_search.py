@@ -75,3 +75,27 @@ def test_two_seeds_give_one_code(tmp_path):
     codes = [re.search(r"^code = (\d)$", log.read_text(), re.M) for log in logs]
     assert all(codes), "a sample printed no code"
     assert codes[0][1] == codes[1][1]
+
+
+def test_fire_source_keeps_the_first_pulses_only():
+    body = search.LEVELS_DECK.read_text().splitlines()
+    kept = search.fire_source(body, 4)
+    source = next(line for line in kept if line.lower().startswith("vfire"))
+    print(source)
+    assert source.count("{vdd*(fires>=") == 8
+    assert "fires>=4" in source and "fires>=5" not in source
+    assert source.startswith("Vfire fire 0 pwl(0 0 150n 0 150.1n") and source.endswith("340n 0) r=0 td=100n")
+    assert len(kept) == len(body) - 9
+    assert not any(line.lstrip().startswith("+") and "fires" in line for line in kept)
+
+
+@pytest.mark.parametrize("change", ["drop", "swap"])
+def test_fire_source_rejects_a_garbled_deck(change):
+    body = search.LEVELS_DECK.read_text().splitlines()
+    if change == "drop":
+        body = [line for line in body if not line.lower().startswith("vfire")]
+    else:
+        body = [line.replace("fires>=2", "fires>=X").replace("fires>=3", "fires>=2").replace("fires>=X", "fires>=3")
+                for line in body]
+    with pytest.raises(search.SearchError):
+        search.fire_source(body, 4)

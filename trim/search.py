@@ -67,6 +67,27 @@ def decide(passing):
     return (lo + hi) // 2, lo, hi
 
 
+def fire_source(body, fires):
+    """The deck with the pulses of Vfire past the first `fires` removed.
+
+    A pulse of zero height still puts four breakpoints into the run, and each one restarts the time
+    step, so the unused pulses cost about as much as the used ones.
+    """
+    start = [n for n, line in enumerate(body) if re.match(r"\s*vfire\s", line, re.I)]
+    if len(start) != 1:
+        raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must hold one Vfire source")
+    end = start[0] + 1
+    while end < len(body) and body[end].lstrip().startswith("+"):
+        end += 1
+    text = " ".join(line.lstrip().lstrip("+") for line in body[start[0]:end])
+    pulse = re.compile(r"(\S+n) 0 (\S+n) \{vdd\*\(fires>=(\d+)\)\} (\S+n) \{vdd\*\(fires>=\d+\)\} (\S+n) 0 ")
+    numbers = [int(match[3]) for match in pulse.finditer(text)]
+    if numbers != list(range(1, len(numbers) + 1)) or len(numbers) < fires:
+        raise SearchError(f"Vfire in {LEVELS_DECK.relative_to(ROOT)} does not hold pulses 1 to {fires} in order")
+    text = pulse.sub(lambda match: match[0] if int(match[3]) <= fires else "", text)
+    return body[:start[0]] + [text] + body[end:]
+
+
 def levels(folder, header, netlist, vdd=None, temp=None):
     """DC and loaded word-line levels per code, from the levels testbench at this run's nominal header."""
     if not LEVELS_DECK.is_file():
@@ -80,6 +101,7 @@ def levels(folder, header, netlist, vdd=None, temp=None):
     if len(fires) != 1:
         raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must set the parameter fires once")
     body[fires[0]] = f".param fires={SEARCH_FIRES}"
+    body = fire_source(body, SEARCH_FIRES)
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     deck = ["* word-line levels for the trim search"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"'] + body
     log = characterise.run_log(folder, "levels", deck)
