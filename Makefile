@@ -3,18 +3,24 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists test unit signoff checker clean
+.PHONY: all build netlists layout plot test unit signoff checker clean
 
 all: build checker
 
-build: netlists
+build: netlists layout
 
 # regenerate the array netlist and fail if it differs from the committed one
 netlists:
 	$(PYTHON) scripts/gen_array.py
 	git diff --exit-code -- cells/sram_array.sp
+
+# draw the word-line bank; always redrawn, since it takes seconds
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/wl_bank.py
 
 checker: build
 	$(SIGNOFF) sim signoff/sram16x16.toml checker --corner tt -j $(JOBS)

@@ -30,6 +30,4 @@ XD15 sel15 wl15 vwl vdd vss wl_driver
 * replica driver
 XD16 rsel rwl vwl vdd vss wl_driver
 
-* vwl strap along the drivers
-XCW1 vwl vss cparasitic c=20f
 .ends wl_bank

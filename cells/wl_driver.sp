@@ -10,5 +10,4 @@ XMP1 inb in vdd vdd sg13_lv_pmos w=1.60u l=0.13u $ twice the NMOS, ends the puls
 * at every code.
 XMN2 wl inb vss vss sg13_lv_nmos w=1.00u l=0.13u $ word line low within 0.2 ns so the pulse ends cleanly
 XMP2 wl inb vwl vdd sg13_lv_pmos w=6.00u l=0.13u $ word line to half of vwl in 0.24 ns at ss and code 0, the least overdrive
-XCW1 inb vss cparasitic c=1f
 .ends wl_driver
