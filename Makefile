@@ -22,6 +22,10 @@ netlists:
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/wl_bank.py
 
+# picture of the bank for the documents
+plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
+
 checker: build
 	$(SIGNOFF) sim signoff/sram16x16.toml checker --corner tt -j $(JOBS)
 
