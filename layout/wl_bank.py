@@ -51,7 +51,7 @@ FAN_PITCH = 0.7
 PLATE = 32.0
 PLATE_ORIGINS = [(1.0, 1.0), (35.0, 1.0), (1.0, 35.0), (35.0, 35.0)]
 VWL_STRAP = (11.5, 13.5)
-ISLAND = (68.4, 25.0, 71.6, 30.0)
+VWL_ISLAND = (68.4, 25.0, 71.6, 30.0)
 
 
 def box(name, x1, y1, x2, y2):
@@ -69,9 +69,8 @@ def label(metal, text, x, y):
 
 def place(device, x, y, **params):
     """Place one kit PCell with its origin at (x, y)."""
-    strings = {key: value for key, value in params.items()}
     pcell = kit.layout().pcell_id(device)
-    variant = layout.add_pcell_variant(kit, pcell, strings)
+    variant = layout.add_pcell_variant(kit, pcell, params)
     top.insert(db.DCellInstArray(variant, db.DTrans(db.DVector(x, y))))
 
 
@@ -103,12 +102,14 @@ def via_array(cut, x1, y1, x2, y2, pitch=0.45):
 
 
 def poly_contact(x, y, metal_height=0.36):
-    """Contact a gate at (x, y): poly pad, Cont, Metal1 pad and Via1."""
+    """Contact a gate at (x, y) with a poly pad, Cont and a Metal1 pad."""
     pad("GatPoly", x, y, 0.30, 0.30)
     pad("Cont", x, y, 0.16, 0.16)
     pad("Metal1", x, y, 0.29, metal_height)
 
 
+# The kit's ntap1 also draws nBuLay, which must stay 1 um from any NMOS (NBL.e), so the n-well
+# ties are drawn here instead.
 def ntap(x, y):
     """N-well tie, 0.78 um square with four contacts, origin at its lower left."""
     box("Activ", x, y, x + 0.78, y + 0.78)
@@ -127,7 +128,8 @@ def driver(row, name_in, name_out):
     x = DRIVER_X
     y = DRIVER_Y + row * DRIVER_PITCH
 
-    # place taps and devices
+    # Place the taps and devices. The 6 um output PMOS is drawn as three 2 um fingers to fit the
+    # pitch, and LVS merges the fingers into the schematic's single device.
     ptap(x, y + 1.0)
     place("nmos", x + 1.3, y + 0.9, w="0.8u", l="0.13u", ng="1")
     place("nmos", x + 2.6, y + 0.9, w="1.0u", l="0.13u", ng="1")
@@ -256,6 +258,8 @@ def inverter(x, bit):
 
 
 def nand3(x, code):
+    # Each three-finger PCell is left unwired inside, so the NMOS fingers form the series stack
+    # on shared diffusion and the PMOS fingers alternate between vdd and the output.
     place("nmos", x, LOGIC_N, w="1.35u", l="0.13u", ng="3")
     place("pmos", x, LOGIC_P, w="0.9u", l="0.13u", ng="3")
 
@@ -355,13 +359,17 @@ def string():
     # short each dummy along its length
     for index in (0, 31):
         box("Metal1", STRING_X + index + 0.02, bottom - 0.13, STRING_X + index + 0.48, top_y + 0.13)
+
+    # join the units end to end, odd taps at the top and even taps at the bottom
     jumper(0, bottom)
     jumper(30, bottom)
     for k in range(1, 30):
         jumper(k, top_y if k % 2 else bottom)
     stack(STRING_X + 0.75, bottom, "Metal1", "Metal5", tall=False)
 
-    # fan the taps out in order, left group and right group on shared tracks
+    # fan the taps out in order
+    # The four left taps turn left and the four right ones turn right, and a tap nearer the
+    # middle takes a lower track, so one track serves one tap of each group and no paths cross.
     for i in range(8):
         k = 23 + i
         junction = top_y if k % 2 and k < 30 else bottom
@@ -390,9 +398,11 @@ def capacitor():
     box("TopMetal1", 44.0, 32.0, 58.0, 36.0)
 
     # bring VWL up to the top plates beside the bank
-    x1, y1, x2, y2 = ISLAND
+    x1, y1, x2, y2 = VWL_ISLAND
     box("TopMetal1", 66.0, y1 - 0.6, x2, y2 + 0.6)
     box("Metal5", x1, y1, x2, y2)
+
+    # fill the island with TopVia1
     x = x1 + 0.44
     while x + 0.42 <= x2 - 0.42 + 1e-6:
         y = y1 + 0.1
