@@ -69,8 +69,10 @@ The specification's 40 mV margins are then judged at the returned code.
 
 ## Results
 
-The figures below come from the schematic: no block is drawn yet, so the rows that the
-specification asks for with the extracted driver bank are judged on the schematic bank. Unless
+The figures below come from the schematic. They were made before the word-line bank was drawn,
+so the rows that the specification asks for with the extracted driver bank were judged on the
+schematic bank. The models configuration now simulates the extracted bank (see the next section),
+and of its rows only trim_span and trim_monotonic have been run on it so far. Unless
 a row says otherwise, its figure is from the sign-off run of commit 0f1fa00 (`signoff run
 signoff/sram16x16.toml` on 8 cores, 4,053 s of wall time and 311 CPU-minutes for the whole CI run).
 The checkerboard now runs at the kit's tolerances alone (see doc/notes). Its figures at ss and sf
@@ -109,6 +111,67 @@ The trim search returned code 4 at tt, ff and fs (window 0 to 7) and code 5 at s
 and sf (window 3 to 7). At sort (1.08 V, 25 C) it returned code 4 for the ff and fs processes and
 code 5 for ss and sf.
 
+## Word-line bank layout
+
+The word-line bank (wl_bank) is the one drawn block. `layout/wl_bank.py` draws it with
+klayout.db and the kit's PCells (library SG13_dev), and `make layout` writes
+build/gds/wl_bank.gds. The bank measures 71.2 by 67.2 um, and signoff reports 4,784.6 um2 for it.
+
+![wl_bank layout](doc/wl_bank_layout.png)
+
+| Part | Placement |
+|---|---|
+| 17 driver slices (wl_driver) | One column at the right edge on a 3.5 um pitch, rows 0 to 15 and the replica at the top. SEL enters on Metal2 at the left of each slice and WL leaves on Metal2 at the right |
+| Supply straps of the drivers | vss and vdd on vertical Metal3 straps, VWL on a Metal3 strap under a 3 um Metal4 strap |
+| rsil string | One row of 32 units of 0.5 by 23.6 um on a 1 um pitch, a dummy at each end (shorted to vss and to vdd), joined end to end |
+| Taps 23 to 29 and the top of the string | Leave the string in order on Metal2 and fan out on Metal3 to the eight tap switches |
+| Code decoder and tap switches | One row below the string: three trim inverters, eight NAND3 with the tap switch of their code above each, and six trim lines on Metal3 |
+| cap_cmim | Four 32 by 32 um plates (6.1 pF) over the drivers, the string and the decoder, and beyond them. The bottom plates (Metal5) are vss, the top plates (TopMetal1) are VWL |
+
+The ports are labelled on metal in the top cell.
+
+| Port | Layer |
+|---|---|
+| sel0 to sel15, rsel, wl0 to wl15, rwl | Metal2 |
+| trim0 to trim2, vss | Metal3 |
+| vdd, vwl | Metal4 (vwl also on TopMetal1) |
+
+The bank is signed off by `signoff/wl_bank.toml` (kind analog). It runs the kit's KLayout DRC,
+matches the layout extracted by Magic against cells/wl_bank.sp with netgen, and runs the levels
+testbench on the extracted netlist at tt, ss and ff. A planted fault (a missing Via1 on tap 26,
+`tests/faults/missing_tap_via.patch`) must be caught by LVS. The results below come from
+`signoff run signoff/wl_bank.toml -j 2` at commit d24b513, which ended in SIGNOFF PASS after
+112 s of wall time and 185 CPU-seconds.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's main and extra rules | No violation |
+| LVS | 164 devices and 40 ports match |
+| Extraction (capacitance only) | 409.4 fF of wiring, about 113 fF of it on VWL |
+| Planted fault | Caught by LVS (tap 26 open) |
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bank_span, VWL from code 0 to code 7 | at least 150 mV | 280.0 mV | 252.6 mV | 307.7 mV |
+| bank_min_step, smallest step between codes | at least 1 mV | 40.0 mV | 36.0 mV | 43.9 mV |
+
+These figures are extracted. The extraction now brings the wire loads of the bank, so its
+schematic no longer carries the estimated loads on VWL and on the inner node of each driver.
+`make plot` draws the picture above from the GDS.
+
+The models configuration (`signoff/sram16x16.toml`) gives wl_bank its layout with
+`parasitics = "c"`, so every whole-macro and bank testbench there simulates the extracted bank.
+The two shortest ones were run at commit d24b513.
+
+| Command | Figures (extracted bank) |
+|---|---|
+| `signoff sim signoff/sram16x16.toml levels --corner tt` | trim_span 280.0 mV, trim_monotonic 40.0 mV, both met |
+| `signoff sim signoff/sram16x16.toml wordline --corner ss` | No wrong row. The slowest word line reaches half of VWL 0.440 ns (code 7) and 0.530 ns (code 0) after its enable |
+
+signoff labels the two rows "met on the schematic", because the testbench's loads (sram_cell and
+a kit buffer) have no layout. The same wordline run with `--schematic`, on the schematic bank
+without its old estimated wire loads, gave 0.432 ns and 0.515 ns.
+
 ## Building and testing
 
 The project needs these tools on the PATH:
@@ -118,10 +181,14 @@ The project needs these tools on the PATH:
   that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded by `signoff`).
 - Python 3 with pytest, and GNU make.
+- KLayout 0.30 with `KLAYOUT_PATH` at the kit's libs.tech/klayout (the Makefile sets it from
+  `$PDK_ROOT`), and Magic and netgen for the checks of the drawn bank.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists and runs the checkerboard testbench at tt, printing the result |
+| `make` | Builds the netlists and the bank's GDS, and runs the checkerboard testbench at tt, printing the result |
+| `make layout` | Draws the word-line bank into build/gds/wl_bank.gds |
+| `make plot` | Draws doc/wl_bank_layout.png from that GDS |
 | `make test` | Builds everything, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs pytest and runs `make test`. The open items, each with its reason, are in
@@ -131,3 +198,4 @@ The project needs these tools on the PATH:
 
 - `doc/design_review.rst`: the findings of the review of *sram16x16 architecture* and the test or run that covers each.
 - `doc/notes/`: the design failures met so far, each with its cause and fix.
+- `doc/wl_bank_layout.png`: the drawn word-line bank.
