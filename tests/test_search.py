@@ -77,25 +77,42 @@ def test_two_seeds_give_one_code(tmp_path):
     assert codes[0][1] == codes[1][1]
 
 
-def test_fire_source_keeps_the_first_pulses_only():
+def test_fire_source_fires_the_first_slots_only():
     body = search.LEVELS_DECK.read_text().splitlines()
-    kept = search.fire_source(body, 4)
+    kept = search.fire_source(body, 4, 2)
     source = next(line for line in kept if line.lower().startswith("vfire"))
     print(source)
-    assert source.count("{vdd*(fires>=") == 8
-    assert "fires>=4" in source and "fires>=5" not in source
-    assert source.startswith("Vfire fire 0 pwl(0 0 150n 0 150.1n") and source.endswith("340n 0) r=0 td=100n")
+    assert source.count("{vdd}") == 16 and "fires" not in source and "r=0" not in source
+    assert source.startswith("Vfire fire 0 pwl(0 0 250n 0 250.1n {vdd} 251.2n {vdd} 251.3n 0 270n 0")
+    assert "590n 0 590.1n {vdd}" in source and source.endswith("651.3n 0)")
     assert len(kept) == len(body) - 9
-    assert not any(line.lstrip().startswith("+") and "fires" in line for line in kept)
 
 
-@pytest.mark.parametrize("change", ["drop", "swap"])
+@pytest.mark.parametrize("change", ["drop", "swap", "no repeat"])
 def test_fire_source_rejects_a_garbled_deck(change):
     body = search.LEVELS_DECK.read_text().splitlines()
     if change == "drop":
         body = [line for line in body if not line.lower().startswith("vfire")]
-    else:
+    elif change == "swap":
         body = [line.replace("fires>=2", "fires>=X").replace("fires>=3", "fires>=2").replace("fires>=X", "fires>=3")
                 for line in body]
+    else:
+        body = [line.replace(" r=0 td=100n", "") for line in body]
     with pytest.raises(search.SearchError):
-        search.fire_source(body, 4)
+        search.fire_source(body, 4, 2)
+
+
+@pytest.mark.parametrize("fired", [(0, 7), (7, 0)])
+def test_loads_between_the_fired_codes_follow_the_droop_line(fired):
+    dc = [0.92 + 0.04 * code for code in range(8)]
+    loads = [level - 0.0087 for level in dc]
+    loads[7] = dc[7] - 0.0094
+    result = search.interpolated_loads(dc, loads, fired)
+    assert result[0] == pytest.approx(dc[0] - 0.0087)
+    assert result[7] == pytest.approx(dc[7] - 0.0094)
+    assert result[4] == pytest.approx(dc[4] - 0.0091)
+
+
+def test_loads_need_a_span_between_the_fired_codes():
+    with pytest.raises(search.SearchError):
+        search.interpolated_loads([1.0] * 8, [0.99] * 8, (0, 7))

@@ -17,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS_DECK = ROOT / "benches" / "levels.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEARCH_FIRES = 4
+FIRED_CODES = (0, 7)  # the first two slots of the levels testbench, the ends of the range
 
 # wafer sort, where the code is searched and fused
 SORT_VDD = 1.08
@@ -67,11 +68,11 @@ def decide(passing):
     return (lo + hi) // 2, lo, hi
 
 
-def fire_source(body, fires):
-    """The deck with the pulses of Vfire past the first `fires` removed.
+def fire_source(body, fires, slots):
+    """The deck with Vfire firing `fires` pulses in each of its first `slots` code slots, and no others.
 
     A pulse of zero height still puts four breakpoints into the run, and each one restarts the time
-    step, so the unused pulses cost about as much as the used ones.
+    step, so the deck's repeated source is replaced by one that holds only the pulses that fire.
     """
     start = [n for n, line in enumerate(body) if re.match(r"\s*vfire\s", line, re.I)]
     if len(start) != 1:
@@ -80,12 +81,33 @@ def fire_source(body, fires):
     while end < len(body) and body[end].lstrip().startswith("+"):
         end += 1
     text = " ".join(line.lstrip().lstrip("+") for line in body[start[0]:end])
-    pulse = re.compile(r"(\S+n) 0 (\S+n) \{vdd\*\(fires>=(\d+)\)\} (\S+n) \{vdd\*\(fires>=\d+\)\} (\S+n) 0 ")
-    numbers = [int(match[3]) for match in pulse.finditer(text)]
-    if numbers != list(range(1, len(numbers) + 1)) or len(numbers) < fires:
-        raise SearchError(f"Vfire in {LEVELS_DECK.relative_to(ROOT)} does not hold pulses 1 to {fires} in order")
-    text = pulse.sub(lambda match: match[0] if int(match[3]) <= fires else "", text)
-    return body[:start[0]] + [text] + body[end:]
+    pulse = re.compile(r"(\S+)n 0 (\S+)n \{vdd\*\(fires>=(\d+)\)\} (\S+)n \{vdd\*\(fires>=\d+\)\} (\S+)n 0 ")
+    found = list(pulse.finditer(text))
+    repeat = re.search(r"\s(\S+)n 0\)\s*r=0\s+td=(\S+)n\s*$", text)
+    if [int(match[3]) for match in found] != list(range(1, len(found) + 1)) or len(found) < fires or not repeat:
+        raise SearchError(f"Vfire in {LEVELS_DECK.relative_to(ROOT)} is not a repeated slot of pulses 1 to {fires}")
+    slot, delay = float(repeat[1]), float(repeat[2])
+    points = ["0 0"]
+    for number in range(slots):
+        shift = delay + number * slot
+        for match in found[:fires]:
+            rise, top, fall, low = (float(match[i]) + shift for i in (1, 2, 4, 5))
+            points.append(f"{rise:g}n 0 {top:g}n {{vdd}} {fall:g}n {{vdd}} {low:g}n 0")
+    return body[:start[0]] + ["Vfire fire 0 pwl(" + " ".join(points) + ")"] + body[end:]
+
+
+def interpolated_loads(dc_levels, loads, fired):
+    """Loaded levels at every code from those measured at the fired codes.
+
+    The droop is the charge that the word lines take from the capacitor, which grows with the level,
+    so it is interpolated linearly in the DC level between the fired codes.
+    """
+    low, high = sorted(fired, key=lambda code: dc_levels[code])
+    span = dc_levels[high] - dc_levels[low]
+    if span <= 0:
+        raise SearchError("the fired codes give no span of DC level to interpolate over")
+    droop_low, droop_high = dc_levels[low] - loads[low], dc_levels[high] - loads[high]
+    return [level - (droop_low + (level - dc_levels[low]) / span * (droop_high - droop_low)) for level in dc_levels]
 
 
 def levels(folder, header, netlist, vdd=None, temp=None):
@@ -95,20 +117,21 @@ def levels(folder, header, netlist, vdd=None, temp=None):
     head = characterise.header_lines(header, vdd, temp)
     body = [line for line in LEVELS_DECK.read_text().splitlines()[1:]
             if not re.match(r"\s*\.include\s+\S*cells/", line, re.I)]
-    # Four pulses reach the steady droop, because the capacitor recovers within a period; the levels
-    # testbench prints the fourth and the tenth pulse's levels side by side.
+    # Fire four pulses at the two end codes only. Four pulses reach the steady droop, because the
+    # capacitor recovers within a period, and the codes between are interpolated.
     fires = [n for n, line in enumerate(body) if re.match(r"\s*\.param\s+fires\s*=", line, re.I)]
     if len(fires) != 1:
         raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must set the parameter fires once")
     body[fires[0]] = f".param fires={SEARCH_FIRES}"
-    body = fire_source(body, SEARCH_FIRES)
+    body = fire_source(body, SEARCH_FIRES, len(FIRED_CODES))
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     deck = ["* word-line levels for the trim search"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"'] + body
     log = characterise.run_log(folder, "levels", deck)
     names = [f"vwl_dc{code}" for code in characterise.CODES] + [f"vwl_load{code}" for code in characterise.CODES]
     found = measure.printed_values(log, names)
-    return ([found[f"vwl_dc{code}"] for code in characterise.CODES],
-            [found[f"vwl_load{code}"] for code in characterise.CODES])
+    dc_levels = [found[f"vwl_dc{code}"] for code in characterise.CODES]
+    loads = [found[f"vwl_load{code}"] for code in characterise.CODES]
+    return dc_levels, interpolated_loads(dc_levels, loads, FIRED_CODES)
 
 
 def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
