@@ -102,3 +102,21 @@ alone, and each is listed with the run that checks it.
      - The search fails a code only at zero margin for the weakest cell (z = 3). The 40 mV limits apply
        only in the read_snm and write_margin rows, at the returned code.
      - The read_snm and write_margin rows.
+   * - R4
+     - A fresh-clone CI run took 2,933 s of wall time and 247 CPU-minutes on 8 cores, the
+       checkerboard alone 1,876 to 2,134 CPU-seconds a corner. On a 2-core CI machine the run
+       passes the 120-minute limit.
+     - Nothing lands on a 2-core CI machine
+     - Trapezoidal integration at the kit's tolerances (a quarter fewer iterations than gear), a
+       2.5 ns maximum time step, a levels run of the trim search that fires only the two end codes,
+       and sense enable from a sense replica, which ends a read early.
+     - The CPU and wall time printed by ``.ci/run`` and recorded in the README, and the checker's
+       ``cpu_s`` at every corner. The solver study is in doc/notes.
+   * - R6
+     - In the 64-cycle checkerboard at reltol 1e-3, abstol 1e-10 A and vntol 10 uV the idle cells of
+       twelve rows flip in one 141 ps step with their word lines off, and 384 of 512 bits read right.
+     - A solver artefact that can corrupt any testbench that holds state
+     - No testbench that holds state uses a relaxed abstol. The whole-macro testbenches run at the
+       kit's tolerances, trapezoidal first and gear where it stops.
+     - The checkerboard rows at every corner over the full 64 cycles, and the corrected note on the
+       relaxed tolerance in doc/notes.

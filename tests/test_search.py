@@ -116,3 +116,21 @@ def test_loads_between_the_fired_codes_follow_the_droop_line(fired):
 def test_loads_need_a_span_between_the_fired_codes():
     with pytest.raises(search.SearchError):
         search.interpolated_loads([1.0] * 8, [0.99] * 8, (0, 7))
+
+
+def test_sigmas_between_the_simulated_codes_are_interpolated():
+    nan = float("nan")
+    found = [characterise.Margins(code, 1.0, 0.99, 0.2, nan, 0.2, nan) for code in range(8)]
+    for code, snm_sigma, wtp_sigma in ((0, 0.014, 0.017), (4, 0.016, 0.021), (7, 0.010, 0.018)):
+        found[code] = characterise.Margins(code, 1.0, 0.99, 0.2, snm_sigma, 0.2, wtp_sigma)
+    result = characterise.interpolated_sigmas(found)
+    assert result[2].snm_sigma == pytest.approx(0.015) and result[2].wtp_sigma == pytest.approx(0.019)
+    assert result[5].snm_sigma == pytest.approx(0.014) and result[6].wtp_sigma == pytest.approx(0.018 + 0.003 / 3)
+    assert result[4].snm_sigma == 0.016
+
+
+def test_sigmas_need_every_simulated_code():
+    nan = float("nan")
+    found = [characterise.Margins(code, 1.0, 0.99, 0.2, 0.01 if code in (0, 7) else nan, 0.2, 0.01) for code in range(8)]
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.interpolated_sigmas(found)

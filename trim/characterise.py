@@ -11,6 +11,7 @@ from trim import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = range(8)
+SIGMA_CODES = (0, 4, 7)  # the mismatch sensitivities are simulated here and interpolated between
 TERMS = ("delvto", "factuo", "dw", "dl")
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 VTC_STEPS = 600
@@ -261,7 +262,7 @@ def characterise(folder, header, netlist, levels, vdd=None, temp=None):
     vectors = []
     for code in CODES:
         lines.append(f"Vdc{code} wdc{code} 0 {dc_levels[code]:.6f}")
-        for tag, _ in halves:
+        for tag, _ in halves if code in SIGMA_CODES else halves[:1]:
             lines.append(f"Xr{code}_{tag} x r{code}_{tag} vdd wdc{code} vdd 0 trim_half_{tag}")
             vectors.append(f"r{code}_{tag}")
     step = supply / VTC_STEPS
@@ -273,7 +274,7 @@ def characterise(folder, header, netlist, levels, vdd=None, temp=None):
     for code in CODES:
         lines.append(f"Vload{code} wld{code} 0 {load_levels[code]:.6f}")
         for side in ("own", "other"):
-            for tag, _ in halves:
+            for tag, _ in halves if code in SIGMA_CODES else halves[:1]:
                 if side == "other" and tag == "nom":
                     continue
                 name = f"{code}_{side}_{tag}"
@@ -286,7 +287,27 @@ def characterise(folder, header, netlist, levels, vdd=None, temp=None):
     points = RAMP_POINTS + round((FOLD_TOP - FOLD_BOTTOM) / FOLD_STEP)
     write = run(folder, "write", lines + control(f"dc Vramp 0 {points} 1", vectors, "write.data"))
     write = {name: values[RAMP_POINTS:] for name, values in write.items()}
-    return [margins(code, read, write, halves, dc_levels[code], load_levels[code]) for code in CODES]
+    found = [margins(code, read, write, halves if code in SIGMA_CODES else halves[:1], dc_levels[code],
+                     load_levels[code]) for code in CODES]
+    return interpolated_sigmas(found)
+
+
+def interpolated_sigmas(found):
+    """Margins with the sigmas of the codes outside SIGMA_CODES interpolated linearly in the code.
+    The sensitivities change smoothly with the word-line level, by about 1 % a code."""
+    known = [row for row in found if row.code in SIGMA_CODES and math.isfinite(row.snm_sigma + row.wtp_sigma)]
+    if [row.code for row in known] != sorted(SIGMA_CODES):
+        raise CharacteriseError("the sensitivities are missing at a code of SIGMA_CODES")
+    result = []
+    for row in found:
+        if row.code not in SIGMA_CODES:
+            below = max((other for other in known if other.code < row.code), key=lambda other: other.code)
+            above = min((other for other in known if other.code > row.code), key=lambda other: other.code)
+            share = (row.code - below.code) / (above.code - below.code)
+            row = dataclasses.replace(row, snm_sigma=below.snm_sigma + share * (above.snm_sigma - below.snm_sigma),
+                                      wtp_sigma=below.wtp_sigma + share * (above.wtp_sigma - below.wtp_sigma))
+        result.append(row)
+    return result
 
 
 def column(data, name):
@@ -301,6 +322,8 @@ def margins(code, read, write, halves, dc_level, load_level):
     upper, lower = measure.lobes(sweep, nominal, nominal)
     snm = min(upper, lower)
     wtp = measure.fold_minimum(column(write, f"bl{code}_own_nom"))
+    if len(halves) == 1:
+        return Margins(code, dc_level, load_level, snm, math.nan, wtp, math.nan)
     snm_deltas, wtp_deltas = [], []
     for tag, _ in halves[1:]:
         shifted_upper, shifted_lower = measure.lobes(sweep, column(read, f"r{code}_{tag}"), nominal)
