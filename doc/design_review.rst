@@ -7,7 +7,8 @@ limit was eased. The last column names the test or run of this project that cove
 plainly that none does yet.
 
 A second reading of the plan and the specification added the cases S1 to S3. They were found by reading
-alone, and each is listed with the run that checks it.
+alone, and each is listed with the run that checks it. The review of the first cut added the
+findings whose IDs begin with R.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +103,16 @@ alone, and each is listed with the run that checks it.
      - The search fails a code only at zero margin for the weakest cell (z = 3). The 40 mV limits apply
        only in the read_snm and write_margin rows, at the returned code.
      - The read_snm and write_margin rows.
+   * - R5
+     - The first cut never fails a read at any corner (149 mV of SNM less three sigma at fs and
+       code 7), so every window is bounded by writes. The search returns code 5 at ss and sf, and the worst
+       margin after trim is 87 mV (write at sf, code 5), against 149 mV for a word line fixed at
+       code 7.
+     - The trim costs margin
+     - The cell is balanced toward writes: access device 0.36 µm, pull-down 0.35 µm, pull-up
+       0.15/0.16 µm. The search returns code 4 at every corner, and the worst margin after trim is
+       143 mV (write at sf). The pull-up stays short so that the search's write fold keeps its
+       minimum inside the sweep at ff.
+     - The margin table in the README, from ``signoff sim signoff/sram16x16.toml snm --corner X
+       --samples 0`` at commit b27c0e7 at each corner (schematic), and the rows read_snm,
+       write_margin, sort_read_snm and sort_write_margin.

@@ -78,13 +78,20 @@ are from that sign-off run, where the runs at the relaxed tolerance had stopped 
 at the kit's, and its figures at tt, ff and fs are from `signoff sim` of the checker testbench at
 commit 81e901b.
 
+The bitcell was re-balanced toward writes at commit b27c0e7 (see doc/notes). The rows of the cell
+alone (read_snm, write_margin, standby_leakage, sort_read_snm and sort_write_margin) were run again
+with the new cell by `signoff sim` at that commit, and their sources say so. The whole-macro rows
+(checkerboard, access_time, supply_current, replica_split and replica_pulse_ratio) still come from
+the first cut and have not been run with the new cell. Its access device is 1.5 times wider, so
+the replica bitline now falls faster.
+
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | schematic, `signoff sim` at 81e901b (2,328 s of CPU) |
 | checkerboard | at least 512 bits | 512 bits at every corner | tt, ss, ff, sf, fs | schematic; ss and sf from the sign-off run, tt, ff and fs from `signoff sim` at 81e901b |
 | access_time | at most 4.0 ns | 3.16 ns (sf 2.43 ns) | ss | schematic, sign-off run |
-| read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 211.8 mV (ff 214.3 mV) | fs | schematic, sign-off run |
-| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 79.9 mV (ss 116.5 mV) | sf | schematic, sign-off run |
+| read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 1,440 s, fs 1,341 s of CPU) |
+| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 136.7 mV (ss 152.3 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 1,676 s, ss 1,655 s of CPU) |
 | trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
 | trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | schematic, sign-off run |
 | supply_current | at most 400 uA | 204.9 uA | tt | schematic, sign-off run |
@@ -92,22 +99,48 @@ commit 81e901b.
 | model_agreement | at most 15 % | not built | every corner | open |
 | logic_bench, logic_reset | 0 | not built | none | open |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
-| standby_leakage (stretch) | at most 1.5 nA | 3.71 nA, missed | ff | schematic, sign-off run |
+| standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | schematic, `signoff sim` at b27c0e7 (28.6 s of CPU) |
 | access_time_stretch (stretch) | at most 3.0 ns | 3.16 ns, missed | ss | schematic, sign-off run |
 
-The project adds rows of its own, from the same sign-off run:
+The project adds rows of its own:
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt |
-| replica_split | at least 100 mV | 1,040.6 mV (ss 1,044.4 mV) | sf |
-| replica_pulse_ratio | at most 0.6 | 0.561 (ss 0.536) | sf |
-| sort_read_snm, from the search's sigma | at least 40 mV | 198.4 mV (ff 201.8 mV) | fs |
-| sort_write_margin, from the search's sigma | at least 40 mV | 87.0 mV (ss 121.6 mV) | sf |
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt | schematic, sign-off run |
+| replica_split | at least 100 mV | 1,040.6 mV (ss 1,044.4 mV) | sf | schematic, sign-off run, first-cut cell |
+| replica_pulse_ratio | at most 0.6 | 0.561 (ss 0.536) | sf | schematic, sign-off run, first-cut cell |
+| sort_read_snm, from the search's sigma | at least 40 mV | 143.6 mV (fs 146.6 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 70.0 s, fs 72.2 s of CPU) |
+| sort_write_margin, from the search's sigma | at least 40 mV | 142.8 mV (ss 157.8 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 70.1 s, ss 75.7 s of CPU) |
 
-The trim search returned code 4 at tt, ff and fs (window 0 to 7) and code 5 at ss (window 2 to 7)
-and sf (window 3 to 7). At sort (1.08 V, 25 C) it returned code 4 for the ff and fs processes and
-code 5 for ss and sf.
+At sort (1.08 V, 25 C) the search returned code 4 for every process.
+
+### Bitcell margins after trim
+
+The table gives, at each corner and code, the read margin (SNM less three sigma) and the write
+margin (write trip point less three sigma) in mV, as the trim search computes them with the kit's
+mismatch switched off and its sigmas taken from the sensitivities. The margin after trim is taken
+at the code that the search returns (in bold). It is the read margin at ff and fs, the write margin
+at ss and sf, and the smaller of the two at tt.
+
+| Corner | Counts | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Window | Code | After trim |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | read and write | 281 / 111 | 263 / 153 | 245 / 195 | 227 / 237 | **209 / 280** | 191 / 322 | 174 / 365 | 156 / 408 | 0 to 7 | 4 | 209 mV |
+| ss | write | 305 / 2 | 288 / 40 | 271 / 79 | 254 / 118 | **238 / 158** | 221 / 198 | 205 / 238 | 188 / 278 | 0 to 7 | 4 | 158 mV |
+| ff | read | 219 / 233 | 200 / 278 | 182 / 324 | 163 / 370 | **144 / 416** | 125 / 464 | 106 / 511 | 86 / 560 | 0 to 7 | 4 | 144 mV |
+| sf | write | 310 / -10 | 294 / 28 | 277 / 66 | 260 / 104 | **244 / 143** | 227 / 182 | 211 / 221 | 195 / 260 | 1 to 7 | 4 | 143 mV |
+| fs | read | 222 / 246 | 204 / 291 | 185 / 337 | 166 / 383 | **147 / 430** | 127 / 477 | 108 / 525 | 89 / 573 | 0 to 7 | 4 | 147 mV |
+
+Worst corner after trim: 143 mV at sf, code 4. Best fixed code: 4, worst corner 143 mV at sf.
+
+Generated by `scripts/margin_table.py` from `signoff sim signoff/sram16x16.toml snm --corner X --samples 0` at commit b27c0e7, one run a corner (schematic).
+
+The search returns code 4 at every corner, and the worst margin after trim is 143 mV (write at sf).
+A word line fixed at code 4 would give the same 143 mV at these five corners, so with this cell the
+trim buys no margin at the corners themselves. For the first cut (commit 2e1ecaa, the same command
+and script) the worst margin after trim was 87 mV (write at sf, code 5), and the best fixed code was
+7, with 149 mV (read at fs). The read margin falls by only about 19 mV a code while the write margin
+rises by about 39 mV, so a window clipped by reads would leave little read margin at its middle
+code, and the cell is sized so that reads pass at every code.
 
 ## Building and testing
 
