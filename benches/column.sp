@@ -40,7 +40,7 @@ XCWBLB blb 0 cparasitic c=8f
 * column periphery
 XIO bl blb pre_n wen d vdd 0 col_io
 XSA bl blb sae q vdd 0 sense_amp
-XREP rwl stress pre_n rbl_done vdd 0 replica
+XREP rwl stress pre_n rbl_done sense_done vdd 0 replica
 
 * next-stage loads
 XLQ qload q vdd 0 sg13g2_inv_1

@@ -23,15 +23,22 @@ class BenchError(RuntimeError):
 
 @dataclasses.dataclass
 class Cycle:
+    """One clock period. A cycle may first hold CLK low for wait_ns, with TRIM set to code and STRESS
+    to stress (None keeps them) at the start of that wait."""
+
     ce: int = 0
     we: int = 0
     address: int = 0
     data: int = 0
+    code: int = None
+    stress: int = None
+    wait_ns: float = 0.0
 
 
 @dataclasses.dataclass
 class Program:
-    """Cycles at 50 MHz after a settle with CLK low. Cycle n's rising edge is at settle_ns + n * PERIOD_NS."""
+    """Cycles at 50 MHz after a settle with CLK low. Cycle n's rising edge is at settle_ns + n * PERIOD_NS,
+    later by the waits of cycles 0 to n."""
 
     cycles: list
     settle_ns: float = 40.0
@@ -40,11 +47,11 @@ class Program:
     initial: dict = dataclasses.field(default_factory=dict)  # word: data held at power-up; other words hold 0
 
     def edge_ns(self, n):
-        return self.settle_ns + n * PERIOD_NS
+        return self.settle_ns + n * PERIOD_NS + sum(cycle.wait_ns for cycle in self.cycles[:n + 1])
 
     @property
     def stop_ns(self):
-        return self.edge_ns(len(self.cycles))
+        return self.settle_ns + len(self.cycles) * PERIOD_NS + sum(cycle.wait_ns for cycle in self.cycles)
 
 
 def checkerboard(word, inverted=False):
@@ -61,6 +68,13 @@ def levels(program):
     for n, cycle in enumerate(program.cycles):
         edge = program.edge_ns(n)
         waves["clk"] += [(edge, 1), (edge + PERIOD_NS / 2, 0)]
+        # change TRIM and STRESS with CE low, at the start of the wait
+        modes = {f"trim{bit}": (cycle.code >> bit) & 1 for bit in range(3)} if cycle.code is not None else {}
+        if cycle.stress is not None:
+            modes["stress"] = cycle.stress
+        for name, value in modes.items():
+            if waves[name][-1][1] != value:
+                waves[name].append((edge - PERIOD_NS / 2 - cycle.wait_ns, value))
         # inputs change half a period ahead of the edge that samples them
         change = edge - PERIOD_NS / 2
         values = {"ce": cycle.ce, "we": cycle.we}
@@ -83,8 +97,9 @@ def pwl(changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def stimulus(program):
-    """Sources and kit buffers for every input, kit loads on every output, and the two supplies."""
+def stimulus(program, kept=None):
+    """Sources and kit buffers for every input, kit loads on every output, and the two supplies.
+    kept lists the (word, bit) cells in the array, all of them when None."""
     lines = ["* supplies: the macro alone on vdd_macro, drivers and loads on vdd_io",
              "Vmacro vdd_macro 0 {vdd}", "Vio vdd_io 0 {vdd}"]
     for name, changes in levels(program).items():
@@ -100,8 +115,9 @@ def stimulus(program):
     for word in range(WORDS):
         data = program.initial.get(word, 0)
         nodes = [f"v(xdut.xarray.xc{word}_{bit}.q)={{{(data >> bit) & 1}*vdd}} v(xdut.xarray.xc{word}_{bit}.qb)={{{1 - ((data >> bit) & 1)}*vdd}}"
-                   for bit in range(BITS)]
-        lines.append(".ic " + " ".join(nodes))
+                 for bit in range(BITS) if kept is None or (word, bit) in kept]
+        if nodes:
+            lines.append(".ic " + " ".join(nodes))
     return lines
 
 
@@ -111,16 +127,54 @@ def stimulus(program):
 TOLERANCES = [".option reltol=1e-3 abstol=1e-10 vntol=1e-5", ".option reltol=1e-4 abstol=1e-12 vntol=1e-6"]
 
 
-def deck(program, measures, saves, title, step_ps=1000, tolerance=TOLERANCES[0]):
+# Gate load of one column's sense amplifier and col_io on sae, pre_n and wen, in fF, from the
+# charge that a 0-to-VDD ramp draws at ss and ff (9.8 and 10.9, 3.3 and 3.8, 2.7 and 2.6 fF).
+COLUMN_LOAD_FF = {"sae": 10.3, "pre_n": 3.5, "wen": 2.6}
+
+
+def reduced_top(kept, columns):
+    """The macro's top level with an array of the kept (word, bit) cells only and the periphery of
+    the listed columns. Every word line and bitline keeps its wire load, every block present is the
+    whole transistor netlist, and the gate load of the absent columns' periphery on sae, pre_n and
+    wen is put back as the kit's wire-load capacitor."""
+    array = []
+    for line in (ROOT / "cells" / "sram_array.sp").read_text().splitlines():
+        cell = re.match(r"XC(\d+)_(\d+)\s", line)
+        if cell and (int(cell[1]), int(cell[2])) not in kept:
+            continue
+        array.append(line)
+    source = (ROOT / "cells" / "sram16x16.sp").read_text().splitlines()
+    top = []
+    for line in source:
+        if re.match(r"\s*\.include\s+sram_array\.sp", line, re.I):
+            continue
+        column = re.match(r"X(?:IO|SA)(\d+)\s", line)
+        if column and int(column[1]) not in columns:
+            continue
+        top.append(line)
+    if len(top) != len(source) - 1 - 2 * (BITS - len(columns)):
+        raise BenchError("cells/sram16x16.sp no longer matches the reduced top level")
+    absent = BITS - len(columns)
+    loads = [f"XLOAD_{net} {net} vss cparasitic c={absent * farads:.1f}f" for net, farads in COLUMN_LOAD_FF.items()]
+    return array + top[:-1] + loads + top[-1:]
+
+
+def deck(program, measures, saves, title, step_ps=1000, tolerance=TOLERANCES[0], kept=None, columns=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this bench through signoff")
-    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "cells" / "sram16x16.sp"}"']
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
+    if kept is None:
+        lines.append(f'.include "{ROOT / "cells" / "sram16x16.sp"}"')
+    else:
+        lines += reduced_top(kept, columns)
     lines.append(tolerance)
-    lines += stimulus(program)
-    # Start the access-pulse latch idle; without this the operating point fails at ss and -40 C.
-    lines.append(".nodeset v(xdut.xctrl.act)=0")
+    lines += stimulus(program, kept)
+    # Start the access-pulse latch and its set and sense-enable gates idle; without this the
+    # operating point fails at ss and -40 C.
+    lines.append(".nodeset v(xdut.xctrl.act)=0 v(xdut.xctrl.act_n)={vdd} v(xdut.xctrl.pulse)=0 v(xdut.xctrl.armed)={vdd} "
+                 "v(xdut.xctrl.fired)=0 v(xdut.xctrl.sae_n)={vdd} v(xdut.xctrl.rst_n)={vdd}")
     lines.append(".save " + " ".join(saves))
     lines.append(f".tran {step_ps}p {program.stop_ns:.3f}n")
     lines += measures
@@ -143,11 +197,11 @@ def run(text, name, folder=None):
     return log
 
 
-def simulate(program, measures, saves, title, name, tolerances=TOLERANCES):
+def simulate(program, measures, saves, title, name, tolerances=TOLERANCES, kept=None, columns=None):
     """Run the program at the first tolerance that ngspice completes; return the log."""
     for tolerance in tolerances:
         try:
-            return run(deck(program, measures, saves, title, tolerance=tolerance), name)
+            return run(deck(program, measures, saves, title, tolerance=tolerance, kept=kept, columns=columns), name)
         except BenchError as error:
             if "timestep too small" not in str(error).lower() or tolerance == tolerances[-1]:
                 raise

@@ -39,13 +39,13 @@ XI3 xb q vdd vss ctrl_inv wn=0.50u wp=1.00u $ drives the decoder or one column's
 .ends ctrl_latch
 
 .subckt ctrl clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ rbl_done aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ rbl_done sense_done aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + wlen pre_n wen sae vdd vss
 
 * clock buffer
 XCK1 clk ckb vdd vss ctrl_inv wn=0.60u wp=1.20u $ one kit buffer's load on the CLK pin
-XCK2 ckb ck vdd vss ctrl_inv wn=1.50u wp=3.00u $ drives 22 latches, the edge pulse and the sense-enable hold
-XCK3 ck ckb2 vdd vss ctrl_inv wn=1.50u wp=3.00u $ drives the 22 latches' inverted clock
+XCK2 ckb ck vdd vss ctrl_inv wn=1.50u wp=3.00u $ drives 22 latches and the set gate
+XCK3 ck ckb2 vdd vss ctrl_inv wn=1.50u wp=3.00u $ drives the 22 latches' inverted clock and the re-arm gate
 
 * input latches
 XLCE ce ce_q ck ckb2 vdd vss ctrl_latch
@@ -71,30 +71,30 @@ XLD13 d13 dq13 ck ckb2 vdd vss ctrl_latch
 XLD14 d14 dq14 ck ckb2 vdd vss ctrl_latch
 XLD15 d15 dq15 ck ckb2 vdd vss ctrl_latch
 
-* rising-edge pulse, five inverters wide
-XE1 ck e1 vdd vss ctrl_inv
-XE2 e1 e2 vdd vss ctrl_inv
-XE3 e2 e3 vdd vss ctrl_inv
-XE4 e3 e4 vdd vss ctrl_inv
-XE5 e4 e5 vdd vss ctrl_inv
-XSET ck e5 ce_q set_n vdd vss ctrl_nand3
+* Set the pulse latch until its buffered output has risen. set_n is released through armed,
+* which falls only once act_n is low, and act_n low holds the latch by itself, so no load on
+* act or late CE can end the set before the latch has regenerated.
+XSET ck ce_q armed set_n vdd vss ctrl_nand3
+XARM pulse fired armed vdd vss ctrl_nor2
+XFIRE armed ckb2 fired vdd vss ctrl_nor2
 
-* access pulse latch, reset by the replica
-XRST rbl_done rst_n vdd vss ctrl_inv
+* access pulse latch, reset by the write replica or by sense enable
+XRST rbl_done sae rst_n vdd vss ctrl_nor2
 XACT set_n act_n act vdd vss ctrl_nand2
-XACTN act rst_n act_n vdd vss ctrl_nand2
+XACTN act rst_n act_n vdd vss ctrl_nand2 wn=1.00u wp=1.00u $ drives the pulse buffer at a fan-out of about three
+XPULSE act_n pulse vdd vss ctrl_inv wn=1.50u wp=3.00u $ buffered copy of act for its five loads and 15 um of wire
 
 * word-line enable
-XW1 act wlen_n vdd vss ctrl_inv wn=0.60u wp=1.20u $ taper of three into the next stage
-XW2 wlen_n wlen vdd vss ctrl_inv wn=2.00u wp=4.00u $ eight predecoder gates, the replica driver and 20 um of wire
+XW1 pulse wlen_n vdd vss ctrl_inv wn=1.00u wp=2.00u $ taper of three into the next stage
+XW2 wlen_n wlen vdd vss ctrl_inv wn=3.00u wp=6.00u $ eight predecoder gates, the replica driver and 20 um of wire
 
 * write enable
-XWE1 act we_q wen_n vdd vss ctrl_nand2 wn=1.00u wp=1.00u $ taper into the write-enable driver
+XWE1 pulse we_q wen_n vdd vss ctrl_nand2 wn=1.00u wp=1.00u $ taper into the write-enable driver
 XWE2 wen_n wen vdd vss ctrl_inv wn=2.00u wp=4.00u $ 32 write-driver gates and 40 um of wire
 
 * Precharge stays off for ten inverter delays after the pulse, so the word line is low and the
 * sense amplifiers are cut off before the bitlines are pulled up again.
-XD1 act p1 vdd vss ctrl_inv
+XD1 pulse p1 vdd vss ctrl_inv
 XD2 p1 p2 vdd vss ctrl_inv
 XD3 p2 p3 vdd vss ctrl_inv
 XD4 p3 p4 vdd vss ctrl_inv
@@ -104,16 +104,70 @@ XD7 p6 p7 vdd vss ctrl_inv
 XD8 p7 p8 vdd vss ctrl_inv
 XD9 p8 p9 vdd vss ctrl_inv
 XD10 p9 p10 vdd vss ctrl_inv
-XPRE act p10 pre_nn vdd vss ctrl_nor2 wn=0.60u wp=2.40u $ series PMOS pair at four times the NMOS
+XPRE pulse p10 pre_nn vdd vss ctrl_nor2 wn=0.60u wp=2.40u $ series PMOS pair at four times the NMOS
 XPB1 pre_nn pre_x vdd vss ctrl_inv wn=0.60u wp=1.20u $ taper of about three
 XPB2 pre_x pre_y vdd vss ctrl_inv wn=1.50u wp=3.00u $ taper of about three
 XPB3 pre_y pre_n vdd vss ctrl_inv wn=4.00u wp=8.00u $ 48 precharge gates, the replica precharge and 40 um of wire
 
-* sense enable, set by the replica in a read, cleared when CLK falls
+* Sense enable follows the sense replica in a read, through two gates only. It also ends the
+* read's pulse through rst_n, and it stays high until the precharge has restored the sense
+* replica, about twenty gate delays later, long after the sense amplifiers have latched Q.
 XRD we_q rd vdd vss ctrl_inv
-XSS rbl_done rd sae_set_n vdd vss ctrl_nand2
-XSL sae_set_n sae_hold sae_l vdd vss ctrl_nand2
-XSH sae_l ck sae_hold vdd vss ctrl_nand2
-XSB1 sae_l sae_x vdd vss ctrl_inv wn=1.00u wp=2.00u $ taper into the sense-enable driver
-XSB2 sae_x sae vdd vss ctrl_inv wn=3.00u wp=6.00u $ 16 sense amplifiers and 40 um of wire
+XSS sense_done rd sae_n vdd vss ctrl_nand2 wn=2.00u wp=2.00u $ drives the sense-enable driver at a fan-out of about four
+XSB sae_n sae vdd vss ctrl_inv wn=6.00u wp=12.00u $ 16 sense amplifiers, the reset gate and 40 um of wire
+
+* clock wires along the 22 latches
+XWCKB ckb vss cparasitic c=1f
+XWCK ck vss cparasitic c=10f
+XWCKB2 ckb2 vss cparasitic c=10f
+
+* address and data wires to the decoder and the columns
+XWAQ0 aq0 vss cparasitic c=2f
+XWAQ1 aq1 vss cparasitic c=2f
+XWAQ2 aq2 vss cparasitic c=2f
+XWAQ3 aq3 vss cparasitic c=2f
+XWDQ0 dq0 vss cparasitic c=8f
+XWDQ1 dq1 vss cparasitic c=8f
+XWDQ2 dq2 vss cparasitic c=8f
+XWDQ3 dq3 vss cparasitic c=8f
+XWDQ4 dq4 vss cparasitic c=8f
+XWDQ5 dq5 vss cparasitic c=8f
+XWDQ6 dq6 vss cparasitic c=8f
+XWDQ7 dq7 vss cparasitic c=8f
+XWDQ8 dq8 vss cparasitic c=8f
+XWDQ9 dq9 vss cparasitic c=8f
+XWDQ10 dq10 vss cparasitic c=8f
+XWDQ11 dq11 vss cparasitic c=8f
+XWDQ12 dq12 vss cparasitic c=8f
+XWDQ13 dq13 vss cparasitic c=8f
+XWDQ14 dq14 vss cparasitic c=8f
+XWDQ15 dq15 vss cparasitic c=8f
+
+* pulse and control wires
+XWCEQ ce_q vss cparasitic c=2f
+XWWEQ we_q vss cparasitic c=2f
+XWSET set_n vss cparasitic c=1f
+XWARM armed vss cparasitic c=1f
+XWFIRE fired vss cparasitic c=1f
+XWRST rst_n vss cparasitic c=1f
+XWACT act vss cparasitic c=1f
+XWACTN act_n vss cparasitic c=1f
+XWPULSE pulse vss cparasitic c=3f
+XWWLENN wlen_n vss cparasitic c=1f
+XWWENN wen_n vss cparasitic c=1f
+XWP1 p1 vss cparasitic c=1f
+XWP2 p2 vss cparasitic c=1f
+XWP3 p3 vss cparasitic c=1f
+XWP4 p4 vss cparasitic c=1f
+XWP5 p5 vss cparasitic c=1f
+XWP6 p6 vss cparasitic c=1f
+XWP7 p7 vss cparasitic c=1f
+XWP8 p8 vss cparasitic c=1f
+XWP9 p9 vss cparasitic c=1f
+XWP10 p10 vss cparasitic c=1f
+XWPRENN pre_nn vss cparasitic c=1f
+XWPREX pre_x vss cparasitic c=1f
+XWPREY pre_y vss cparasitic c=2f
+XWRD rd vss cparasitic c=1f
+XWSAEN sae_n vss cparasitic c=2f
 .ends ctrl

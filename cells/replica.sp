@@ -1,6 +1,11 @@
-* replica bitline
+* replica bitlines
 .include sram_cell.sp
-.subckt replica rwl stress pre_n rbl_done vdd vss
+.include col_io.sp
+.include sense_amp.sp
+.subckt replica rwl stress pre_n rbl_done sense_done vdd vss
+
+* write replica
+
 
 * active cells
 XA1 vdd ra1 rbl rwl vdd vss sram_half
@@ -35,4 +40,36 @@ XC1 rbl vss cap_cmim w=6u l=6u $ makes the discharge long against the fixed loop
 XMPP rbl pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ same strength as the bitline precharge
 XMPD rbl_done rbl vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ threshold skewed high, above the level where idle stress cells start to fight
 XMND rbl_done rbl vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak pull-down keeps the threshold high
+
+* Sense replica, a copy of a data column with eight cells on its word line. It falls eight
+* times as fast as a read bitline, so its detector fires early in the read while the cells still
+* set the time, at every corner and code.
+XSA1 vdd sa1 sbl rwl vdd vss sram_half
+XSA2 vdd sa2 sbl rwl vdd vss sram_half
+XSA3 vdd sa3 sbl rwl vdd vss sram_half
+XSA4 vdd sa4 sbl rwl vdd vss sram_half
+XSA5 vdd sa5 sbl rwl vdd vss sram_half
+XSA6 vdd sa6 sbl rwl vdd vss sram_half
+XSA7 vdd sa7 sbl rwl vdd vss sram_half
+XSA8 vdd sa8 sbl rwl vdd vss sram_half
+
+* idle rows of the sense column
+XSD1 vss sd1 sbl vss vdd vss sram_half
+XSD2 vss sd2 sbl vss vdd vss sram_half
+XSD3 vss sd3 sbl vss vdd vss sram_half
+XSD4 vss sd4 sbl vss vdd vss sram_half
+XSD5 vss sd5 sbl vss vdd vss sram_half
+XSD6 vss sd6 sbl vss vdd vss sram_half
+XSD7 vss sd7 sbl vss vdd vss sram_half
+XSD8 vss sd8 sbl vss vdd vss sram_half
+
+* column periphery and wire of a data column
+XSIO sbl sblb pre_n vss vss vdd vss col_io
+XSSA sbl sblb vss sq vdd vss sense_amp
+XCWS sbl vss cparasitic c=5.12f $ 25.6 um of bitline, as in the array
+XCWSB sblb vss cparasitic c=5.12f $ 25.6 um of bitline, as in the array
+
+* sense detector
+XMPS sense_done sbl vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ threshold near half of VDD, drives the set gate and 20 um of wire
+XMNS sense_done sbl vss vss sg13_lv_nmos w=0.6u l=0.13u $ threshold near half of VDD
 .ends replica

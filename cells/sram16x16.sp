@@ -6,7 +6,7 @@
 
 * control
 XCTRL clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ rbl_done aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ rbl_done sense_done aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + wlen pre_n wen sae vdd vss ctrl
 
 * row decoder and word-line bank
@@ -54,11 +54,13 @@ XSA14 bl14 blb14 sae q14 vdd vss sense_amp
 XSA15 bl15 blb15 sae q15 vdd vss sense_amp
 
 * replica timing
-XREP rwl stress pre_n rbl_done vdd vss replica
+XREP rwl stress pre_n rbl_done sense_done vdd vss replica
 
 * control wires across the 16 columns
 XWPRE pre_n vss cparasitic c=8f $ 40 um across the columns
 XWWEN wen vss cparasitic c=8f $ 40 um across the columns
 XWSAE sae vss cparasitic c=8f $ 40 um across the columns
 XWWLEN wlen vss cparasitic c=4f $ 20 um to the predecoder and the bank
+XWRBL rbl_done vss cparasitic c=4f $ 20 um from the replica to the control
+XWSDONE sense_done vss cparasitic c=4f $ 20 um from the replica to the control
 .ends sram16x16

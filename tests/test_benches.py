@@ -1,6 +1,7 @@
 """Measurement code of the whole-macro testbenches."""
 
 import pathlib
+import re
 
 import pytest
 
@@ -100,17 +101,91 @@ def test_power_known_resistor(tmp_path):
     assert power.supply_ua(macro.values(log, {"i_macro"})) == pytest.approx(1200, rel=0.01)
 
 
-@pytest.mark.parametrize("first, second", [(0.30, 0.12), (0.12, 0.30)])
-def test_replica_takes_the_smaller_split(first, second):
-    found = {"pulse_2": 1e-9, "pulse_3": 1.2e-9, "bl_2": 1.2, "blb_2": 1.2 - first, "bl_3": 1.2 - second, "blb_3": 1.2}
-    pulse, split = replica.figures(found)
-    assert pulse == pytest.approx(1.2)
-    assert split == pytest.approx(min(first, second) * 1e3)
+def replica_found(splits, pulses=(2.0e-9, 1.0e-9), flips=(0.25e-9, 0.30e-9)):
+    """Measures of the replica testbench for the given signed splits in volts, one per read."""
+    found = {}
+    for (name, _, _, stored), split in zip(replica.READS, splits):
+        found[f"bl_{name}"] = 1.08 if stored else 1.08 - split
+        found[f"blb_{name}"] = 1.08 - split if stored else 1.08
+        found[f"sae_{name}"] = 1.5e-9
+    for (name, _), pulse, flip in zip(replica.WRITES, pulses, flips):
+        found[f"pulse_{name}"] = pulse
+        found[f"flip_{name}"] = flip
+    return found
+
+
+# code_one, code_zero, lo_one, lo_zero, hi_zero, hi_one
+SPLITS = [0.20, 0.18, 0.13, 0.12, 0.33, 0.35]
+
+
+def test_replica_figures_known_answer():
+    figures = replica.figures(replica_found(SPLITS))
+    assert figures["split_code_mv"] == pytest.approx(180)
+    assert figures["split_lo_mv"] == pytest.approx(120)
+    assert figures["split_hi_mv"] == pytest.approx(350)
+    assert figures["split_mv"] == pytest.approx(120) and figures["split_max_mv"] == pytest.approx(350)
+    assert figures["pulse_ns"] == pytest.approx(2.0) and figures["pulse_stress_ns"] == pytest.approx(1.0)
+    assert figures["pulse_ratio"] == pytest.approx(0.5)
+    assert figures["t_flip_ns"] == pytest.approx(0.25) and figures["t_flip_stress_ns"] == pytest.approx(0.30)
+    assert figures["flip_ratio"] == pytest.approx(8.0)
+    assert figures["sae_ns"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.35), (0.35, 0.12)])
+def test_replica_takes_the_smallest_and_largest_split(first, second):
+    figures = replica.figures(replica_found([0.20, 0.18, first, 0.15, 0.30, second]))
+    assert figures["split_mv"] == pytest.approx(120)
+    assert figures["split_max_mv"] == pytest.approx(350)
 
 
 def test_replica_split_of_the_wrong_sign_is_negative():
-    found = {"pulse_2": 1e-9, "pulse_3": 1e-9, "bl_2": 1.0, "blb_2": 1.2, "bl_3": 1.0, "blb_3": 1.2}
-    assert replica.figures(found)[1] == pytest.approx(-200)
+    splits = list(SPLITS)
+    splits[1] = -0.15
+    assert replica.figures(replica_found(splits))["split_mv"] == pytest.approx(-150)
+
+
+def test_replica_missing_measure_fails():
+    found = replica_found(SPLITS)
+    del found["blb_lo_one"]
+    with pytest.raises(macro.BenchError):
+        replica.figures(found)
+
+
+@pytest.mark.parametrize("pulses", [(-1e-9, 1e-9), (2e-9, 15e-9)])
+def test_replica_rejects_a_pulse_outside_the_clock_high_phase(pulses):
+    with pytest.raises(macro.BenchError):
+        replica.figures(replica_found(SPLITS, pulses=pulses))
+
+
+def test_replica_program_edges_follow_the_waits():
+    program = replica.program(4, 1, 6)
+    assert program.edge_ns(0) == pytest.approx(40.0)
+    assert program.edge_ns(2) == pytest.approx(40.0 + 2 * 20.0 + replica.STRESS_WAIT_NS)
+    assert program.edge_ns(4) == pytest.approx(40.0 + 4 * 20.0 + replica.STRESS_WAIT_NS + 2 * replica.CODE_WAIT_NS)
+    waves = macro.levels(program)
+    lo_change = program.edge_ns(3) - 10.0 - replica.CODE_WAIT_NS
+    hi_change = program.edge_ns(4) - 10.0 - replica.CODE_WAIT_NS
+    # code 4 at the start, 1 from the start of the wait before cycle 3, 6 before cycle 4
+    assert waves["trim0"] == [(0.0, 0), (lo_change, 1), (hi_change, 0)]
+    assert waves["trim1"] == [(0.0, 0), (hi_change, 1)]
+    assert waves["trim2"] == [(0.0, 1), (lo_change, 0), (hi_change, 1)]
+    assert waves["stress"] == [(0.0, 0), (program.edge_ns(2) - 10.0 - replica.STRESS_WAIT_NS, 1), (lo_change, 0)]
+    assert waves["clk"][1] == (40.0, 1)
+    assert program.stop_ns == pytest.approx(program.edge_ns(4) + 20.0)
+
+
+def test_reduced_top_keeps_only_the_listed_cells_and_columns():
+    lines = macro.reduced_top(replica.KEPT, replica.COLUMNS)
+    cells = [line for line in lines if re.match(r"XC\d+_\d+ ", line)]
+    assert len(cells) == 2 * 16 + 2 * 14
+    assert any(line.startswith("XC3_15 ") for line in cells) and not any(line.startswith("XC3_13 ") for line in cells)
+    assert sum(bool(re.match(r"XWW\d+ ", line)) for line in lines) == 16
+    assert [line.split()[0] for line in lines if re.match(r"X(IO|SA)\d+ ", line)] == ["XIO14", "XIO15", "XSA14", "XSA15"]
+    assert "XLOAD_sae sae vss cparasitic c=144.2f" in lines
+    assert lines[-1].startswith(".ends") and not any("sram_array.sp" in line for line in lines)
+    ics = " ".join(line for line in macro.stimulus(replica.program(4, 1, 6), replica.KEPT) if line.startswith(".ic"))
+    assert "xc3_15.q" in ics and "xc3_13.q" not in ics
+    assert "v(xdut.xarray.xc15_15.q)={1*vdd}" in ics and "v(xdut.xarray.xc15_14.q)={0*vdd}" in ics
 
 
 def test_leak_per_bit():
