@@ -45,12 +45,15 @@ class Program:
     code: int = 7
     stress: int = 0
     initial: dict = dataclasses.field(default_factory=dict)  # word: data held at power-up; other words hold 0
+    tail_ns: float = None  # stop this long after the last edge instead of a period after it
 
     def edge_ns(self, n):
         return self.settle_ns + n * PERIOD_NS + sum(cycle.wait_ns for cycle in self.cycles[:n + 1])
 
     @property
     def stop_ns(self):
+        if self.tail_ns is not None:
+            return self.edge_ns(len(self.cycles) - 1) + self.tail_ns
         return self.settle_ns + len(self.cycles) * PERIOD_NS + sum(cycle.wait_ns for cycle in self.cycles)
 
 
@@ -97,15 +100,16 @@ def pwl(changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def stimulus(program, kept=None):
+def stimulus(program, kept=None, columns=None):
     """Sources and kit buffers for every input, kit loads on every output, and the two supplies.
-    kept lists the (word, bit) cells in the array, all of them when None."""
+    kept lists the (word, bit) cells in the array and columns the bits with their periphery, all
+    of them when None."""
     lines = ["* supplies: the macro alone on vdd_macro, drivers and loads on vdd_io",
              "Vmacro vdd_macro 0 {vdd}", "Vio vdd_io 0 {vdd}"]
     for name, changes in levels(program).items():
         lines.append(f"Vs_{name} s_{name} 0 {pwl(changes)}")
         lines.append(f"Xb_{name} {name} s_{name} vdd_io 0 sg13g2_buf_1")
-    for bit in range(BITS):
+    for bit in columns or range(BITS):
         lines.append(f"Xl_q{bit} qn{bit} q{bit} vdd_io 0 sg13g2_inv_1")
         lines.append(f"Cl_q{bit} q{bit} 0 10f")
     pins = " ".join(INPUTS[:23]) + " " + " ".join(f"q{bit}" for bit in range(BITS)) + " trim0 trim1 trim2 stress"
@@ -170,7 +174,7 @@ def deck(program, measures, saves, title, step_ps=1000, tolerance=TOLERANCES[0],
     else:
         lines += reduced_top(kept, columns)
     lines.append(tolerance)
-    lines += stimulus(program, kept)
+    lines += stimulus(program, kept, columns)
     # Start the access-pulse latch and its set and sense-enable gates idle; without this the
     # operating point fails at ss and -40 C.
     lines.append(".nodeset v(xdut.xctrl.act)=0 v(xdut.xctrl.act_n)={vdd} v(xdut.xctrl.pulse)=0 v(xdut.xctrl.armed)={vdd} "

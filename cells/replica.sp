@@ -4,10 +4,7 @@
 .include sense_amp.sp
 .subckt replica rwl stress pre_n rbl_done sense_done vdd vss
 
-* write replica
-
-
-* active cells
+* write replica, active cells
 XA1 vdd ra1 rbl rwl vdd vss sram_half
 XA2 vdd ra2 rbl rwl vdd vss sram_half
 
@@ -34,7 +31,7 @@ XD8 vss rd8 rbl vss vdd vss sram_half
 
 * wire and extra load
 XCW1 rbl vss cparasitic c=8f $ 16 rows of bitline wire, as on a data column
-XC1 rbl vss cap_cmim w=6u l=6u $ makes the discharge long against the fixed loop delay, so the stress pulse stays under 0.6 of normal at ss and sf
+XC1 rbl vss cap_cmim w=9u l=9u $ makes the discharge long against the fixed loop delay, so the stress pulse stays under 0.6 of normal at sort on every process
 
 * precharge and detector
 XMPP rbl pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ same strength as the bitline precharge

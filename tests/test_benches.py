@@ -157,6 +157,15 @@ def test_replica_rejects_a_pulse_outside_the_clock_high_phase(pulses):
         replica.figures(replica_found(SPLITS, pulses=pulses))
 
 
+def test_replica_write_figures_alone():
+    found = {"pulse_normal": 3.0e-9, "pulse_stress": 1.5e-9, "flip_normal": 0.2e-9, "flip_stress": 0.3e-9}
+    figures = replica.write_figures(found)
+    assert figures["pulse_ratio"] == pytest.approx(0.5) and figures["flip_ratio"] == pytest.approx(15.0)
+    del found["flip_stress"]
+    with pytest.raises(macro.BenchError):
+        replica.write_figures(found)
+
+
 def test_replica_program_edges_follow_the_waits():
     program = replica.program(4, 1, 6)
     assert program.edge_ns(0) == pytest.approx(40.0)
@@ -171,13 +180,15 @@ def test_replica_program_edges_follow_the_waits():
     assert waves["trim2"] == [(0.0, 1), (lo_change, 0), (hi_change, 1)]
     assert waves["stress"] == [(0.0, 0), (program.edge_ns(2) - 10.0 - replica.STRESS_WAIT_NS, 1), (lo_change, 0)]
     assert waves["clk"][1] == (40.0, 1)
-    assert program.stop_ns == pytest.approx(program.edge_ns(4) + 20.0)
+    assert program.stop_ns == pytest.approx(program.edge_ns(4) + replica.READ_TAIL_NS)
+    writes = replica.writes_program(4)
+    assert writes.stop_ns == pytest.approx(40.0 + 20.0 + replica.STRESS_WAIT_NS + replica.WRITE_TAIL_NS)
 
 
 def test_reduced_top_keeps_only_the_listed_cells_and_columns():
     lines = macro.reduced_top(replica.KEPT, replica.COLUMNS)
     cells = [line for line in lines if re.match(r"XC\d+_\d+ ", line)]
-    assert len(cells) == 2 * 16 + 2 * 14
+    assert len(cells) == 2 * 16 + 14
     assert any(line.startswith("XC3_15 ") for line in cells) and not any(line.startswith("XC3_13 ") for line in cells)
     assert sum(bool(re.match(r"XWW\d+ ", line)) for line in lines) == 16
     assert [line.split()[0] for line in lines if re.match(r"X(IO|SA)\d+ ", line)] == ["XIO14", "XIO15", "XSA14", "XSA15"]

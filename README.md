@@ -25,9 +25,10 @@ it as a pin.
                +--------^---------+        |     BL, BLB x16|
  CLK, CE, WE   +--------+---------+  +-----v------------+   +-v--------------------+
  STRESS ------>| ctrl             |<-| replica          |   | col_io x16           |
- D[15:0] ----->| input latches,   |  | 2 cells, 8 more  |   | sense_amp x16        |--> Q[15:0]
-               | access pulse     |  | in STRESS        |   |                      |
-               +------------------+  +------------------+   +----------------------+
+ D[15:0] ----->| input latches,   |  | write: 2 cells,  |   | sense_amp x16        |--> Q[15:0]
+               | access pulse     |  | 8 more in STRESS |   |                      |
+               +------------------+  | sense: 8 cells   |   +----------------------+
+                                     +------------------+
 ```
 
 ## Pins
@@ -42,18 +43,31 @@ it as a pin.
 | D[15:0] | input | Write data, sampled at the rising edge |
 | Q[15:0] | output | Read data, held until the next read |
 | TRIM[2:0] | input | Fused word-line code. The level rises with the code, and code 7 is VDD |
-| STRESS | input | Test mode in which eight more replica cells shorten the access pulse |
+| STRESS | input | Test mode in which eight more replica cells shorten the write pulse |
 
 ## Operation
 
 The inputs are held by latches that are transparent while CLK is low and close at its rising
-edge, so the sampled values are kept while CLK is high. At the rising edge a self-timed access
-pulse starts. Precharge is released, the addressed word line and the replica word line rise to
-VWL, and in a write the write drivers pull one bitline of each column low. Two replica cells
-discharge the replica bitline, and its detector ends the pulse. In a read the sense amplifiers are
-then cut off from the bitlines and fired, and Q follows. Precharge returns once the word line is
-low. CLK must stay high for at least the access time (4 ns), because the latches open again when
-CLK falls.
+edge, so the sampled values are kept while CLK is high. At the rising edge the access-pulse latch
+is set. Its set input is released only once the latch has regenerated, so a late CE or extra load
+on the latch cannot leave a runt pulse. Precharge is released, and the addressed word line and the
+replica word line rise to VWL.
+
+In a read, the replica word line also drives the sense replica, a copy of a data column in which
+eight cells discharge the bitline at once. Its detector fires early in the read, and two gates
+later sense enable rises. Because the replica word line and the sense replica share the trimmed
+level and the cells of the array, the timing follows the code and the corner. The sense
+amplifiers are cut off from the bitlines and resolve, Q follows, and sense enable also ends the
+word line. The split at sense enable is held between 100 and 400 mV at every corner and at every
+code of the trim window, so the bitlines no longer swing rail to rail in a read.
+
+In a write, the write drivers pull one bitline of each column low. The write replica, two cells on
+a heavily loaded bitline, ends the pulse once the cells have had well over 1.6 times the time they
+need to flip. In STRESS, eight more cells join the write replica and shorten the write pulse to
+at most 0.6 of its normal width.
+
+Precharge returns ten gate delays after the word line falls. CLK must stay high for at least the
+access time (4 ns), because the latches open again when CLK falls.
 
 TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
 must wait 10 cycles (200 ns) before the next access, so that VWL settles. Stored data is kept
