@@ -7,7 +7,7 @@
 .param code=7
 .param vwl={vdd*(23+code)/30}
 .param tper=20n tr=100p tpre=0.5n tloop=0.3n
-.param trbl=2.7n trbls=2.7n
+.param trbl=6n trbls=6n
 .param tpw={trbl+tloop} tpws={trbls+tloop}
 .param c0=3n c1={c0+tper} c2={c0+2*tper} c3={c0+3*tper}
 
@@ -139,8 +139,8 @@ set split_min = 1e9
 
 foreach code 7 0
   alterparam code = $code
-  alterparam trbl = 2.7n
-  alterparam trbls = 2.7n
+  alterparam trbl = 6n
+  alterparam trbls = 6n
   reset
 
   * time the replica with long pulses

@@ -9,6 +9,10 @@ plainly that none does yet.
 A second reading of the plan and the specification added the cases S1 to S3. They were found by reading
 alone, and each is listed with the run that checks it.
 
+A review of the first cut added R1 to R3, which concern the access control and the self-timing. The
+figures in their rows come from the schematic, in `signoff sim` runs of commit ef57547 unless a row
+names another run.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 12 24 24
@@ -102,3 +106,35 @@ alone, and each is listed with the run that checks it.
      - The search fails a code only at zero margin for the weakest cell (z = 3). The 40 mV limits apply
        only in the read_snm and write_margin rows, at the returned code.
      - The read_snm and write_margin rows.
+   * - R1
+     - At fs the access-pulse latch was set by a five-inverter pulse of about 147 ps, and act_n crossed
+       half of VDD after the set input had returned. With 2 fF more on act (3 fF at ff) the latch fell
+       back, the word line saw a runt of about 110 ps, and sense enable never fired. The ctrl testbench
+       with 5 fF added on act, run by hand with the first-cut ctrl at fs, gives no word-line enable
+       pulse at all.
+     - Drops an access
+     - The set input is released through a gate that waits for the buffered copy of act, so the latch
+       holds before its set ends. act drives only the latch, a buffer drives the five loads, and every
+       net of ctrl carries an estimated wire load.
+     - Row ctrl_set_margin (ctrl testbench, 5 fF added on act, at least 50 ps, every corner):
+       239, 384, 172, 304 and 213 ps at tt, ss, ff, sf and fs.
+   * - R2
+     - Sense enable came four gates after the detector that ends the write pulse. At ss the split at
+       sense enable was 1,044 mV and the access 3.16 ns, over the 3.0 ns stretch row, and every read
+       swung its bitlines rail to rail.
+     - Costs access time and margin
+     - A sense replica (a copy of a data column with eight cells on the replica word line) fires sense
+       enable two gates after its detector, and sense enable ends the read's pulse. Writes keep the
+       write replica.
+     - Rows replica_split (at least 100 mV) and replica_split_max (at most 400 mV) at every corner, over
+       the searched code and both edge codes of the window: 145 to 296 mV at ss (codes 0 to 7) and
+       152 to 246 mV at sf (codes 1 to 7), with SPLITS_FAST. Row replica_flip_ratio (at least 1.6) at
+       ss and sf: 27.5 and 25.0. Row access_time at ss: 2.01 ns, inside the 3.0 ns of the stretch row.
+   * - R3
+     - STRESS is used at sort (1.08 V, 25 C), where the stress pulse ratio was 0.580 for tt and 0.610
+       for ff, but the ratio was judged only at ss and sf.
+     - Weak screen at sort
+     - The write replica's bitline load was raised from a 6 by 6 um to a 9 by 9 um MIM capacitor, so
+       its discharge outweighs the fixed loop delay, and the ratio is taken on the write pulse.
+     - Row replica_pulse_ratio_sort (at most 0.6, at 1.08 V and 25 C on every process), from the
+       replica_writes testbench: 0.506, 0.478, 0.530, 0.484 and 0.528 for tt, ss, ff, sf and fs. Row replica_pulse_ratio at ss and sf: 0.460 and 0.467.

@@ -96,7 +96,7 @@ commit 81e901b.
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | schematic, `signoff sim` at 81e901b (2,328 s of CPU) |
 | checkerboard | at least 512 bits | 512 bits at every corner | tt, ss, ff, sf, fs | schematic; ss and sf from the sign-off run, tt, ff and fs from `signoff sim` at 81e901b |
-| access_time | at most 4.0 ns | 3.16 ns (sf 2.43 ns) | ss | schematic, sign-off run |
+| access_time | at most 4.0 ns | 2.01 ns | ss | schematic, `signoff sim` at ef57547 (sf not run) |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 211.8 mV (ff 214.3 mV) | fs | schematic, sign-off run |
 | write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 79.9 mV (ss 116.5 mV) | sf | schematic, sign-off run |
 | trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
@@ -107,17 +107,27 @@ commit 81e901b.
 | logic_bench, logic_reset | 0 | not built | none | open |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
 | standby_leakage (stretch) | at most 1.5 nA | 3.71 nA, missed | ff | schematic, sign-off run |
-| access_time_stretch (stretch) | at most 3.0 ns | 3.16 ns, missed | ss | schematic, sign-off run |
+| access_time_stretch (stretch) | at most 3.0 ns | 2.01 ns | ss | schematic, `signoff sim` at ef57547 |
 
 The project adds rows of its own, from the same sign-off run:
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt |
-| replica_split | at least 100 mV | 1,040.6 mV (ss 1,044.4 mV) | sf |
-| replica_pulse_ratio | at most 0.6 | 0.561 (ss 0.536) | sf |
 | sort_read_snm, from the search's sigma | at least 40 mV | 198.4 mV (ff 201.8 mV) | fs |
 | sort_write_margin, from the search's sigma | at least 40 mV | 87.0 mV (ss 121.6 mV) | sf |
+
+The timing rows come from `signoff sim` runs of commit ef57547 (schematic). The split is taken
+at the searched code and at both edge codes of the window.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| replica_split | at least 100 mV | 145 mV (sf 152 mV) | every corner; ss and sf run |
+| replica_split_max | at most 400 mV | 296 mV (sf 246 mV) | every corner; ss and sf run |
+| replica_pulse_ratio | at most 0.6 | 0.460 (sf 0.467) | ss, sf |
+| replica_pulse_ratio_sort | at most 0.6 | 0.530 (tt 0.506, ss 0.478, sf 0.484, fs 0.528) | ff at 1.08 V, 25 C |
+| replica_flip_ratio | at least 1.6 | 27.5 (sf 25.0) | ss, sf |
+| ctrl_set_margin | at least 50 ps | 172 ps (tt 239, ss 384, sf 304, fs 213 ps) | ff |
 
 The trim search returned code 4 at tt, ff and fs (window 0 to 7) and code 5 at ss (window 2 to 7)
 and sf (window 3 to 7). At sort (1.08 V, 25 C) it returned code 4 for the ff and fs processes and

@@ -10,4 +10,10 @@ The testbenches now start the latch idle with `.nodeset v(xdut.xctrl.act)=0` (wh
 same node in the control testbench. The circuit is unchanged, since a real power-up also ends with
 the pulse latch cleared by the replica.
 
+The replica testbench's reduced deck with the new set gate and sense-enable path stopped the same
+way at ss (first `signoff sim` of the new replica testbench at ss, before the nodesets were added),
+after gmin and source stepping. The whole-macro testbenches now also start act_n, pulse, armed,
+fired, sae_n and rst_n at their idle levels, and the operating point then converges by gmin
+stepping.
+
 The figures in this note come from schematic simulations, in the testbench runs it names.
