@@ -159,7 +159,7 @@ def reduced_top(kept, columns):
     if len(top) != len(source) - 1 - 2 * (BITS - len(columns)):
         raise BenchError("cells/sram16x16.sp no longer matches the reduced top level")
     absent = BITS - len(columns)
-    loads = [f"XLOAD_{net} {net} vss cparasitic c={absent * farads:.1f}f" for net, farads in COLUMN_LOAD_FF.items()]
+    loads = [f"XLOAD_{net} {net} vss cparasitic c={absent * farads:.1f}f" for net, farads in COLUMN_LOAD_FF.items() if absent]
     return array + top[:-1] + loads + top[-1:]
 
 

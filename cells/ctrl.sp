@@ -114,7 +114,7 @@ XPB3 pre_y pre_n vdd vss ctrl_inv wn=4.00u wp=8.00u $ 48 precharge gates, the re
 * replica, about twenty gate delays later, long after the sense amplifiers have latched Q.
 XRD we_q rd vdd vss ctrl_inv
 XSS sense_done rd sae_n vdd vss ctrl_nand2 wn=2.00u wp=2.00u $ drives the sense-enable driver at a fan-out of about four
-XSB sae_n sae vdd vss ctrl_inv wn=6.00u wp=12.00u $ 16 sense amplifiers, the reset gate and 40 um of wire
+XSB sae_n sae vdd vss ctrl_inv wn=6.00u wp=18.00u $ 16 sense amplifiers, the reset gate and 40 um of wire; the wide PMOS keeps the split small at fs
 
 * clock wires along the 22 latches
 XWCKB ckb vss cparasitic c=1f

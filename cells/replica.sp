@@ -67,6 +67,6 @@ XCWS sbl vss cparasitic c=5.12f $ 25.6 um of bitline, as in the array
 XCWSB sblb vss cparasitic c=5.12f $ 25.6 um of bitline, as in the array
 
 * sense detector
-XMPS sense_done sbl vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ threshold near half of VDD, drives the set gate and 20 um of wire
-XMNS sense_done sbl vss vss sg13_lv_nmos w=0.6u l=0.13u $ threshold near half of VDD
+XMPS sense_done sbl vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ four times the NMOS, trips early and rises fast where PMOS is slow (fs)
+XMNS sense_done sbl vss vss sg13_lv_nmos w=0.6u l=0.13u $ pulls sense_done down once the precharge has restored sbl
 .ends replica
