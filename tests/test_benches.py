@@ -194,7 +194,9 @@ def test_reduced_top_keeps_only_the_listed_cells_and_columns():
     assert [line.split()[0] for line in lines if re.match(r"X(IO|SA)\d+ ", line)] == ["XIO14", "XIO15", "XSA14", "XSA15"]
     assert "XLOAD_sae sae vss cparasitic c=144.2f" in lines
     assert lines[-1].startswith(".ends") and not any("sram_array.sp" in line for line in lines)
-    ics = " ".join(line for line in macro.stimulus(replica.program(4, 1, 6), replica.KEPT) if line.startswith(".ic"))
+    stimulus = macro.stimulus(replica.program(4, 1, 6), replica.KEPT, replica.COLUMNS)
+    assert [line.split()[0] for line in stimulus if line.startswith("Xl_q")] == ["Xl_q14", "Xl_q15"]
+    ics = " ".join(line for line in stimulus if line.startswith(".ic"))
     assert "xc3_15.q" in ics and "xc3_13.q" not in ics
     assert "v(xdut.xarray.xc15_15.q)={1*vdd}" in ics and "v(xdut.xarray.xc15_14.q)={0*vdd}" in ics
 
