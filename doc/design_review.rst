@@ -10,7 +10,7 @@ A second reading of the plan and the specification added the cases S1 to S3. The
 alone, and each is listed with the run that checks it.
 
 A review of the first cut added R1 to R3, which concern the access control and the self-timing. The
-figures in their rows come from the schematic, in `signoff sim` runs of commit ef57547 unless a row
+figures in their rows come from the schematic, in `signoff sim` runs of commit aabe7e0 unless a row
 names another run.
 
 .. list-table::
@@ -127,9 +127,10 @@ names another run.
        enable two gates after its detector, and sense enable ends the read's pulse. Writes keep the
        write replica.
      - Rows replica_split (at least 100 mV) and replica_split_max (at most 400 mV) at every corner, over
-       the searched code and both edge codes of the window: 145 to 296 mV at ss (codes 0 to 7) and
-       152 to 246 mV at sf (codes 1 to 7), with SPLITS_FAST. Row replica_flip_ratio (at least 1.6) at
-       ss and sf: 27.5 and 25.0. Row access_time at ss: 2.01 ns, inside the 3.0 ns of the stretch row.
+       the searched code and both edge codes of the window (replica testbench): 170 to 287 mV at tt,
+       135 to 256 mV at ss, 197 to 306 mV at ff, 144 to 224 mV at sf and 210 to 345 mV at fs. Row
+       replica_flip_ratio (at least 1.6) at ss and sf: 27.6 and 25.0. Row access_time at ss: 1.99 ns,
+       inside the 3.0 ns of the stretch row.
    * - R3
      - STRESS is used at sort (1.08 V, 25 C), where the stress pulse ratio was 0.580 for tt and 0.610
        for ff, but the ratio was judged only at ss and sf.
@@ -137,4 +138,6 @@ names another run.
      - The write replica's bitline load was raised from a 6 by 6 um to a 9 by 9 um MIM capacitor, so
        its discharge outweighs the fixed loop delay, and the ratio is taken on the write pulse.
      - Row replica_pulse_ratio_sort (at most 0.6, at 1.08 V and 25 C on every process), from the
-       replica_writes testbench: 0.506, 0.478, 0.530, 0.484 and 0.528 for tt, ss, ff, sf and fs. Row replica_pulse_ratio at ss and sf: 0.460 and 0.467.
+       replica_writes testbench: 0.507 for tt and 0.531 for ff, and, in runs of commit ef57547 whose
+       write path is the same, 0.478 for ss, 0.484 for sf and 0.528 for fs. Row replica_pulse_ratio at
+       ss and sf: 0.460 and 0.467.

@@ -96,7 +96,7 @@ commit 81e901b.
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | schematic, `signoff sim` at 81e901b (2,328 s of CPU) |
 | checkerboard | at least 512 bits | 512 bits at every corner | tt, ss, ff, sf, fs | schematic; ss and sf from the sign-off run, tt, ff and fs from `signoff sim` at 81e901b |
-| access_time | at most 4.0 ns | 2.01 ns | ss | schematic, `signoff sim` at ef57547 (sf not run) |
+| access_time | at most 4.0 ns | 1.99 ns | ss | schematic, `signoff sim` at aabe7e0 (sf not run) |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 211.8 mV (ff 214.3 mV) | fs | schematic, sign-off run |
 | write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 79.9 mV (ss 116.5 mV) | sf | schematic, sign-off run |
 | trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
@@ -107,7 +107,7 @@ commit 81e901b.
 | logic_bench, logic_reset | 0 | not built | none | open |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
 | standby_leakage (stretch) | at most 1.5 nA | 3.71 nA, missed | ff | schematic, sign-off run |
-| access_time_stretch (stretch) | at most 3.0 ns | 2.01 ns | ss | schematic, `signoff sim` at ef57547 |
+| access_time_stretch (stretch) | at most 3.0 ns | 1.99 ns | ss | schematic, `signoff sim` at aabe7e0 |
 
 The project adds rows of its own, from the same sign-off run:
 
@@ -117,16 +117,17 @@ The project adds rows of its own, from the same sign-off run:
 | sort_read_snm, from the search's sigma | at least 40 mV | 198.4 mV (ff 201.8 mV) | fs |
 | sort_write_margin, from the search's sigma | at least 40 mV | 87.0 mV (ss 121.6 mV) | sf |
 
-The timing rows come from `signoff sim` runs of commit ef57547 (schematic). The split is taken
-at the searched code and at both edge codes of the window.
+The timing rows come from `signoff sim` runs of commit aabe7e0 (schematic), except the sort
+ratios for ss, sf and fs, which come from commit ef57547 with the same write path. The split is
+taken at the searched code and at both edge codes of the window, and the worst corner is named.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| replica_split | at least 100 mV | 145 mV (sf 152 mV) | every corner; ss and sf run |
-| replica_split_max | at most 400 mV | 296 mV (sf 246 mV) | every corner; ss and sf run |
-| replica_pulse_ratio | at most 0.6 | 0.460 (sf 0.467) | ss, sf |
-| replica_pulse_ratio_sort | at most 0.6 | 0.530 (tt 0.506, ss 0.478, sf 0.484, fs 0.528) | ff at 1.08 V, 25 C |
-| replica_flip_ratio | at least 1.6 | 27.5 (sf 25.0) | ss, sf |
+| replica_split | at least 100 mV | 135 mV (tt 170, ff 197, sf 144, fs 210 mV) | ss |
+| replica_split_max | at most 400 mV | 345 mV (tt 287, ss 256, ff 306, sf 224 mV) | fs |
+| replica_pulse_ratio | at most 0.6 | 0.467 (ss 0.460) | sf |
+| replica_pulse_ratio_sort | at most 0.6 | 0.531 (tt 0.507, ss 0.478, sf 0.484, fs 0.528) | ff at 1.08 V, 25 C |
+| replica_flip_ratio | at least 1.6 | 25.0 (ss 27.6) | sf |
 | ctrl_set_margin | at least 50 ps | 172 ps (tt 239, ss 384, sf 304, fs 213 ps) | ff |
 
 The trim search returned code 4 at tt, ff and fs (window 0 to 7) and code 5 at ss (window 2 to 7)

@@ -16,4 +16,5 @@ drives the five loads, and every net of ctrl carries an estimated wire load (cpa
 
 The ctrl testbench prints set_margin_ps, the time from act_n at half of VDD to set_n back at half
 of VDD, with the 5 fF on act. The row ctrl_set_margin holds it at 50 ps or more at every corner.
-The figures are in doc/design_review.rst (schematic).
+It gave 239, 384, 172, 304 and 213 ps at tt, ss, ff, sf and fs (`signoff sim` of the ctrl
+testbench at commit aabe7e0, schematic).

@@ -9,5 +9,7 @@ With the re-balanced bitcell, whose wider access device discharges the write rep
 with the buffered pulse latch, the writes alone at code 4 gave 0.606 at tt and 0.627 at ff at the
 sort condition (reduced replica deck run by hand, schematic). The write replica's MIM capacitor
 was enlarged from 6 by 6 um to 9 by 9 um. The normal write pulse is then 3.0 ns long at ss, still
-far inside the 10 ns for which CLK is high, and reads no longer wait for it. The figures after the
-change are in doc/design_review.rst (row R3, schematic).
+far inside the 10 ns for which CLK is high, and reads no longer wait for it. The replica_writes
+testbench then gives 0.507 for tt and 0.531 for ff at the sort condition (`signoff sim` at commit
+aabe7e0, schematic), and 0.478, 0.484 and 0.528 for ss, sf and fs (same testbench at commit
+ef57547, whose write path is the same).
