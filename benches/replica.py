@@ -16,6 +16,12 @@ ONE_ZERO, ZERO_ONE = 0x8000, 0x4000
 # its word line carries its 16 cells. The other columns keep their accessed cell only.
 KEPT = {(word, bit) for word in range(macro.WORDS) for bit in COLUMNS} | {(WORD, bit) for bit in range(macro.BITS)}
 
+# Reads keep the col_io and sense amplifier of every column, because a capacitor in place of the
+# other sense amplifiers slowed sense enable by 24 ps and raised the split by 15 to 45 mV at ss.
+# The writes alone keep only the two columns' periphery, the rest as its gate load, which moved
+# the write pulses by under 3 ps.
+READ_PERIPHERY = tuple(range(macro.BITS))
+
 # Only the kit's tolerances: the deck holds cells and latches.
 TOLERANCES = [macro.TOLERANCES[-1]]
 
@@ -125,13 +131,15 @@ def body():
     if writes_only:
         chosen = writes_program(result.code)
         lines = measures(chosen, [], WRITES_ONLY)
+        periphery = COLUMNS
     else:
         chosen = program(result.code, result.lo, result.hi)
         lines = measures(chosen)
+        periphery = READ_PERIPHERY
     saves = ["v(clk)", f"v(xdut.wl{WORD})", "v(xdut.sae)", f"v(xdut.xarray.xc{WORD}_15.q)"]
     saves += [f"v(xdut.{node}{column})" for column in COLUMNS for node in ("bl", "blb")]
     start = macro.cpu_seconds()
-    log = macro.simulate(chosen, lines, saves, "replica timing", "replica", tolerances=TOLERANCES, kept=KEPT, columns=COLUMNS)
+    log = macro.simulate(chosen, lines, saves, "replica timing", "replica", tolerances=TOLERANCES, kept=KEPT, columns=periphery)
     macro.report("sim_cpu_s", macro.cpu_seconds() - start)
     found = macro.values(log, {line.split()[2].lower() for line in lines})
     for name, value in (write_figures(found) if writes_only else figures(found)).items():

@@ -18,7 +18,7 @@ At commit aabe7e0 (`signoff sim`, schematic, on a shared machine) a run of the r
 took 144, 189, 142, 172 and 194 CPU-seconds at tt, ss, ff, sf and fs, of which the simulation took
 98 to 139 s and the trim search most of the rest. A run of replica_writes at the sort condition
 took 92 s for tt and 85 s for ff, with 46 and 49 s of simulation. The ten runs of a sign-off thus
-cost about 21 CPU-minutes, against the first cut's two runs of about 5 minutes each. A read cycle of the reduced deck takes about 25 s, because every access is
+cost about 23 CPU-minutes, against the first cut's two runs of about 5 minutes each. A read cycle of the reduced deck takes about 25 s, because every access is
 resolved in steps of about 15 ps from the clock edge to the end of the precharge, and the
 operating point with the cells started from .ic needs gmin stepping (about 20 s). Relaxing reltol
 to 1e-3 halved the iterations but flipped an idle cell (see the note on the relaxed tolerance), so
