@@ -38,9 +38,9 @@ XMPP rbl pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ same strength as the bitlin
 XMPD rbl_done rbl vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ threshold skewed high, above the level where idle stress cells start to fight
 XMND rbl_done rbl vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak pull-down keeps the threshold high
 
-* Sense replica, a copy of a data column with eight cells on its word line. It falls eight
-* times as fast as a read bitline, so its detector fires early in the read while the cells still
-* set the time, at every corner and code.
+* Sense replica, a copy of a data column with eight cells on the replica word line. Its bitline
+* falls eight times as fast as a read bitline, so the detector fires early in the read and its
+* time still follows the cells at every corner and code.
 XSA1 vdd sa1 sbl rwl vdd vss sram_half
 XSA2 vdd sa2 sbl rwl vdd vss sram_half
 XSA3 vdd sa3 sbl rwl vdd vss sram_half
@@ -60,9 +60,12 @@ XSD6 vss sd6 sbl vss vdd vss sram_half
 XSD7 vss sd7 sbl vss vdd vss sram_half
 XSD8 vss sd8 sbl vss vdd vss sram_half
 
-* column periphery and wire of a data column
+* Hold the sense amplifier's enable low, so that its open isolation devices load sbl as they
+* load a data bitline before sense enable.
 XSIO sbl sblb pre_n vss vss vdd vss col_io
 XSSA sbl sblb vss sq vdd vss sense_amp
+
+* bitline wire of a data column
 XCWS sbl vss cparasitic c=5.12f $ 25.6 um of bitline, as in the array
 XCWSB sblb vss cparasitic c=5.12f $ 25.6 um of bitline, as in the array
 

@@ -291,3 +291,10 @@ def test_simulate_gives_up_on_other_errors_and_at_the_last_tolerance(monkeypatch
     with pytest.raises(macro.BenchError):
         macro.simulate(access.program(5), [], ["v(clk)"], "title", "access")
     assert len(tried) == calls
+
+
+def test_replica_reads_keep_every_column_periphery():
+    lines = macro.reduced_top(replica.KEPT, replica.READ_PERIPHERY)
+    assert sum(bool(re.match(r"XSA\d+ ", line)) for line in lines) == macro.BITS
+    assert sum(bool(re.match(r"XIO\d+ ", line)) for line in lines) == macro.BITS
+    assert not any(line.startswith("XLOAD") for line in lines)

@@ -4,19 +4,23 @@ The replica testbench now runs at the five corners and its writes at the five so
 each run should cost about 90 CPU-seconds. The first cut simulated the whole macro twice (normal
 and STRESS) after a trim search, about 5 minutes a run.
 
-The testbench now builds a reduced deck: ctrl, row_decoder, wl_bank and replica whole, columns 14
-and 15 with their 16 cells, col_io and sense_amp, and the other 14 cells of word 15. The sense
-amplifiers and col_io of the other columns are left out, and their gate load on sae, pre_n and wen
-(10.3, 3.5 and 2.6 fF a column, from the charge of a ramp at ss and ff) is put back as the kit's
-wire-load capacitor. With the other columns' col_io in place (their sense amplifiers still stood
-for by the capacitor) the splits and pulses agreed within 2 mV and 2 ps (ss, code 4, reduced deck
-run by hand, schematic). The reduced deck was not compared with one that has all 16 real sense
-amplifiers. Both modes and three codes run in one
-ngspice run at the kit's tolerances, and the last cycle stops once it is measured.
+The testbench now builds a reduced deck: ctrl, row_decoder, wl_bank and replica whole, every
+column's col_io and sense_amp, columns 14 and 15 with their 16 cells, and the other 14 cells of
+word 15. Both modes and three codes run in one ngspice run at the kit's tolerances, and the last
+cycle stops once it is measured.
 
-At commit aabe7e0 (`signoff sim`, schematic, on a shared machine) a run of the replica testbench
-took 144, 189, 142, 172 and 194 CPU-seconds at tt, ss, ff, sf and fs, of which the simulation took
-98 to 139 s and the trim search most of the rest. A run of replica_writes at the sort condition
+A first version also left out the other columns' col_io and sense amplifiers and put back their
+gate load on sae, pre_n and wen (10.3, 3.5 and 2.6 fF a column, from the charge of a 0-to-VDD ramp
+at ss and ff) as the kit's wire-load capacitor. Against the same deck with every column's
+periphery (ss, code 4, run by hand, schematic), sense enable came 24 ps late and the split read
+135 instead of 120 mV at code 0 and 256 instead of 210 mV at code 7, while the write pulses agreed
+within 3 ps. The reads therefore keep every column's periphery, and only replica_writes, which
+takes the write pulses at the sort condition, uses the lighter deck.
+
+At commit aabe7e0, with the lighter deck for the reads as well (`signoff sim`, schematic, on a
+shared machine), a run of the replica testbench took 144, 189, 142, 172 and 194 CPU-seconds at tt,
+ss, ff, sf and fs, of which the simulation took 98 to 139 s and the trim search most of the rest.
+The full periphery adds about 60 s of simulation a run (117 against 181 s by hand at ss). A run of replica_writes at the sort condition
 took 92 s for tt and 85 s for ff, with 46 and 49 s of simulation. The ten runs of a sign-off thus
 cost about 23 CPU-minutes, against the first cut's two runs of about 5 minutes each. A read cycle of the reduced deck takes about 25 s, because every access is
 resolved in steps of about 15 ps from the clock edge to the end of the precharge, and the
