@@ -127,10 +127,10 @@ names another run.
        enable two gates after its detector, and sense enable ends the read's pulse. Writes keep the
        write replica.
      - Rows replica_split (at least 100 mV) and replica_split_max (at most 400 mV) at every corner, over
-       the searched code and both edge codes of the window (replica testbench): 170 to 287 mV at tt,
-       135 to 256 mV at ss, 197 to 306 mV at ff, 144 to 224 mV at sf and 210 to 345 mV at fs. Row
-       replica_flip_ratio (at least 1.6) at ss and sf: 27.6 and 25.0. Row access_time at ss: 1.99 ns,
-       inside the 3.0 ns of the stretch row.
+       the searched code and both edge codes of the window (replica testbench at commit 45021a4):
+       158 to 260 mV at tt, 120 to 210 mV at ss, 203 to 318 mV at ff, 130 to 191 mV at sf and 213 to
+       350 mV at fs. Row replica_flip_ratio (at least 1.6) at ss and sf: 27.4 and 24.9. Row
+       access_time at ss: 1.99 ns, inside the 3.0 ns of the stretch row.
    * - R3
      - STRESS is used at sort (1.08 V, 25 C), where the stress pulse ratio was 0.580 for tt and 0.610
        for ff, but the ratio was judged only at ss and sf.
@@ -140,4 +140,4 @@ names another run.
      - Row replica_pulse_ratio_sort (at most 0.6, at 1.08 V and 25 C on every process), from the
        replica_writes testbench: 0.507 for tt and 0.531 for ff, and, in runs of commit ef57547 whose
        write path is the same, 0.478 for ss, 0.484 for sf and 0.528 for fs. Row replica_pulse_ratio at
-       ss and sf: 0.460 and 0.467.
+       ss and sf: 0.460 and 0.465 (replica testbench at commit 45021a4).

@@ -117,17 +117,18 @@ The project adds rows of its own, from the same sign-off run:
 | sort_read_snm, from the search's sigma | at least 40 mV | 198.4 mV (ff 201.8 mV) | fs |
 | sort_write_margin, from the search's sigma | at least 40 mV | 87.0 mV (ss 121.6 mV) | sf |
 
-The timing rows come from `signoff sim` runs of commit aabe7e0 (schematic), except the sort
-ratios for ss, sf and fs, which come from commit ef57547 with the same write path. The split is
-taken at the searched code and at both edge codes of the window, and the worst corner is named.
+The timing rows come from `signoff sim` runs of commit aabe7e0 (schematic). The replica rows come
+from commit 45021a4, which changes only the testbench, and the sort ratios for ss, sf and fs from
+commit ef57547, with the same write path. The split is taken at the searched code and at both edge
+codes of the window, and the worst corner is named.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| replica_split | at least 100 mV | 135 mV (tt 170, ff 197, sf 144, fs 210 mV) | ss |
-| replica_split_max | at most 400 mV | 345 mV (tt 287, ss 256, ff 306, sf 224 mV) | fs |
-| replica_pulse_ratio | at most 0.6 | 0.467 (ss 0.460) | sf |
+| replica_split | at least 100 mV | 120 mV (tt 158, ff 203, sf 130, fs 213 mV) | ss |
+| replica_split_max | at most 400 mV | 350 mV (tt 260, ss 210, ff 318, sf 191 mV) | fs |
+| replica_pulse_ratio | at most 0.6 | 0.465 (ss 0.460) | sf |
 | replica_pulse_ratio_sort | at most 0.6 | 0.531 (tt 0.507, ss 0.478, sf 0.484, fs 0.528) | ff at 1.08 V, 25 C |
-| replica_flip_ratio | at least 1.6 | 25.0 (ss 27.6) | sf |
+| replica_flip_ratio | at least 1.6 | 24.9 (ss 27.4) | sf |
 | ctrl_set_margin | at least 50 ps | 172 ps (tt 239, ss 384, sf 304, fs 213 ps) | ff |
 
 The trim search returned code 4 at tt, ff and fs (window 0 to 7) and code 5 at ss (window 2 to 7)
