@@ -7,11 +7,11 @@ limit was eased. The last column names the test or run of this project that cove
 plainly that none does yet.
 
 A second reading of the plan and the specification added the cases S1 to S3. They were found by reading
-alone, and each is listed with the run that checks it.
+alone, and each is listed with the run that checks it. The review of the first cut added the
+findings whose IDs begin with R.
 
-A review of the first cut added R1 to R3, which concern the access control and the self-timing. The
-figures in their rows come from the schematic, in `signoff sim` runs of commit aabe7e0 unless a row
-names another run.
+The figures in the rows R1 to R3, which concern the access control and the self-timing, come from
+the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +141,16 @@ names another run.
        replica_writes testbench: 0.507 for tt and 0.531 for ff, and, in runs of commit ef57547 whose
        write path is the same, 0.478 for ss, 0.484 for sf and 0.528 for fs. Row replica_pulse_ratio at
        ss and sf: 0.460 and 0.465 (replica testbench at commit 45021a4).
+   * - R5
+     - The first cut never fails a read at any corner (149 mV of SNM less three sigma at fs and
+       code 7), so every window is bounded by writes. The search returns code 5 at ss and sf, and the worst
+       margin after trim is 87 mV (write at sf, code 5), against 149 mV for a word line fixed at
+       code 7.
+     - The trim costs margin
+     - The cell is balanced toward writes: access device 0.36 µm, pull-down 0.35 µm, pull-up
+       0.15/0.16 µm. The search returns code 4 at every corner, and the worst margin after trim is
+       143 mV (write at sf). The pull-up stays short so that the search's write fold keeps its
+       minimum inside the sweep at ff.
+     - The margin table in the README, from ``signoff sim signoff/sram16x16.toml snm --corner X
+       --samples 0`` at commit b27c0e7 at each corner (schematic), and the rows read_snm,
+       write_margin, sort_read_snm and sort_write_margin.
