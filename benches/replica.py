@@ -25,7 +25,9 @@ READ_PERIPHERY = tuple(range(macro.BITS))
 # Only the kit's tolerances: the deck holds cells and latches.
 TOLERANCES = [macro.TOLERANCES[-1]]
 
-CODE_WAIT_NS = 60.0
+# Wait t_settle (ten cycles) after a change of TRIM, as a user must, so that VWL has settled. STRESS
+# only switches the stress cells' inputs, so a shorter wait serves.
+CODE_WAIT_NS = 200.0
 STRESS_WAIT_NS = 20.0
 
 # The last cycle stops once its figures are taken: sense enable of a read, the end of a write.
