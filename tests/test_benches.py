@@ -298,3 +298,17 @@ def test_replica_reads_keep_every_column_periphery():
     assert sum(bool(re.match(r"XSA\d+ ", line)) for line in lines) == macro.BITS
     assert sum(bool(re.match(r"XIO\d+ ", line)) for line in lines) == macro.BITS
     assert not any(line.startswith("XLOAD") for line in lines)
+
+
+def test_access_runs_at_the_kit_tolerance_alone(monkeypatch):
+    tried = []
+
+    def fake_run(text, name, folder=None):
+        tried.append(next(line for line in text.split("\n") if line.startswith(".option")))
+        return "t_read1 = 1.5e-09\nt_read0 = 1.6e-09\n"
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(macro, "run", fake_run)
+    macro.simulate(access.program(5), [], ["v(clk)"], "title", "access", tolerances=access.TOLERANCES)
+    assert tried == [macro.TOLERANCES[-1]] and "abstol=1e-12" in tried[0]
