@@ -8,9 +8,8 @@ second pattern, read them back), wrote and read both words correctly. The same t
 stopped the runs at ss and sf on their time step. The cause inside the long run was not found.
 
 The checker testbench now runs at the kit's tolerances (reltol 1e-4, abstol 1 pA, vntol 1 uV) alone.
-The shorter testbenches keep the relaxed tolerance first. The access and replica testbenches fail
-outright when a read goes wrong (no Q edge, or a split of the wrong sign), and the access time at
-the two tolerances differs by under 2 %. The power testbench measures current only and does not
-see a wrong read.
+So do the access and replica testbenches, after the relaxed tolerance also failed a read at sf
+(see the note on the access testbench). The power testbench keeps the relaxed tolerance first. It
+measures current only and does not see a wrong read.
 
 The figures in this note come from schematic simulations, in the testbench runs it names.
