@@ -1,6 +1,6 @@
 # Access testbench read nothing at sf at the relaxed tolerance
 
-With the new self-timing the access testbench at sf (commit dd0d726, `signoff sim`, schematic)
+With the new self-timing the access testbench at sf (commit da946f0, `signoff sim`, schematic)
 stopped with both of its measures failed: Q of bit 15 neither rose in the read of 0xFFFF nor fell
 in the read of 0x0000 that followed. The testbench ran at reltol 1e-3, abstol 1e-10 A and vntol
 10 uV, and it repeats a run at the kit's tolerances only when ngspice stops on its time step, so
