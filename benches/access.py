@@ -26,7 +26,6 @@ def program(code, stress=0):
 
 RISE_CYCLE, FALL_CYCLE = 3, 4
 
-
 def measures(program):
     lines = []
     for name, cycle, edge_word in (("t_read1", RISE_CYCLE, "rise"), ("t_read0", FALL_CYCLE, "fall")):

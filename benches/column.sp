@@ -7,7 +7,7 @@
 .param code=7
 .param vwl={vdd*(23+code)/30}
 .param tper=20n tr=100p tpre=0.5n tloop=0.3n
-.param trbl=2.7n trbls=2.7n
+.param trbl=6n trbls=6n
 .param tpw={trbl+tloop} tpws={trbls+tloop}
 .param c0=3n c1={c0+tper} c2={c0+2*tper} c3={c0+3*tper}
 
@@ -40,7 +40,7 @@ XCWBLB blb 0 cparasitic c=8f
 * column periphery
 XIO bl blb pre_n wen d vdd 0 col_io
 XSA bl blb sae q vdd 0 sense_amp
-XREP rwl stress pre_n rbl_done vdd 0 replica
+XREP rwl stress pre_n rbl_done sense_done vdd 0 replica
 
 * next-stage loads
 XLQ qload q vdd 0 sg13g2_inv_1
@@ -139,8 +139,8 @@ set split_min = 1e9
 
 foreach code 7 0
   alterparam code = $code
-  alterparam trbl = 2.7n
-  alterparam trbls = 2.7n
+  alterparam trbl = 6n
+  alterparam trbls = 6n
   reset
 
   * time the replica with long pulses

@@ -22,19 +22,16 @@ def other_code(code, lo, hi):
 
 
 def program(code, lo, hi):
-    def idle(clock=0, **change):
-        return macro.Cycle(clock=clock, **change)
-
     cycles = [
         macro.Cycle(ce=1, we=1, address=FIRST, data=FIRST_DATA),
         macro.Cycle(ce=1, we=0, address=FIRST),
         macro.Cycle(ce=1, we=1, address=SECOND, data=SECOND_DATA),
     ]
-    # move TRIM away for five cycles, then back for the full ten, CLK held low except for a run of
-    # CE-low cycles in which STRESS is toggled
-    cycles += [idle(code=other_code(code, lo, hi))] + [idle() for _ in range(4)]
-    cycles += [idle(code=code)] + [idle() for _ in range(6)]
-    cycles += [idle(clock=1, stress=1), idle(clock=1, stress=0), idle(clock=1)]
+    # move TRIM away for 100 ns, then back for the full 200 ns with CLK held low, and end with a run
+    # of CE-low cycles in which STRESS is toggled
+    cycles += [macro.Cycle(code=other_code(code, lo, hi), wait_ns=80.0)]
+    cycles += [macro.Cycle(code=code, wait_ns=120.0)]
+    cycles += [macro.Cycle(stress=1), macro.Cycle(stress=0), macro.Cycle()]
     cycles += [macro.Cycle(ce=1, we=0, address=SECOND), macro.Cycle(ce=1, we=0, address=FIRST)]
     return macro.Program(cycles, settle_ns=RAMP_NS + SETTLE_NS, code=code, power_up_ns=RAMP_NS)
 

@@ -25,9 +25,10 @@ it as a pin.
                +--------^---------+        |     BL, BLB x16|
  CLK, CE, WE   +--------+---------+  +-----v------------+   +-v--------------------+
  STRESS ------>| ctrl             |<-| replica          |   | col_io x16           |
- D[15:0] ----->| input latches,   |  | 2 cells, 8 more  |   | sense_amp x16        |--> Q[15:0]
-               | access pulse     |  | in STRESS        |   |                      |
-               +------------------+  +------------------+   +----------------------+
+ D[15:0] ----->| input latches,   |  | write: 2 cells,  |   | sense_amp x16        |--> Q[15:0]
+               | access pulse     |  | 8 more in STRESS |   |                      |
+               +------------------+  | sense: 8 cells   |   +----------------------+
+                                     +------------------+
 ```
 
 ## Pins
@@ -42,18 +43,31 @@ it as a pin.
 | D[15:0] | input | Write data, sampled at the rising edge |
 | Q[15:0] | output | Read data, held until the next read |
 | TRIM[2:0] | input | Fused word-line code. The level rises with the code, and code 7 is VDD |
-| STRESS | input | Test mode in which eight more replica cells shorten the access pulse |
+| STRESS | input | Test mode in which eight more replica cells shorten the write pulse |
 
 ## Operation
 
 The inputs are held by latches that are transparent while CLK is low and close at its rising
-edge, so the sampled values are kept while CLK is high. At the rising edge a self-timed access
-pulse starts. Precharge is released, the addressed word line and the replica word line rise to
-VWL, and in a write the write drivers pull one bitline of each column low. Two replica cells
-discharge the replica bitline, and its detector ends the pulse. In a read the sense amplifiers are
-then cut off from the bitlines and fired, and Q follows. Precharge returns once the word line is
-low. CLK must stay high for at least the access time (4 ns), because the latches open again when
-CLK falls.
+edge, so the sampled values are kept while CLK is high. At the rising edge the access-pulse latch
+is set. Its set input is released only once the latch has regenerated, so a late CE or extra load
+on the latch cannot leave a runt pulse. Precharge is released, and the addressed word line and the
+replica word line rise to VWL.
+
+In a read, the replica word line also drives the sense replica, a copy of a data column in which
+eight cells discharge the bitline at once. Its detector fires early in the read, and two gates
+later sense enable rises. Because the replica word line and the sense replica share the trimmed
+level and the cells of the array, the timing follows the code and the corner. The sense
+amplifiers are cut off from the bitlines and resolve, Q follows, and sense enable also ends the
+word line. The split at sense enable is held between 100 and 400 mV at every corner and at every
+code of the trim window, so the bitlines no longer swing rail to rail in a read.
+
+In a write, the write drivers pull one bitline of each column low. The write replica, two cells on
+a heavily loaded bitline, ends the pulse once the cells have had well over 1.6 times the time they
+need to flip. In STRESS, eight more cells join the write replica and shorten the write pulse to
+at most 0.6 of its normal width.
+
+Precharge returns ten gate delays after the word line falls. CLK must stay high for at least the
+access time (4 ns), because the latches open again when CLK falls.
 
 TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
 must wait 10 cycles (200 ns) before the next access, so that VWL settles. Stored data is kept
@@ -82,16 +96,16 @@ commit 81e901b.
 
 The bitcell was re-balanced toward writes at commit b27c0e7 (see doc/notes). The rows of the cell
 alone (read_snm, write_margin, standby_leakage, sort_read_snm and sort_write_margin) were run again
-with the new cell by `signoff sim` at that commit, and their sources say so. The whole-macro rows
-(checkerboard, access_time, supply_current, replica_split and replica_pulse_ratio) still come from
-the first cut and have not been run with the new cell. Its access device is 1.5 times wider, so
-the replica bitline now falls faster.
+with the new cell by `signoff sim` at that commit, and their sources say so. The access time and
+the timing rows were run with the new cell and the new self-timing, and their sources say so too.
+The checkerboard and the supply current still come from the first cut and have not been run with
+the new cell or the new timing.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | schematic, `signoff sim` at 81e901b (2,328 s of CPU) |
 | checkerboard | at least 512 bits | 512 bits at every corner | tt, ss, ff, sf, fs | schematic; ss and sf from the sign-off run, tt, ff and fs from `signoff sim` at 81e901b |
-| access_time | at most 4.0 ns | 3.16 ns (sf 2.43 ns) | ss | schematic, sign-off run |
+| access_time | at most 4.0 ns | 1.99 ns | ss | schematic, `signoff sim` at aabe7e0 (sf not run) |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 1,440 s, fs 1,341 s of CPU) |
 | write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 136.7 mV (ss 152.3 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 1,676 s, ss 1,655 s of CPU) |
 | trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
@@ -102,17 +116,29 @@ the replica bitline now falls faster.
 | logic_bench, logic_reset | 0 | not built | none | open |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
 | standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | schematic, `signoff sim` at b27c0e7 (28.6 s of CPU) |
-| access_time_stretch (stretch) | at most 3.0 ns | 3.16 ns, missed | ss | schematic, sign-off run |
+| access_time_stretch (stretch) | at most 3.0 ns | 1.99 ns | ss | schematic, `signoff sim` at aabe7e0 |
 
 The project adds rows of its own:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt | schematic, sign-off run |
-| replica_split | at least 100 mV | 1,040.6 mV (ss 1,044.4 mV) | sf | schematic, sign-off run, first-cut cell |
-| replica_pulse_ratio | at most 0.6 | 0.561 (ss 0.536) | sf | schematic, sign-off run, first-cut cell |
 | sort_read_snm, from the search's sigma | at least 40 mV | 143.6 mV (fs 146.6 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 70.0 s, fs 72.2 s of CPU) |
 | sort_write_margin, from the search's sigma | at least 40 mV | 142.8 mV (ss 157.8 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 70.1 s, ss 75.7 s of CPU) |
+
+The timing rows come from `signoff sim` runs of commit aabe7e0 (schematic). The replica rows come
+from commit 45021a4, which changes only the testbench, and the sort ratios for ss, sf and fs from
+commit ef57547, with the same write path. The split is taken at the searched code and at both edge
+codes of the window, and the worst corner is named.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| replica_split | at least 100 mV | 120 mV (tt 158, ff 203, sf 130, fs 213 mV) | ss |
+| replica_split_max | at most 400 mV | 350 mV (tt 260, ss 210, ff 318, sf 191 mV) | fs |
+| replica_pulse_ratio | at most 0.6 | 0.465 (ss 0.460) | sf |
+| replica_pulse_ratio_sort | at most 0.6 | 0.531 (tt 0.507, ss 0.478, sf 0.484, fs 0.528) | ff at 1.08 V, 25 C |
+| replica_flip_ratio | at least 1.6 | 24.9 (ss 27.4) | sf |
+| ctrl_set_margin | at least 50 ps | 172 ps (tt 239, ss 384, sf 304, fs 213 ps) | ff |
 
 At sort (1.08 V, 25 C) the search returned code 4 for every process.
 

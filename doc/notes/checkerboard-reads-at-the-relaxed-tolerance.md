@@ -13,6 +13,9 @@ iteration accepts a solution in which these currents are not resolved, so the so
 the cell's other state. A run of five accesses from the same state happened to stay on the right
 side, which is why the shorter testbenches did not see it.
 
+The relaxed tolerance also failed a read at sf in the access testbench (see the note on that
+testbench).
+
 No testbench that holds state (the cells, the control latches, the Q latches) uses a relaxed abstol
 now. Every whole-macro testbench runs at the kit's tolerances (reltol 1e-4, abstol 1 pA, vntol
 1 uV), with trapezoidal integration first and gear where trapezoidal stops on its time step. A
