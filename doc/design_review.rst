@@ -127,10 +127,11 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        enable two gates after its detector, and sense enable ends the read's pulse. Writes keep the
        write replica.
      - Rows replica_split (at least 100 mV) and replica_split_max (at most 400 mV) at every corner, over
-       the searched code and both edge codes of the window (replica testbench at commit 45021a4):
-       158 to 260 mV at tt, 120 to 210 mV at ss, 203 to 318 mV at ff, 130 to 191 mV at sf and 213 to
-       350 mV at fs. Row replica_flip_ratio (at least 1.6) at ss and sf: 27.4 and 24.9. Row
-       access_time at ss: 1.99 ns, inside the 3.0 ns of the stretch row.
+       the searched code and both edge codes of the window (replica testbench at commit dd0d726):
+       157 to 256 mV at tt, 119 to 209 mV at ss, 204 to 319 mV at ff, 130 to 189 mV at sf and 211 to
+       348 mV at fs. Row replica_flip_ratio (at least 1.6) at ss and sf: 27.4 and 24.9. Row
+       access_time (access testbench at commit c1e43fd): 1.95 ns at ss and 1.53 ns at sf, inside
+       the 3.0 ns of the stretch row.
    * - R3
      - STRESS is used at sort (1.08 V, 25 C), where the stress pulse ratio was 0.580 for tt and 0.610
        for ff, but the ratio was judged only at ss and sf.
@@ -138,9 +139,9 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - The write replica's bitline load was raised from a 6 by 6 um to a 9 by 9 um MIM capacitor, so
        its discharge outweighs the fixed loop delay, and the ratio is taken on the write pulse.
      - Row replica_pulse_ratio_sort (at most 0.6, at 1.08 V and 25 C on every process), from the
-       replica_writes testbench: 0.507 for tt and 0.531 for ff, and, in runs of commit ef57547 whose
-       write path is the same, 0.478 for ss, 0.484 for sf and 0.528 for fs. Row replica_pulse_ratio at
-       ss and sf: 0.460 and 0.465 (replica testbench at commit 45021a4).
+       replica_writes testbench: 0.507 for tt and 0.531 for ff at commit aabe7e0, and 0.478 for ss,
+       0.484 for sf and 0.528 for fs at commit da946f0. Row replica_pulse_ratio at ss and sf: 0.460
+       and 0.465 (replica testbench at commit dd0d726).
    * - R5
      - The first cut never fails a read at any corner (149 mV of SNM less three sigma at fs and
        code 7), so every window is bounded by writes. The search returns code 5 at ss and sf, and the worst

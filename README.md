@@ -103,7 +103,7 @@ the new cell or the new timing.
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | schematic, `signoff sim` at 81e901b (2,328 s of CPU) |
 | checkerboard | at least 512 bits | 512 bits at every corner | tt, ss, ff, sf, fs | schematic; ss and sf from the sign-off run, tt, ff and fs from `signoff sim` at 81e901b |
-| access_time | at most 4.0 ns | 1.99 ns | ss | schematic, `signoff sim` at aabe7e0 (sf not run) |
+| access_time | at most 4.0 ns | 1.95 ns (sf 1.53 ns) | ss | schematic, `signoff sim` at c1e43fd |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 1,440 s, fs 1,341 s of CPU) |
 | write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 136.7 mV (ss 152.3 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 1,676 s, ss 1,655 s of CPU) |
 | trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
@@ -114,7 +114,7 @@ the new cell or the new timing.
 | logic_bench, logic_reset | 0 | not built | none | open |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
 | standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | schematic, `signoff sim` at b27c0e7 (28.6 s of CPU) |
-| access_time_stretch (stretch) | at most 3.0 ns | 1.99 ns | ss | schematic, `signoff sim` at aabe7e0 |
+| access_time_stretch (stretch) | at most 3.0 ns | 1.95 ns | ss | schematic, `signoff sim` at c1e43fd |
 
 The project adds rows of its own:
 
@@ -124,15 +124,16 @@ The project adds rows of its own:
 | sort_read_snm, from the search's sigma | at least 40 mV | 143.6 mV (fs 146.6 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 70.0 s, fs 72.2 s of CPU) |
 | sort_write_margin, from the search's sigma | at least 40 mV | 142.8 mV (ss 157.8 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 70.1 s, ss 75.7 s of CPU) |
 
-The timing rows come from `signoff sim` runs of commit aabe7e0 (schematic). The replica rows come
-from commit 45021a4, which changes only the testbench, and the sort ratios for ss, sf and fs from
-commit ef57547, with the same write path. The split is taken at the searched code and at both edge
-codes of the window, and the worst corner is named.
+The timing rows come from `signoff sim` runs (schematic): the replica rows from commit dd0d726,
+ctrl_set_margin and the sort ratios for tt and ff from commit aabe7e0, and the sort ratios for ss,
+sf and fs from commit da946f0. These commits differ only in testbenches, comments and documents.
+The split is taken at the searched code and at both edge codes of the window, and the worst corner
+is named.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| replica_split | at least 100 mV | 120 mV (tt 158, ff 203, sf 130, fs 213 mV) | ss |
-| replica_split_max | at most 400 mV | 350 mV (tt 260, ss 210, ff 318, sf 191 mV) | fs |
+| replica_split | at least 100 mV | 119 mV (tt 157, ff 204, sf 130, fs 211 mV) | ss |
+| replica_split_max | at most 400 mV | 348 mV (tt 256, ss 209, ff 319, sf 189 mV) | fs |
 | replica_pulse_ratio | at most 0.6 | 0.465 (ss 0.460) | sf |
 | replica_pulse_ratio_sort | at most 0.6 | 0.531 (tt 0.507, ss 0.478, sf 0.484, fs 0.528) | ff at 1.08 V, 25 C |
 | replica_flip_ratio | at least 1.6 | 24.9 (ss 27.4) | sf |

@@ -17,13 +17,13 @@ periphery (ss, code 4, run by hand, schematic), sense enable came 24 ps late and
 within 3 ps. The reads therefore keep every column's periphery, and only replica_writes, which
 takes the write pulses at the sort condition, uses the lighter deck.
 
-At commit 45021a4 (`signoff sim`, schematic, on a machine shared with other runs) a run of the
-replica testbench took 155, 203, 158, 205 and 159 CPU-seconds at tt, ss, ff, sf and fs, of which
-the simulation took 122 to 159 s and the trim search most of the rest. A run of replica_writes at
-the sort condition took 92 s for tt and 85 s for ff at commit aabe7e0, and 98 to 124 s for ss, sf
-and fs at commit ef57547, with 46 to 66 s of simulation. The ten runs of a sign-off thus cost about
-23 CPU-minutes, against about 10 for the first cut's two runs, and the budget of about 90 s a run
-is not met.
+At commit dd0d726 (`signoff sim`, schematic, on a machine shared with other runs) a run of the
+replica testbench took 183, 215, 151, 188 and 205 CPU-seconds at tt, ss, ff, sf and fs, of which
+the simulation took 119 to 165 s and the trim search most of the rest. A run of replica_writes at
+the sort condition took 93 s for tt and 86 s for ff at commit aabe7e0, and 87, 103 and 76 s for
+ss, sf and fs at commit da946f0, with 37 to 62 s of simulation. The ten runs of a sign-off thus
+cost about 23 CPU-minutes, against about 10 for the first cut's two runs, and the budget of about
+90 s a run is not met.
 
 A read cycle of the reduced deck takes about 25 s, because every access is resolved in steps of
 about 15 ps from the clock edge to the end of the precharge, and the operating point with the

@@ -15,9 +15,9 @@ inverter, with no hold latch. It stays high until the precharge has restored the
 about twenty gate delays after it rose, which is long after the sense amplifiers have latched Q.
 The sense replica has eight cells. The same hand run then gave 196 mV at ss, code 5, with sense
 enable 1.31 ns after CLK. With the re-balanced bitcell and the stronger detector of the note on
-the split at fs, the replica testbench gives 120 to 210 mV at ss over codes 0 to 7, with sense
-enable 1.31 ns after CLK at code 4 (`signoff sim` at commit 45021a4, schematic), and the access
-testbench gives 1.99 ns at ss (`signoff sim` at commit aabe7e0, schematic).
+the split at fs, the replica testbench gives 119 to 209 mV at ss over codes 0 to 7, with sense
+enable 1.31 ns after CLK at code 4 (`signoff sim` at commit dd0d726, schematic), and the access
+testbench gives 1.95 ns at ss and 1.53 ns at sf (`signoff sim` at commit c1e43fd, schematic).
 
 Note that the read bitline is still pulled most of the way down before the word line falls. Sense
 enable ends the pulse through the latch, the word-line enable and the row decoder, whose release

@@ -12,5 +12,5 @@ driver PMOS to 18 um. In single-read decks run by hand (reduced replica deck, sc
 then fell to 343 mV at fs, code 7, while it fell only to 142 mV at sf, code 1, and 130 mV at ss,
 code 0. Twelve sense cells instead, tried the same way, still gave 382 mV at fs, code 7, because
 they shorten the part of the delay that tracks the cells and leave the PMOS edges as they are.
-The replica testbench with every column's periphery then gives 213 to 350 mV at fs and 120 to
-210 mV at ss (`signoff sim` at commit 45021a4, schematic).
+The replica testbench with every column's periphery then gives 211 to 348 mV at fs and 119 to
+209 mV at ss (`signoff sim` at commit dd0d726, schematic).
