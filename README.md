@@ -53,21 +53,22 @@ is set. Its set input is released only once the latch has regenerated, so a late
 on the latch cannot leave a runt pulse. Precharge is released, and the addressed word line and the
 replica word line rise to VWL.
 
-In a read, the replica word line also drives the sense replica, a copy of a data column in which
-eight cells discharge the bitline at once. Its detector fires early in the read, and two gates
-later sense enable rises. Because the replica word line and the sense replica share the trimmed
-level and the cells of the array, the timing follows the code and the corner. The sense
+The replica word line also drives the sense replica, a copy of a data column in which eight cells
+discharge the bitline at once. In a read its detector fires early, and two gates later sense
+enable rises. Because the sense replica's cells are the array's cell on a word line at the trimmed
+level, the timing follows the code and the corner. The sense
 amplifiers are cut off from the bitlines and resolve, Q follows, and sense enable also ends the
 word line. The split at sense enable is held between 100 and 400 mV at every corner and at every
-code of the trim window, so the bitlines no longer swing rail to rail in a read.
+code of the trim window, so a read no longer waits for the write pulse. The word line still falls
+about 1 ns after sense enable, so one bitline of each column swings by most of VDD in a read.
 
 In a write, the write drivers pull one bitline of each column low. The write replica, two cells on
 a heavily loaded bitline, ends the pulse once the cells have had well over 1.6 times the time they
 need to flip. In STRESS, eight more cells join the write replica and shorten the write pulse to
 at most 0.6 of its normal width.
 
-Precharge returns ten gate delays after the word line falls. CLK must stay high for at least the
-access time (4 ns), because the latches open again when CLK falls.
+Precharge returns about ten gate delays after the pulse ends, once the word line is low. CLK must
+stay high for at least the access time (4 ns), because the latches open again when CLK falls.
 
 TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
 must wait 10 cycles (200 ns) before the next access, so that VWL settles. Stored data is kept
