@@ -125,7 +125,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - Costs access time and margin
      - A sense replica (a copy of a data column with eight cells on the replica word line) fires sense
        enable two gates after its detector, and sense enable ends the read's pulse. Writes keep the
-       write replica.
+       write replica. The word line still falls about 1 ns after sense enable at ss, so a read still
+       swings one bitline of each column by most of VDD; that part is not fixed.
      - Rows replica_split (at least 100 mV) and replica_split_max (at most 400 mV) at every corner, over
        the searched code and both edge codes of the window (replica testbench at commit dd0d726):
        157 to 256 mV at tt, 119 to 209 mV at ss, 204 to 319 mV at ff, 130 to 189 mV at sf and 211 to
