@@ -37,6 +37,11 @@ Csae sae 0 80f
 .meas tran set_write trig v(xdut.act_n) val='vdd/2' fall=2 targ v(xdut.set_n) val='vdd/2' rise=2
 .meas tran set_margin_ps param='min(set_read, set_write)*1e12'
 .meas tran wlen_count integ v(wlen) from=0 to=90n
+
+* count word-line enables outside the two accesses, which must not re-trigger within their cycle
+.meas tran stray_read max v(wlen) from=35n to=49n
+.meas tran stray_write max v(wlen) from=55n to=90n
+.meas tran stray_pulses param='(stray_read > vdd/2) + (stray_write > vdd/2)'
 .meas tran sae_max max v(sae) from=0 to=25n
 .meas tran wen_max1 max v(wen) from=25n to=45n
 .end
