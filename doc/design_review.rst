@@ -52,13 +52,17 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - At least 6 pF on VWL, and the write-margin testbench and the search use the loaded level.
      - The levels testbench prints the DC level and the level during the tenth pulse of ten at
        50 MHz for every code. The wm testbench takes its loaded level from the levels run inside its
-       own trim search, which fires four pulses a code; the levels testbench prints the fourth and the
-       tenth pulse's levels side by side, and they agree within 0.05 mV at tt.
+       own trim search, which fires four pulses at codes 0 and 7 and interpolates the droop between
+       them; the levels testbench prints the fourth and the tenth pulse's levels side by side, and
+       they agree within 0.05 mV at tt. The interpolated levels agree with levels fired at every
+       code within 0.2 mV (tt, extracted bank, run by hand at commit 309bcdf).
    * - DR5
      - A sigma from the threshold term alone is about 25 % low for the small pull-up, so the weakest
        cell of the model sits near 2.1 sigma instead of 3.
      - Costs margin
-     - Sensitivities to all four mismatch terms of every cell device.
+     - Sensitivities to all four mismatch terms of every cell device, simulated at codes 0, 4 and 7
+       and interpolated between them. At tt the interpolated sigmas agree with sigmas simulated at
+       every code within 0.02 mV (run by hand at commit 0945128).
      - The search prints its predicted sigma of SNM and write trip point at every code. In the
        sign-off run of commit 0f1fa00 (schematic) it gave 22.4 and 21.9 mV for the write trip point
        at ss and sf, code 5, against 21.6 and 21.8 mV over the 30 transistor samples, and 14.4 and
