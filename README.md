@@ -76,7 +76,10 @@ across such changes.
 
 The code is chosen by a search in closed form (`trim/search.py`). It characterises the bitcell at
 the run's corner with the kit's mismatch switched off, so every mismatch sample of a corner gets
-the same code. A code passes where the weakest of the 256 cells, three sigma out, still reads and
+the same code. It takes the DC level of every code from the levels testbench, fires the bank four
+times at codes 0 and 7 for the loaded level, and interpolates the droop between them. It simulates
+the cell's sensitivities to the kit's four mismatch terms at codes 0, 4 and 7 and interpolates the
+sigmas between them. A code passes where the weakest of the 256 cells, three sigma out, still reads and
 writes (read SNM and write trip point above zero), because the tester sees only wrong data. The
 search returns the middle of the longest run of passing codes. A run of even length is broken away
 from its failing side. With no passing code the search and every testbench that asked for it fail.
