@@ -38,3 +38,27 @@ Every code passes the search at every crossing, no word line other than the addr
 (wordline testbench), and the levels settle within 1 mV in under 200 ns after a code change. The
 tightest case is ss_bcs at code 0, where the weakest cell keeps 2 mV of write margin. Code 0 is
 never returned there, because the window is 0 to 7 and its middle is code 4.
+
+## Control, column and replica
+
+These runs were made at commit 362dce8 (the access control and self-timing of this issue merged
+with the re-balanced cell and the extracted bank). The replica testbench reads at the searched code
+and at both ends of the window, and writes in normal mode and in STRESS. The column testbench writes
+and reads one column at codes 7 and 0 and counts wrong values. The control testbench carries 5 fF
+more on the latch node act.
+
+| Corner | Split, smallest | Split, largest | Stress pulse ratio | Flip ratio | Set margin | Column errors, codes 7 and 0 | Write flip, code 0 |
+|---|---|---|---|---|---|---|---|
+| ss_hv_hot | 165.7 mV | 262.3 mV | 0.520 | 27.2 | 260 ps | 0 and 0 | 0.188 ns |
+| ff_lv_hot | 147.5 mV | 237.1 mV | 0.539 | 22.9 | 238 ps | 0 and 0 | 0.188 ns |
+| fs_lv_hot | 145.8 mV | 249.5 mV | 0.532 | 25.0 | 307 ps | 0 and 0 | 0.208 ns |
+| sf_hv_cold | 155.4 mV | 241.9 mV | 0.507 | 25.4 | 192 ps | 0 and 0 | 0.168 ns |
+| ss_hv_cold | 152.3 mV | 251.9 mV | 0.501 | 27.4 | 232 ps | 0 and 0 | 0.189 ns |
+| ss_bcs | 117.1 mV | 205.6 mV | 0.479 | 25.3 | 377 ps | 0 and 0 | 0.467 ns |
+| ff_wcs | 185.8 mV | 291.0 mV | 0.539 | 24.1 | 176 ps | 0 and 0 | 0.133 ns |
+
+Every block works at every crossing and meets the limits of its rows there (split 100 to 400 mV,
+stress pulse ratio at most 0.6, flip ratio at least 1.6, set margin at least 50 ps). No case had to
+be mended, so no crossing is kept as a row of a configuration of its own. The tightest case is
+again ss_bcs, where the smallest split is 117 mV against the 100 mV that six sense-amplifier offset
+sigmas need.
