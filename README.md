@@ -71,8 +71,11 @@ Precharge returns about ten gate delays after the pulse ends, once the word line
 stay high for at least the access time (4 ns), because the latches open again when CLK falls.
 
 TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
-must wait 10 cycles (200 ns) before the next access, so that VWL settles. Stored data is kept
-across such changes.
+must wait 10 cycles (200 ns) before the next access, so that VWL settles. You may keep CLK running
+with CE low or hold it low meanwhile. Stored data is kept across such changes. The startup
+testbench checks this from a supply ramp of 100 ns with no node preset: no word line rises before
+the first access, the first access after the wait writes and reads correctly, and data written
+before a TRIM change, a STRESS toggle and a run of CE-low cycles reads back unchanged.
 
 The code is chosen by a search in closed form (`trim/search.py`). It characterises the bitcell at
 the run's corner with the kit's mismatch switched off, so every mismatch sample of a corner gets
