@@ -6,7 +6,7 @@ import pathlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import macro
+from benches import checker, macro
 
 RAMP_NS = 100.0
 SETTLE_NS = 200.0  # ten cycles with CLK low, as the README asks after power-up
@@ -38,13 +38,7 @@ def program(code, lo, hi):
 
 def reads(program):
     """{cycle: data} that each read must return."""
-    memory, found = {}, {}
-    for n, cycle in enumerate(program.cycles):
-        if cycle.ce and cycle.we:
-            memory[cycle.address] = cycle.data
-        elif cycle.ce:
-            found[n] = memory[cycle.address]
-    return found
+    return checker.expected(program)
 
 
 def measures(program, vwl_dc):
