@@ -90,6 +90,16 @@ The specification's 40 mV margins are then judged at the returned code.
 
 ## Results
 
+The last fresh-clone `.ci/run` (commit afb945b, 8 cores, empty HOME) passed. It took 2,384 s of
+wall time and 278 CPU-minutes. sram16x16 ended SIGNOFF OPEN, with 20 of its 27 rows met and the 7
+rows of the model and the controller open in signoff/pending, and wl_bank ended SIGNOFF PASS. The
+CPU time is over the 150 CPU-minutes of *sram16x16 architecture* (Budgets, Simulation time), so a
+2-core CI machine would not finish within its limit. Not met. Most of it is the checkerboard, which
+reads 512 bits at every corner with the extracted bank but costs 1,838 to 2,205 CPU-seconds a
+corner (tt 2,008, ss 2,205, ff 1,838, sf 2,157, fs 1,947, from `signoff sim` of the checker at
+commit efbd02e), over the 25 CPU-minutes allowed for one run.
+
+
 The figures below come from the schematic. They were made before the word-line bank was drawn,
 so the rows that the specification asks for with the extracted driver bank were judged on the
 schematic bank. The models configuration now simulates the extracted bank (see the next section),
