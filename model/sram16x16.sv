@@ -4,7 +4,7 @@
 
 module sram16x16 #(
   parameter int SEED = 1,
-  parameter string PARAMS_PLUSARG = "params"
+  parameter PARAMS_PLUSARG = "params"
 ) (
   input  logic CLK, CE, WE,
   input  logic [3:0] A,
