@@ -56,6 +56,11 @@ module search_bench #(parameter PLUSARG = "params", parameter NAME = "case") (
     end
   endtask
 
+  function automatic string describe(input logic write, input logic [3:0] address, input logic [15:0] data);
+    if (write) return $sformatf("write %h to word %0d", data, address);
+    return $sformatf("read of word %0d", address);
+  endfunction
+
   // follow the pins as the macro samples them
   always @(posedge clk or negedge rst_n) begin
     logic write, value;
@@ -93,8 +98,8 @@ module search_bench #(parameter PLUSARG = "params", parameter NAME = "case") (
         march_op(operation, write, address, value);
         if (mem_we !== write || mem_a !== address || (write && mem_d !== {16{value}})) begin
           if (sequence_errors == 0)
-            $display("%0s: code %0d operation %0d is %s %0d of %h, expected %s %0d of %0d", NAME, mem_trim,
-                     operation, mem_we ? "write" : "read", mem_a, mem_d, write ? "write" : "read", address, value);
+            $display("%0s: code %0d operation %0d is %0s, expected %0s", NAME, mem_trim, operation,
+                     describe(mem_we, mem_a, mem_d), describe(write, address, {16{value}}));
           sequence_errors++;
         end
         accesses++;
