@@ -125,7 +125,7 @@ module sram16x16 #(
     seen[index]++;
     wanted = counts[index];
     if (words - 1 != wanted)
-      $fatal(1, "sram16x16 model error: %s line %0d: %s needs %0d values, has %0d",
+      $fatal(1, "sram16x16 model error: %s line %0d: %s needs %0d value(s), has %0d",
              params_path, line_number, word[0], wanted, words - 1);
     case (index)
       0: corner = word[1];
