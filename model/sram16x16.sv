@@ -167,7 +167,7 @@ module sram16x16 #(
       $fatal(1, "sram16x16 model error: cannot open %s", params_path);
     for (int i = 0; i < NAMES; i++) seen[i] = 0;
     line_number = 0;
-    while ($fgets(line, file)) begin
+    while ($fgets(line, file) != 0) begin
       line_number++;
       split_line(line);
       if (words > 0) store_line(line_number);
@@ -323,9 +323,9 @@ module sram16x16 #(
         illegal($sformatf("access %0.1f ns after a change of TRIM, before VWL has settled",
                           $realtime - vwl_since));
       end else if (WE) begin
-        write_word(A, D, TRIM, STRESS);
+        write_word(A, D, int'(TRIM), STRESS);
       end else begin
-        read_word(A, TRIM);
+        read_word(A, int'(TRIM));
       end
     end
   end
