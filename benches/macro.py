@@ -129,12 +129,16 @@ def stimulus(program, kept=None, columns=None):
     return lines
 
 
-# Solver settings, tried in order, both at the kit's tolerances. Trapezoidal integration needs about a
-# quarter fewer iterations than gear; a run that stops on its time step is repeated with gear, and
-# nothing is taken from the stopped run. No looser tolerance is used, because the cells and latches
-# are held by leakage currents that a looser abstol ignores.
-TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap",
-              ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear"]
+# Solver settings, tried in order, both at the kit's reltol, abstol and vntol. Trapezoidal integration
+# with a looser truncation-error factor (trtol) needs about 30 % fewer iterations than at its default
+# and moves the access time by under 1 %. The 1 Tohm shunt on every node keeps Newton converging
+# on the idle internal nodes of the kit's input buffers at ss, where it otherwise stopped on its
+# time step; it draws 1 pA at 1 V, far below any current that holds a node. A run that stops on its
+# time step is repeated with gear at the default trtol, and nothing is taken from the stopped run.
+# No looser reltol or abstol is used, because the cells and latches are held by leakage currents that
+# a looser abstol ignores.
+TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=25 rshunt=1e12",
+              ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear rshunt=1e12"]
 
 
 # Gate load of one column's sense amplifier and col_io on sae, pre_n and wen, in fF, from the

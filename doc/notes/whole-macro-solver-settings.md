@@ -34,5 +34,49 @@ its time step. The full 64-cycle checkerboard at ss with this setting read 512 o
 The maximum time step of these testbenches is now 2.5 ns. Between the clock edges ngspice otherwise
 takes one point a nanosecond, about a tenth of the points of a cycle.
 
-The solver alone does not bring the checkerboard under 25 CPU-minutes a corner. The rest has to
-come from the circuit, by fewer gate transitions in series on each clock edge.
+## Truncation-error factor and node shunt
+
+A second study used the same 8-cycle copy with the re-balanced cell and the retimed read (commit
+2a52d71, schematic, code 4), run through `signoff sim` with ngspice's `acct` option. The reference is
+gear at the kit's tolerances. The access times are those of the three reads of each run, of which the
+table gives the first (the other two move alike).
+
+| Setting | Corner | Transient iterations | Reads | First access time | Against gear |
+|---|---|---|---|---|---|
+| gear, reltol 1e-4 | tt | 11,471 | 64 of 64 bits | 1.1708 ns | |
+| gear, reltol 1e-4 | ss | 12,801 | 64 of 64 bits | 1.9501 ns | |
+| trapezoidal, reltol 1e-4 | tt | 8,538 | 64 of 64 bits | 1.1678 ns | -0.3 % |
+| trapezoidal, reltol 1e-4 | ss | 9,668 | 64 of 64 bits | 1.9452 ns | -0.3 % |
+| trapezoidal, trtol 14 | tt | 6,719 | 64 of 64 bits | 1.1715 ns | +0.1 % |
+| trapezoidal, trtol 14 | ss | 8,070 | 64 of 64 bits | 1.9499 ns | 0.0 % |
+| trapezoidal, trtol 25 | tt | 5,920 | 64 of 64 bits | 1.1749 ns | +0.4 % |
+| trapezoidal, trtol 25 | ss | 7,095 | 64 of 64 bits | 1.9359 ns | -0.7 % |
+| trapezoidal, trtol 25 | ff | 5,592 | 64 of 64 bits | 0.8378 ns | |
+| trapezoidal, trtol 25 | fs | 5,619 | 64 of 64 bits | 1.0152 ns | |
+| trapezoidal, trtol 40 | tt | 5,274 | 64 of 64 bits | 1.1850 ns | +1.2 % |
+| trapezoidal, reltol 2e-4, trtol 14 | ss | stopped | | | time step too small |
+| trapezoidal, chgtol 1e-13 | tt | stopped | | | time step too small |
+
+Every setting not listed as stopped kept reltol 1e-4, abstol 1 pA and vntol 1 uV. A larger itl4 (40)
+changed nothing, so the rejected points are rejected for their truncation error, not for Newton.
+
+At trtol 25 two runs at ss still stopped on their time step, both in the kit's CLK input buffer
+(node xb_clk.net1) about 2.6 ns after a rising edge, while its input was flat: a 4-cycle copy after
+the 200 ns settle (trapezoidal) and the 8-cycle copy (gear, trtol 25). The node sits at a rail with
+both of its transistors far from conduction, and Newton found no solution there. With a 1 Tohm shunt
+on every node (`rshunt=1e12`) both runs went through, and the 4-cycle copy read 32 of 32 bits with an
+access time of 1.9371 ns (-0.7 % against gear). The shunt draws 1 pA at 1 V, far below the current of
+any device that holds a node.
+
+The whole-macro testbenches now run trapezoidal at trtol 25 with the shunt, and repeat a run that
+stops with gear at the default trtol. Against gear at the kit's tolerances this needs about 45 %
+fewer iterations and moves the access time by under 1 %. The full 64-cycle checkerboard with this
+setting is recorded in the README's results.
+
+## Operating point
+
+The checker and access testbenches start from a supply ramp of 100 ns with no node preset, as the
+startup testbench does, instead of an operating point of the whole macro, which needs gmin stepping
+(about 35 s of CPU). On the 4-cycle copy at ss after a 200 ns settle the ramp cut the analysis from
+111.0 to 87.2 s (trapezoidal, loaded machine). Each cell then powers up in a state of its own, and
+the checkerboard's complement pass still flips every cell.
