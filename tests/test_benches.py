@@ -251,12 +251,12 @@ def test_sort_margins_take_three_sigma_off_each():
     assert read == pytest.approx(155) and write == pytest.approx(90)
 
 
-def test_cells_start_as_the_complement_of_the_first_write():
+def test_checker_starts_from_a_supply_ramp_with_no_node_preset():
     program = checker.program(5)
-    lines = [line for line in macro.stimulus(program) if line.startswith(".ic")]
-    assert len(lines) == macro.WORDS
-    assert "v(xdut.xarray.xc0_0.q)={0*vdd}" in lines[0] and "v(xdut.xarray.xc0_1.q)={1*vdd}" in lines[0]
-    assert "v(xdut.xarray.xc1_0.q)={1*vdd}" in lines[1] and "v(xdut.xarray.xc1_0.qb)={0*vdd}" in lines[1]
+    lines = macro.stimulus(program)
+    assert not [line for line in lines if line.startswith((".ic", ".nodeset"))]
+    assert "Vmacro vdd_macro 0 pwl(0 0 100.000n {vdd})" in lines
+    assert program.edge_ns(0) == 300.0
 
 
 def test_simulate_repeats_a_stopped_run_at_the_kit_tolerance(monkeypatch, capsys):
@@ -373,4 +373,4 @@ def test_replica_reads_keep_every_column_periphery():
 def test_every_setting_keeps_the_kit_tolerances():
     for setting in macro.TOLERANCES:
         assert "reltol=1e-4" in setting and "abstol=1e-12" in setting and "vntol=1e-6" in setting
-    assert [setting.split("method=")[1] for setting in macro.TOLERANCES] == ["trap", "gear"]
+    assert [setting.split("method=")[1].split()[0] for setting in macro.TOLERANCES] == ["trap", "gear"]
