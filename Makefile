@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout plot test unit signoff checker crossings clean
+.PHONY: all build netlists layout plot plots test unit signoff checker crossings clean
 
 all: build checker
 
@@ -25,6 +25,14 @@ layout:
 # picture of the bank for the documents
 plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
+
+# datasheet plots from the logs of a sign-off run
+# PLOTS_OPTIONS="--bench snm --access-bench access" takes the figures from those testbenches instead of the model's
+PLOTS_RUN ?= build/signoff/sram16x16
+PLOTS_OPTIONS ?=
+
+plots:
+	$(PYTHON) scripts/plots.py $(PLOTS_RUN) $(PLOTS_OPTIONS)
 
 checker: build
 	$(SIGNOFF) sim signoff/sram16x16.toml checker --corner tt -j $(JOBS)
