@@ -260,19 +260,27 @@ The project needs these tools on the PATH:
 - Python 3 with pytest, and GNU make.
 - KLayout 0.30 with `KLAYOUT_PATH` at the kit's libs.tech/klayout (the Makefile sets it from
   `$PDK_ROOT`), and Magic and netgen for the checks of the drawn bank.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the model, the controller and their testbenches.
+- OpenROAD-flow-scripts at `$FLOW_HOME` with OpenROAD and Yosys (with read_slang) for the flow of
+  the controller.
+- matplotlib, only for `make plots`.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the netlists and the bank's GDS, and runs the checkerboard testbench at tt, printing the result |
 | `make layout` | Draws the word-line bank into build/gds/wl_bank.gds |
 | `make plot` | Draws doc/wl_bank_layout.png from that GDS |
+| `make plots` | Draws the datasheet's plots into doc/ from the logs of a sign-off run (build/signoff/sram16x16 by default) |
+| `make crossings` | Runs each block's shortest testbench at the crossing corners (outside CI) |
 | `make test` | Builds everything, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs pytest and runs `make test`. The open items, each with its reason, are in
-`signoff/pending`, and CI prints them.
+`.ci/run` checks the tools, installs pytest and runs `make test`. The open items, each with its
+reason, are in `signoff/pending`, and CI prints them.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet for a user of the macro, with its plots.
 - `doc/design_review.rst`: the findings of the review of *sram16x16 architecture* and the test or run that covers each.
+- `doc/crossings.md`: each block at the crossing corners.
 - `doc/notes/`: the design failures met so far, each with its cause and fix.
 - `doc/wl_bank_layout.png`: the drawn word-line bank.
