@@ -111,7 +111,7 @@ def test_perturbed_copies():
     assert [device.kind for device in devices] == ["nmos", "pmos", "nmos"]
     changed = devices[2]
     lines = characterise.subcircuit("copy", devices, changed, "delvto", 0.02)
-    assert any(line.startswith(f"V{changed.name}_shift {changed.gate}_shifted {changed.gate} 2.0") for line in lines)
+    assert any(line.startswith(f"V{changed.name}_shift {changed.name}_gate {changed.gate} 2.0") for line in lines)
     lines = characterise.subcircuit("copy", devices, changed, "factuo", 0.1)
     assert f"w={changed.width * 1.1:.6e}" in lines[3]
     lines = characterise.subcircuit("copy", devices, devices[0], "dl", 2e-9)

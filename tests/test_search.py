@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -31,8 +32,13 @@ def test_no_passing_code():
         search.decide([True] * 7)
 
 
+def timed(code, snm, snm_sigma, wtp, wtp_sigma, flip_weak=0.2, pulse_stress=0.8, split=0.15):
+    return characterise.Margins(code, 1.0, 0.99, snm, snm_sigma, wtp, wtp_sigma, flip=0.1, flip_weak=flip_weak,
+                                pulse_stress=pulse_stress, split=split)
+
+
 def rows(passing):
-    return [characterise.Margins(code, 1.0, 0.99, 0.2, 0.01, 0.2 if ok else -0.1, 0.02) for code, ok in enumerate(passing)]
+    return [timed(code, 0.2, 0.01, 0.2 if ok else -0.1, 0.02) for code, ok in enumerate(passing)]
 
 
 def test_search_with_no_passing_code_exits_non_zero(monkeypatch, capsys):
@@ -53,16 +59,66 @@ def test_search_reports_the_window(monkeypatch, capsys):
 
 
 def test_margins_pass_at_three_sigma():
-    passing = characterise.Margins(0, 1.0, 1.0, 0.031, 0.01, 0.2, 0.02)
-    failing = characterise.Margins(0, 1.0, 1.0, 0.2, 0.01, 0.059, 0.02)
+    passing = timed(0, 0.031, 0.01, 0.2, 0.02)
+    failing = timed(0, 0.2, 0.01, 0.059, 0.02)
     assert passing.passes and not failing.passes
+
+
+def test_split_passes_from_six_offset_sigmas_of_the_bound():
+    print("split against six times 12 mV")
+    assert timed(0, 0.2, 0.01, 0.2, 0.02, split=0.0721).passes
+    assert not timed(0, 0.2, 0.01, 0.2, 0.02, split=0.0719).passes
+    assert not timed(0, 0.2, 0.01, 0.2, 0.02, split=-0.2).passes
+
+
+def test_weakest_cell_must_flip_within_the_stress_pulse():
+    print("weakest flip against the STRESS pulse, both orders")
+    assert timed(0, 0.2, 0.01, 0.2, 0.02, flip_weak=0.5, pulse_stress=0.6).passes
+    assert not timed(0, 0.2, 0.01, 0.2, 0.02, flip_weak=0.6, pulse_stress=0.5).passes
+    assert not timed(0, 0.2, 0.01, 0.2, 0.02, flip_weak=math.inf, pulse_stress=0.5).passes
+
+
+def test_missing_timing_fails_the_code():
+    assert not characterise.Margins(0, 1.0, 1.0, 0.2, 0.01, 0.2, 0.02).passes
+
+
+def test_timing_criteria_set_the_window():
+    print("split too small at codes 0 and 1, weak flip too slow at code 7")
+    found = [timed(code, 0.2, 0.01, 0.2, 0.02, split=0.05 if code < 2 else 0.2, flip_weak=0.9 if code == 7 else 0.2)
+             for code in range(8)]
+    assert search.decide([row.passes for row in found]) == (4, 2, 6)
+
+
+def test_timing_is_interpolated_over_the_codes():
+    found = rows([True] * 8)
+    flips = [(0.1, 0.2 + code / 100) for code in range(8)]
+    loop = {7: {"pulse_stress": 0.7}, 0: {"pulse_stress": 1.4}}
+    result = search.with_timing(found, flips, loop, {0: 100.0, 7: 240.0})
+    assert result[2].pulse_stress == pytest.approx(1.2) and result[5].split == pytest.approx(0.2)
+    assert result[3].flip_weak == pytest.approx(0.23) and result[3].flip == 0.1
+
+
+def test_a_pulse_beyond_the_flip_window_fails():
+    with pytest.raises(search.SearchError):
+        search.with_timing(rows([True] * 8), [(0.1, 0.2)] * 8, {0: {"pulse_stress": 11.0}, 7: {"pulse_stress": 1.0}},
+                           {0: 100.0, 7: 200.0})
+
+
+def test_recovery_is_timed_after_the_last_pulse_of_the_first_code():
+    body = search.fire_source(search.LEVELS_DECK.read_text().splitlines(), 4, 2)
+    lines = search.recovery_lines(body)
+    print(lines)
+    assert lines[0] == "meas tran vwl_end0 find v(vwl) at=311.5n"
+    assert "from=311.5n" in lines[2] and "311.5e-9" in lines[3]
+    with pytest.raises(search.SearchError):
+        search.recovery_lines([line for line in body if not line.lower().startswith("vfire")])
 
 
 def test_missing_netlist_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     with pytest.raises(search.SearchError):
-        search.search(tmp_path, str(header), str(tmp_path / "missing.spice"), levels_given=([1.0] * 8, [1.0] * 8))
+        search.search(tmp_path, str(header), str(tmp_path / "missing.spice"), levels_given=([1.0] * 8, [1.0] * 8, 15.0))
 
 
 @pytest.mark.slow
@@ -134,3 +190,12 @@ def test_sigmas_need_every_simulated_code():
     found = [characterise.Margins(code, 1.0, 0.99, 0.2, 0.01 if code in (0, 7) else nan, 0.2, 0.01) for code in range(8)]
     with pytest.raises(characterise.CharacteriseError):
         characterise.interpolated_sigmas(found)
+
+
+def test_levels_run_takes_longer_idle_steps():
+    body = search.LEVELS_DECK.read_text().splitlines()
+    found = [line for line in search.coarser_run(body) if line.startswith("tran ")]
+    print(found)
+    assert found == ["tran 2n 2820n 0 10n"]
+    with pytest.raises(search.SearchError):
+        search.coarser_run([line for line in body if not line.startswith("tran ")])

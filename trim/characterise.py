@@ -17,6 +17,12 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 VTC_STEPS = 600
 FOLD_TOP, FOLD_BOTTOM, FOLD_STEP = 0.95, 0.60, 0.01
 RAMP_POINTS = 12
+SIDES = ("own", "other")
+
+# The project's bound on the sense amplifier's offset sigma (row sa_offset, at most 12 mV at tt).
+# The search judges the split against this bound, so that it needs no mismatch run of its own.
+SA_SIGMA_BOUND = 0.012
+SPLIT_SIGMAS = 6
 
 
 class CharacteriseError(RuntimeError):
@@ -49,10 +55,24 @@ class Margins:
     snm_sigma: float
     wtp: float
     wtp_sigma: float
+    wtp_shifts: dict = dataclasses.field(default_factory=dict)  # (side, tag): trip point shift of a one-sigma step
+    flip: float = math.nan
+    flip_weak: float = math.nan
+    pulse: float = math.nan
+    pulse_stress: float = math.nan
+    split: float = math.nan
+
+    @property
+    def reads(self):
+        return self.snm - 3 * self.snm_sigma > 0 and self.split >= SPLIT_SIGMAS * SA_SIGMA_BOUND
+
+    @property
+    def writes(self):
+        return self.wtp - 3 * self.wtp_sigma > 0 and self.flip_weak <= self.pulse_stress
 
     @property
     def passes(self):
-        return self.snm - 3 * self.snm_sigma > 0 and self.wtp - 3 * self.wtp_sigma > 0
+        return self.reads and self.writes
 
 
 def kit_sigmas(pdk_root=None):
@@ -111,23 +131,51 @@ def half_devices(netlist_text):
 
 def subcircuit(name, devices, changed=None, term=None, sigma=0.0):
     """A copy of sram_half in which one device takes a one-sigma step of one mismatch term."""
+    return displaced(name, devices, [] if changed is None else [(changed, term, sigma)])
+
+
+def displaced(name, devices, steps):
+    """A copy of sram_half with steps (device, term, amount) applied, in the units of device_sigma."""
+    for device, term, _ in steps:
+        if device not in devices or term not in TERMS:
+            raise CharacteriseError(f"cannot step {term} of {getattr(device, 'name', device)}")
     lines = [f".subckt {name} in out bl wl vdd vss"]
     for device in devices:
         gate, width, length = device.gate, device.width, device.length
-        if device is changed:
+        shift = 0.0
+        for _, term, amount in (step for step in steps if step[0] is device):
             if term == "delvto":
-                gate = f"{device.gate}_shifted"
-                lines.append(f"V{device.name}_shift {gate} {device.gate} {sigma:.6e}")
+                shift += amount
             elif term == "factuo":
-                width *= 1 + sigma
+                width *= 1 + amount
             elif term == "dw":
-                width += sigma
+                width += amount
             elif term == "dl":
-                length += sigma
+                length += amount
+        if shift:
+            gate = f"{device.name}_gate"
+            lines.append(f"V{device.name}_shift {gate} {device.gate} {shift:.6e}")
         lines.append(f"{device.name} {device.drain} {gate} {device.source} {device.bulk} {device.model} "
                      f"w={width:.6e} l={length:.6e} {device.rest}".rstrip())
     lines.append(f".ends {name}")
     return lines
+
+
+def weakest_writer(devices, shifts, sigmas, z=3.0):
+    """Steps (device, term, amount) of the written half and of the held half that lower the write
+    trip point by z sigma, along the gradient of the trip point in the space of the mismatch terms."""
+    tags = [(side, f"d{number}{term}", device, term) for side in SIDES
+            for number, device in enumerate(devices) for term in TERMS]
+    missing = [(side, tag) for side, tag, _, _ in tags if (side, tag) not in shifts]
+    if missing:
+        raise CharacteriseError(f"no trip-point sensitivity for {missing[:3]}")
+    total = math.sqrt(sum(shifts[(side, tag)] ** 2 for side, tag, _, _ in tags))
+    if not total > 0:
+        raise CharacteriseError("the trip point has no sensitivity to mismatch")
+    found = {side: [] for side in SIDES}
+    for side, tag, device, term in tags:
+        found[side].append((device, term, -z * shifts[(side, tag)] / total * device_sigma(device, term, sigmas)))
+    return found
 
 
 def variants(devices, sigmas):
@@ -167,8 +215,9 @@ def header_value(lines, pattern):
     raise CharacteriseError(f"the header sets no {pattern}")
 
 
-def run_log(folder, name, lines):
-    """Run one deck in folder and return its log; any ngspice error raises."""
+def run_log(folder, name, lines, singular_ok=False):
+    """Run one deck in folder and return its log; any ngspice error raises. With singular_ok, a
+    singular matrix that the operating point's gmin stepping gets past is no error."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -179,8 +228,8 @@ def run_log(folder, name, lines):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.search(r"(?i)^\s*error|timestep too small|aborted|no such vector|singular", line)]
+    failures = r"(?i)^\s*error|timestep too small|aborted|no such vector" + ("" if singular_ok else "|singular")
+    errors = [line for line in log.splitlines() if re.search(failures, line)]
     if done.returncode != 0 or errors:
         raise CharacteriseError(f"ngspice failed on {deck.name}: {(errors or ['exit code %d' % done.returncode])[0]}")
     return log
@@ -273,7 +322,7 @@ def characterise(folder, header, netlist, levels, vdd=None, temp=None):
     vectors = []
     for code in CODES:
         lines.append(f"Vload{code} wld{code} 0 {load_levels[code]:.6f}")
-        for side in ("own", "other"):
+        for side in SIDES:
             for tag, _ in halves if code in SIGMA_CODES else halves[:1]:
                 if side == "other" and tag == "nom":
                     continue
@@ -293,8 +342,8 @@ def characterise(folder, header, netlist, levels, vdd=None, temp=None):
 
 
 def interpolated_sigmas(found):
-    """Margins with the sigmas of the codes outside SIGMA_CODES interpolated linearly in the code.
-    The sensitivities change smoothly with the word-line level, by about 1 % a code."""
+    """Margins with the sigmas and trip-point shifts of the codes outside SIGMA_CODES interpolated
+    linearly in the code. The sensitivities change smoothly with the word-line level, by about 1 % a code."""
     known = [row for row in found if row.code in SIGMA_CODES and math.isfinite(row.snm_sigma + row.wtp_sigma)]
     if [row.code for row in known] != sorted(SIGMA_CODES):
         raise CharacteriseError("the sensitivities are missing at a code of SIGMA_CODES")
@@ -304,8 +353,11 @@ def interpolated_sigmas(found):
             below = max((other for other in known if other.code < row.code), key=lambda other: other.code)
             above = min((other for other in known if other.code > row.code), key=lambda other: other.code)
             share = (row.code - below.code) / (above.code - below.code)
+            shifts = {key: below.wtp_shifts[key] + share * (above.wtp_shifts[key] - below.wtp_shifts[key])
+                      for key in below.wtp_shifts if key in above.wtp_shifts}
             row = dataclasses.replace(row, snm_sigma=below.snm_sigma + share * (above.snm_sigma - below.snm_sigma),
-                                      wtp_sigma=below.wtp_sigma + share * (above.wtp_sigma - below.wtp_sigma))
+                                      wtp_sigma=below.wtp_sigma + share * (above.wtp_sigma - below.wtp_sigma),
+                                      wtp_shifts=shifts)
         result.append(row)
     return result
 
@@ -324,11 +376,11 @@ def margins(code, read, write, halves, dc_level, load_level):
     wtp = measure.fold_minimum(column(write, f"bl{code}_own_nom"))
     if len(halves) == 1:
         return Margins(code, dc_level, load_level, snm, math.nan, wtp, math.nan)
-    snm_deltas, wtp_deltas = [], []
+    snm_deltas, wtp_shifts = [], {}
     for tag, _ in halves[1:]:
         shifted_upper, shifted_lower = measure.lobes(sweep, column(read, f"r{code}_{tag}"), nominal)
         snm_deltas += [shifted_upper - upper, shifted_lower - lower]
-        for side in ("own", "other"):
-            wtp_deltas.append(measure.fold_minimum(column(write, f"bl{code}_{side}_{tag}")) - wtp)
+        for side in SIDES:
+            wtp_shifts[(side, tag)] = measure.fold_minimum(column(write, f"bl{code}_{side}_{tag}")) - wtp
     return Margins(code, dc_level, load_level, snm, measure.combined_sigma(snm_deltas),
-                   wtp, measure.combined_sigma(wtp_deltas))
+                   wtp, measure.combined_sigma(list(wtp_shifts.values())), wtp_shifts)

@@ -99,3 +99,86 @@ def printed_values(log, wanted):
     if missing:
         raise MeasureError(f"no value for {', '.join(missing)}")
     return found
+
+
+def crossing(times, values, level, rising, start=None):
+    """Time of the first crossing of level in the given direction after start, interpolated
+    linearly, or None when there is none."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("a waveform is short or its time and value columns differ in length")
+    for n in range(1, len(times)):
+        if start is not None and times[n] <= start:
+            continue
+        before, after = values[n - 1] - level, values[n] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found = times[n - 1] + share * (times[n] - times[n - 1])
+            if start is None or found >= start:
+                return found
+    return None
+
+
+def flip_time(times, word_line, node, word_line_level, node_level):
+    """Time from the word line rising through word_line_level to the written node falling through
+    node_level; math.inf when the node never falls. A word line that never rises raises."""
+    start = crossing(times, word_line, word_line_level, True)
+    if start is None:
+        raise MeasureError("the word line never rises through its half level")
+    end = crossing(times, node, node_level, False, start)
+    return math.inf if end is None else end - start
+
+
+def across_codes(found, codes=range(8)):
+    """Values at every code from those at some codes, linear in the code between them. Codes
+    outside the simulated ones take the line through the nearest two."""
+    known = sorted(found)
+    if len(known) < 2:
+        raise MeasureError("at least two simulated codes are needed to interpolate")
+    for code in known:
+        if not math.isfinite(found[code]):
+            raise MeasureError(f"the value at code {code} is not finite")
+    result = []
+    for code in codes:
+        below = max([known[0]] + [other for other in known[:-1] if other <= code])
+        above = min(other for other in known if other > below)
+        share = (code - below) / (above - below)
+        result.append(found[below] + share * (found[above] - found[below]))
+    return result
+
+
+def sample_sigma(values):
+    """Standard deviation of samples, with n - 1 in the denominator."""
+    if len(values) < 2:
+        raise MeasureError("a sigma needs at least two samples")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError("a sample is not finite")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def butterfly_snm(in1, out1, in2, out2, supply, least_points=100):
+    """Read SNM from the 45-degree sweep of the SNM testbench: the smaller lobe, over the points
+    whose inputs lie between the rails."""
+    if not len(in1) == len(out1) == len(in2) == len(out2):
+        raise MeasureError("butterfly columns differ in length")
+    gaps = [(a + b - c - d) / 2 for a, b, c, d in zip(in1, out1, in2, out2)
+            if 0 <= a <= supply and 0 <= c <= supply]
+    if len(gaps) < least_points:
+        raise MeasureError("the butterfly has too few points between the rails")
+    return min(max(gaps), -min(gaps))
+
+
+def trip_point(sweep, q, qb, supply):
+    """Write trip point from the write testbench's sweep, which pulls bl down over 0 .. 1,
+    restores it over 1 .. 2 and pulls blb down over 2 .. 3: the smaller bitline level at a flip."""
+    if not len(sweep) == len(q) == len(qb) or len(sweep) < 3:
+        raise MeasureError("write sweep columns are short or differ in length")
+    gap = [a - b for a, b in zip(q, qb)]
+    if gap[0] <= 0:
+        raise MeasureError("the cell did not start holding q high")
+    first = crossing(sweep, gap, 0.0, False)
+    second = None if first is None else crossing(sweep, gap, 0.0, True, first)
+    if first is None or second is None or not (0 < first <= 1 and 2 < second <= 3):
+        raise MeasureError("a side did not flip, or flipped outside its own part of the sweep")
+    return min(supply * (1 - first), supply * (3 - second))

@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -11,12 +12,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from trim import characterise, measure  # noqa: E402
+from trim import characterise, measure, timing  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS_DECK = ROOT / "benches" / "levels.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEARCH_FIRES = 4
+LEVELS_STEP_NS, LEVELS_MAX_STEP_NS = 2.0, 10.0
 FIRED_CODES = (0, 7)  # the first two slots of the levels testbench, the ends of the range
 
 # wafer sort, where the code is searched and fused
@@ -36,6 +38,7 @@ class Result:
     lo: int
     hi: int
     rows: list
+    tau: float = math.nan
 
     found = 1
 
@@ -112,6 +115,40 @@ def interpolated_loads(dc_levels, loads, fired):
 
 def levels(folder, header, netlist, vdd=None, temp=None):
     """DC and loaded word-line levels per code, from the levels testbench at this run's nominal header."""
+    dc_levels, loads, _ = levels_and_tau(folder, header, netlist, vdd, temp)
+    return dc_levels, loads
+
+
+def recovery_lines(body):
+    """Control lines that time the recovery of VWL after the last pulse fired at the first code,
+    where the level generator's resistance is highest, as tau_ns: the time in which VWL makes up
+    all but 1/e of its droop."""
+    source = next((line for line in body if line.lower().startswith("vfire")), "")
+    times = [float(value) for value in re.findall(r"(\S+?)n\b", source)]
+    if len(times) < 4 * SEARCH_FIRES:
+        raise SearchError("the fired pulses of the first code are missing")
+    start = times[4 * SEARCH_FIRES - 1] + 0.2
+    return [f"meas tran vwl_end0 find v(vwl) at={start:g}n",
+            "let tau_target = vwl_dc0 - (vwl_dc0 - vwl_end0) * exp(-1)",
+            f"meas tran t_tau when v(vwl)=$&tau_target rise=1 from={start:g}n to=440n",
+            f"let tau_ns = 1e9 * (t_tau - {start:g}e-9)",
+            "print tau_ns"]
+
+
+def coarser_run(body):
+    """The deck with longer steps allowed in its idle stretches than the testbench's own run takes.
+    The levels move by under 0.05 mV, and the run takes about a quarter less time."""
+    runs = [n for n, line in enumerate(body) if re.match(r"\s*tran\s+\S+\s+\S+\s+0\s+\S+\s*$", line, re.I)]
+    if len(runs) != 1:
+        raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must hold one tran with a maximum step")
+    body = list(body)
+    body[runs[0]] = re.sub(r"^(\s*tran\s+)\S+(\s+\S+\s+0\s+)\S+", rf"\g<1>{LEVELS_STEP_NS:g}n\g<2>{LEVELS_MAX_STEP_NS:g}n",
+                           body[runs[0]])
+    return body
+
+
+def levels_and_tau(folder, header, netlist, vdd=None, temp=None):
+    """levels(), and the time constant of VWL at the first code in ns."""
     if not LEVELS_DECK.is_file():
         raise SearchError(f"missing {LEVELS_DECK.relative_to(ROOT)}; the word-line levels cannot be taken")
     head = characterise.header_lines(header, vdd, temp)
@@ -124,14 +161,32 @@ def levels(folder, header, netlist, vdd=None, temp=None):
         raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must set the parameter fires once")
     body[fires[0]] = f".param fires={SEARCH_FIRES}"
     body = fire_source(body, SEARCH_FIRES, len(FIRED_CODES))
+    end = [n for n, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if len(end) != 1:
+        raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must hold one control section")
+    body[end[0]:end[0]] = recovery_lines(body)
+    body = coarser_run(body)
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     deck = ["* word-line levels for the trim search"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"'] + body
     log = characterise.run_log(folder, "levels", deck)
     names = [f"vwl_dc{code}" for code in characterise.CODES] + [f"vwl_load{code}" for code in characterise.CODES]
-    found = measure.printed_values(log, names)
+    found = measure.printed_values(log, names + ["tau_ns"])
     dc_levels = [found[f"vwl_dc{code}"] for code in characterise.CODES]
     loads = [found[f"vwl_load{code}"] for code in characterise.CODES]
-    return dc_levels, interpolated_loads(dc_levels, loads, FIRED_CODES)
+    if not found["tau_ns"] > 0:
+        raise SearchError(f"VWL recovers with a time constant of {found['tau_ns']:g} ns")
+    return dc_levels, interpolated_loads(dc_levels, loads, FIRED_CODES), found["tau_ns"]
+
+
+def with_timing(rows, flips, loop, splits):
+    """rows with their flip times, and the STRESS pulse and split (given in mV, kept in V like the
+    margins) interpolated over the codes from the simulated ones."""
+    stress = measure.across_codes({code: figures["pulse_stress"] for code, figures in loop.items()})
+    if max(stress) >= timing.FLIP_WINDOW_NS:
+        raise SearchError(f"a STRESS pulse of {max(stress):g} ns outlasts the window of the write flips")
+    split = [value / 1e3 for value in measure.across_codes(splits)]
+    return [dataclasses.replace(row, flip=flip, flip_weak=weak, pulse_stress=stress[row.code], split=split[row.code])
+            for row, (flip, weak) in zip(rows, flips)]
 
 
 def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
@@ -142,16 +197,21 @@ def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_g
         raise SearchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set, or given")
     folder = pathlib.Path(folder or pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "search")
     try:
-        found_levels = levels_given or levels(folder, header, netlist, vdd, temp)
-        if not (len(found_levels) == 2 and all(len(side) == 8 for side in found_levels)):
-            raise SearchError("levels need eight dc and eight loaded values")
-        rows = characterise.characterise(folder, header, netlist, found_levels, vdd, temp)
-    except (characterise.CharacteriseError, measure.MeasureError) as error:
+        found_levels = levels_given or levels_and_tau(folder, header, netlist, vdd, temp)
+        if not (len(found_levels) == 3 and all(len(side) == 8 for side in found_levels[:2])):
+            raise SearchError("levels need eight dc and eight loaded values and a time constant")
+        rows = characterise.characterise(folder, header, netlist, found_levels[:2], vdd, temp)
+        flips = timing.flips(folder, header, netlist, rows, vdd, temp)
+        loop = timing.loop(folder, header, netlist, found_levels[1], vdd=vdd, temp=temp)
+        splits = timing.splits(folder, header, netlist, found_levels[1],
+                               {code: figures["edges"] for code, figures in loop.items()}, vdd=vdd, temp=temp)
+        rows = with_timing(rows, flips, loop, splits)
+    except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
         raise SearchError(str(error)) from None
     decision = decide([row.passes for row in rows])
     if decision is None:
         raise SearchError("no code passes", rows)
-    return Result(*decision, rows)
+    return Result(*decision, rows, found_levels[2])
 
 
 def report(rows, result=None):
@@ -162,6 +222,13 @@ def report(rows, result=None):
         print(f"snm{row.code}_sigma_mv = {row.snm_sigma * 1e3:.2f}")
         print(f"wtp{row.code}_mv = {row.wtp * 1e3:.2f}")
         print(f"wtp{row.code}_sigma_mv = {row.wtp_sigma * 1e3:.2f}")
+        for name, value in ((f"flip{row.code}_ns", row.flip), (f"flip_weak{row.code}_ns", row.flip_weak)):
+            if math.isinf(value):
+                print(f"{name}: no flip within {timing.FLIP_WINDOW_NS:g} ns")
+            else:
+                print(f"{name} = {value:.4f}")
+        print(f"pulse_stress{row.code}_ns = {row.pulse_stress:.4f}")
+        print(f"split{row.code}_mv = {row.split * 1e3:.1f}")
         print(f"pass{row.code} = {int(row.passes)}")
     if result:
         print(f"lo = {result.lo}")

@@ -1,0 +1,445 @@
+"""Write flip and access loop testbenches."""
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+
+from trim import characterise, measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOOP_CODES = (0, 7)
+LOOP_RELTOL = 1e-3
+EDGE_SHARES = (0.2, 0.5, 0.8)
+LOOP_STEP_NS = 2.0
+
+# Each read starts with the bitlines precharged and the precharge off. The replica's word line
+# passes its middle READ_START_NS into the read, sense enable has risen within READ_WINDOW_NS,
+# and the next read starts READ_CYCLE_NS after it, once the precharge has restored the bitlines.
+READ_START_NS = 0.5
+READ_WINDOW_NS = 4.0
+READ_CYCLE_NS = 8.0
+ROWS = 16
+
+# One-cell write: precharge off and write enable on at WRITE_START_NS, the word line ramps from
+# 0 to its loaded level from WORD_LINE_START_NS in WORD_LINE_RISE_NS, as the bank drives a row
+# about two gates after write enable. A cell that has not flipped by FLIP_WINDOW_NS, half a
+# period and so the longest a word line can stay high, never flips.
+WRITE_START_NS = 0.2
+WORD_LINE_START_NS = 0.35
+WORD_LINE_RISE_NS = 0.15
+FLIP_WINDOW_NS = 10.0
+
+# Access loop cycles: CLK high for CLOCK_HIGH_NS of each CYCLE_NS, inputs change as CLK falls.
+# The run stops TAIL_NS after the last edge, once the word line of the last write has fallen.
+FIRST_EDGE_NS = 1.0
+CYCLE_NS = 8.0
+CLOCK_HIGH_NS = 5.0
+TAIL_NS = 4.0
+
+# After a change of TRIM the loop waits SETTLE_NS, over five time constants of VWL at the
+# higher code, before the next access.
+SETTLE_NS = 40.0
+
+# Gate load of one column's sense amplifier and col_io on sae, pre_n and wen, in fF (as in the
+# whole-macro testbenches), and the top level's wires between the blocks.
+COLUMN_LOAD_FF = {"sae": 10.3, "pre_n": 3.5, "wen": 2.6}
+TOP = ROOT / "cells" / "sram16x16.sp"
+ARRAY = ROOT / "cells" / "sram_array.sp"
+WIRE = re.compile(r"^XW\w+\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", re.M)
+
+# Latches of the control that the loop does not use: the address latches (the decoder's inputs
+# are tied to word 0) and the data latches (the column takes its data from the testbench).
+IDLE_LATCH = re.compile(r"^XL[AD]\d+\s.*\bctrl_latch\b", re.I)
+IDLE_LATCHES = 20
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Cycle:
+    write: int
+    data: int
+    stress: int
+
+
+def cycles(stages):
+    """The accesses of the loop. For the search, a write of 0 in STRESS. For the timing stages the
+    cell starts at 1: a read of 1, a write of 0 in normal mode, a read of 0 so that Q falls too,
+    and a write of 1 in STRESS."""
+    if stages:
+        return [Cycle(0, 1, 0), Cycle(1, 0, 0), Cycle(0, 0, 0), Cycle(1, 1, 1)]
+    return [Cycle(1, 0, 1)]
+
+
+@dataclasses.dataclass
+class Access:
+    code: int
+    cycle: Cycle
+    edge: float
+
+
+def schedule(codes, stages):
+    """Every access of the loop in order, the codes one after another from the lowest. TRIM changes
+    as CLK falls after a code's last access, and the next code starts SETTLE_NS later."""
+    found, edge = [], FIRST_EDGE_NS
+    for number, code in enumerate(sorted(codes)):
+        if number:
+            edge += SETTLE_NS
+        for cycle in cycles(stages):
+            found.append(Access(code, cycle, edge))
+            edge += CYCLE_NS
+    return found
+
+
+def steps(levels, edges):
+    """PWL text of a pin that holds levels[n] at edges[n], changing as CLK falls before it."""
+    points = [f"0 {{{levels[0]}*vdd}}"]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            change = edges[n - 1] + CLOCK_HIGH_NS
+            points.append(f"{change:.3f}n {{{levels[n - 1]}*vdd}} {change + 0.1:.3f}n {{{levels[n]}*vdd}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def clock(edges):
+    points = ["0 0"]
+    for rise in edges:
+        fall = rise + CLOCK_HIGH_NS
+        points.append(f"{rise:.3f}n 0 {rise + 0.1:.3f}n {{vdd}} {fall:.3f}n {{vdd}} {fall + 0.1:.3f}n 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def subcircuit_text(netlist_text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise TimingError(f"the netlist has no {name}")
+    return match[0]
+
+
+def reduced_ctrl(netlist_text):
+    """The control without its address and data latches, as subcircuit trim_ctrl."""
+    text = subcircuit_text(netlist_text, "ctrl")
+    lines = text.splitlines()
+    kept = [line for line in lines if not IDLE_LATCH.match(line)]
+    if len(lines) - len(kept) != IDLE_LATCHES:
+        raise TimingError(f"expected {IDLE_LATCHES} address and data latches in ctrl, found {len(lines) - len(kept)}")
+    kept[0] = re.sub(r"^\.subckt\s+ctrl\b", ".subckt trim_ctrl", kept[0], flags=re.I)
+    kept[-1] = ".ends trim_ctrl"
+    return kept
+
+
+def wires(top=None, array=None):
+    """{net: capacitance text} of the top level's wires between the blocks, and of bitline bl0
+    and word line wl0 of the array."""
+    found = {}
+    for path, text, nets in ((TOP, top, ("pre_n", "wen", "sae", "wlen", "rbl_done", "sense_done")),
+                             (ARRAY, array, ("bl0", "wl0"))):
+        text = path.read_text() if text is None else text
+        here = dict(WIRE.findall(text))
+        for net in nets:
+            if net not in here:
+                raise TimingError(f"{path.name} has no wire on {net}")
+            found[net] = here[net]
+    return found
+
+
+def access_device(devices):
+    found = [device for device in devices if device.gate == "wl"]
+    if len(found) != 1:
+        raise TimingError("sram_half must hold exactly one device gated by wl")
+    return found[0]
+
+
+def lumped(name, drain, gate, source, device, count):
+    """count access devices in parallel, as one device of count times the width."""
+    return (f"{name} {drain} {gate} {source} 0 {device.model} w={count * device.width:.6e} "
+            f"l={device.length:.6e} {device.rest}").rstrip()
+
+
+def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None):
+    """Deck and vector names of the one-cell writes: a nominal and a weakest cell at each code."""
+    head = characterise.header_lines(header, vdd, temp)
+    supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
+    access = access_device(devices)
+    wire = wires()["bl0"]
+    lines = ["* write flip of the nominal and the weakest cell"] + head + [f'.include "{netlist}"']
+    lines += characterise.displaced("trim_half_nom", devices, [])
+    for row in rows:
+        weak = characterise.weakest_writer(devices, row.wtp_shifts, sigmas)
+        for side in characterise.SIDES:
+            lines += characterise.displaced(f"trim_weak{row.code}_{side}", devices, weak[side])
+    start, end = WRITE_START_NS, WRITE_START_NS + 0.05
+    lines += [f"Vsupply vdd 0 {supply}", f"Vpre pre_n 0 pwl(0 0 {start}n 0 {end}n {supply})",
+              f"Vwen wen 0 pwl(0 0 {start}n 0 {end}n {supply})"]
+    vectors, ics = [], []
+    for row in rows:
+        rise = WORD_LINE_START_NS + WORD_LINE_RISE_NS
+        lines.append(f"Vwl{row.code} wl{row.code} 0 pwl(0 0 {WORD_LINE_START_NS}n 0 {rise}n {row.vwl_load:.6f})")
+        vectors.append(f"wl{row.code}")
+        for kind in ("nom", "weak"):
+            cell = f"{kind}{row.code}"
+            own, other = ("trim_half_nom",) * 2 if kind == "nom" else (f"trim_weak{row.code}_{side}" for side in characterise.SIDES)
+            # write 0: bl is pulled low and q falls; 15 idle cells hold a checkerboard
+            lines += [f"Xw{cell} qb{cell} q{cell} bl{cell} wl{row.code} vdd 0 {own}",
+                      f"Xh{cell} q{cell} qb{cell} blb{cell} wl{row.code} vdd 0 {other}",
+                      lumped(f"XMbl0{cell}", f"bl{cell}", "0", "0", access, ROWS // 2),
+                      lumped(f"XMbl1{cell}", f"bl{cell}", "0", "vdd", access, ROWS // 2 - 1),
+                      lumped(f"XMblb0{cell}", f"blb{cell}", "0", "0", access, ROWS // 2 - 1),
+                      lumped(f"XMblb1{cell}", f"blb{cell}", "0", "vdd", access, ROWS // 2),
+                      f"XCbl{cell} bl{cell} 0 cparasitic c={wire}",
+                      f"XCblb{cell} blb{cell} 0 cparasitic c={wire}",
+                      f"Xio{cell} bl{cell} blb{cell} pre_n wen 0 vdd 0 col_io"]
+            ics.append(f"v(q{cell})={supply} v(qb{cell})=0")
+            vectors.append(f"q{cell}")
+    lines += [".ic " + item for item in ics]
+    lines += characterise.control(f"tran 0.1n {WORD_LINE_START_NS + FLIP_WINDOW_NS:.3f}n", vectors, "flip.data")
+    return lines, supply
+
+
+def flips(folder, header, netlist, rows, vdd=None, temp=None):
+    """(flip_ns, flip_weak_ns) per row: word line at half its loaded level to q at half of VDD,
+    math.inf where the cell never flips."""
+    text = pathlib.Path(netlist).read_text()
+    devices = characterise.half_devices(text)
+    lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp)
+    data = characterise.run(folder, "flip", lines)
+    times = characterise.column(data, "time")
+    found = []
+    for row in rows:
+        word_line = characterise.column(data, f"wl{row.code}")
+        pair = [measure.flip_time(times, word_line, characterise.column(data, f"q{kind}{row.code}"),
+                                  row.vwl_load / 2, supply / 2) * 1e9 for kind in ("nom", "weak")]
+        found.append(tuple(pair))
+    return found
+
+
+def loop_deck(header, netlist, codes, load_levels, stages=False, vdd=None, temp=None):
+    """Deck and measure names of the access loop: the control, the row decoder, the word-line bank
+    and the replica, and for the timing stages one column of the array. It runs the codes one
+    after another. The search's loop leaves out the column and the control's address and data
+    latches."""
+    head = characterise.header_lines(header, vdd, temp)
+    supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
+    text = pathlib.Path(netlist).read_text()
+    access = access_device(characterise.half_devices(text))
+    wire = wires()
+    accesses = schedule(codes, stages)
+    edges = [item.edge for item in accesses]
+    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    lines = ["* access loop"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"', f".option reltol={LOOP_RELTOL}"]
+    control = "ctrl" if stages else "trim_ctrl"
+    if not stages:
+        lines += reduced_ctrl(text)
+
+    # clock and pins through kit buffers, as the macro's testbenches drive them
+    pins = {"clk": clock(edges), "we": steps([item.cycle.write for item in accesses], edges),
+            "d": steps([item.cycle.data for item in accesses], edges),
+            "stress": steps([item.cycle.stress for item in accesses], edges)}
+    for bit in range(3):
+        pins[f"trim{bit}"] = steps([(item.code >> bit) & 1 for item in accesses], edges)
+    lines.append(f"Vsupply vdd 0 {supply}")
+    for pin, source in pins.items():
+        lines += [f"V{pin} {pin}_in 0 {source}", f"Xb{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1"]
+
+    absent = ROWS - 1 if stages else ROWS
+    zeros = " ".join(["0"] * ROWS)
+    latched = " ".join(f"aq{bit}" for bit in range(4)) + " " + " ".join(f"dq{bit}" for bit in range(ROWS)) if stages else "0 0 0 0 " + zeros
+    selects = " ".join(f"sel{row}" for row in range(ROWS))
+    word_lines = " ".join(f"wl{row}" for row in range(ROWS))
+    lines += [f"Xctrl clk vdd we 0 0 0 0 {zeros} rbl_done sense_done {latched} wlen pre_n wen sae vdd 0 {control}",
+              f"Xdec 0 0 0 0 wlen {selects} vdd 0 row_decoder",
+              f"Xbank trim0 trim1 trim2 {selects} wlen {word_lines} rwl vwl vdd 0 wl_bank",
+              "Xrep rwl stress pre_n rbl_done sense_done vdd 0 replica"]
+
+    # wires, and the gate load of the absent columns' periphery
+    for net in ("pre_n", "wen", "sae", "wlen", "rbl_done", "sense_done"):
+        farads = characterise.value(wire[net]) * 1e15 + absent * COLUMN_LOAD_FF.get(net, 0.0)
+        lines.append(f"Xw{net} {net} 0 cparasitic c={farads:.2f}f")
+
+    # accessed row: the other cells' access devices, one side of each cell at 0
+    lines += [f"Xwwl wl0 0 cparasitic c={wire['wl0']}",
+              lumped("XMrow0", "vdd", "wl0", "0", access, absent),
+              lumped("XMrow1", "vdd", "wl0", "vdd", access, absent)]
+    lines.append(f".nodeset v(xctrl.act)=0 v(xctrl.act_n)={supply} v(xctrl.pulse)=0 v(xctrl.armed)={supply} "
+                 f"v(xctrl.fired)=0 v(xctrl.sae_n)={supply} v(xctrl.rst_n)={supply} "
+                 f"v(xrep.xssa.qi)=0 v(xrep.xssa.qib)={supply}")
+
+    # column: the accessed cell, 15 idle cells in a checkerboard, col_io and sense amplifier
+    if stages:
+        lines += ["Xcell bl blb wl0 vdd 0 sram_cell"] + column("", access, wire) + ["Xio bl blb pre_n wen d vdd 0 col_io"]
+        lines.append(f".ic v(xcell.q)={supply} v(xcell.qb)=0 v(xsa.qi)=0 v(xsa.qib)={supply}")
+
+    # measures of each access
+    names = []
+    for n, item in enumerate(accesses):
+        start = f"td={item.edge - 0.5:.3f}n"
+        tag = f"{item.code}_{n}"
+        half = load_levels[item.code] / 2
+        if item.cycle.write:
+            lines.append(f".meas tran pulse_{tag} trig v(wl0) val='vdd/3' {start} rise=1 targ v(wl0) val='vdd/3' {start} fall=1")
+            names.append(f"pulse_{tag}")
+            if not stages:
+                for node in ("rwl", "wl0"):
+                    for share in EDGE_SHARES:
+                        label = f"{node}_{round(share * 100)}_{tag}"
+                        lines.append(f".meas tran {label} when v({node})={share * load_levels[item.code]:.6f} {start} rise=1")
+                        names.append(label)
+            continue
+        for node in ("bl", "blb"):
+            lines.append(f".meas tran {node}_{tag} find v({node}) when v(sae)='vdd/2' {start} rise=1")
+            names.append(f"{node}_{tag}")
+        edge = "rise" if item.cycle.data else "fall"
+        lines += [f".meas tran t_clk_{tag} trig v(clk) val='vdd/2' {start} rise=1 targ v(wlen) val='vdd/2' {start} rise=1",
+                  f".meas tran t_wl_{tag} trig v(wlen) val='vdd/2' {start} rise=1 targ v(wl0) val={half:.6f} {start} rise=1",
+                  f".meas tran t_sense_{tag} trig v(wl0) val={half:.6f} {start} rise=1 targ v(sae) val='vdd/2' {start} rise=1",
+                  f".meas tran t_out_{tag} trig v(sae) val='vdd/2' {start} rise=1 targ v(q) val='vdd/2' {start} {edge}=1"]
+        names += [f"{stage}_{tag}" for stage in ("t_clk", "t_wl", "t_sense", "t_out")]
+    saves = ["v(clk)", "v(wl0)", "v(rwl)", "v(wlen)", "v(sae)"] + (["v(bl)", "v(blb)", "v(q)"] if stages else [])
+    lines += [".save " + " ".join(saves), f".tran 0.5n {edges[-1] + TAIL_NS:.3f}n 0 {LOOP_STEP_NS}n", ".end"]
+    return lines, names
+
+
+def column(p, access, wire):
+    """Idle cells, wires, sense amplifier and Q load of one data column, on nodes {p}bl and {p}blb."""
+    return [lumped(f"XM{p}bl0", f"{p}bl", "0", "0", access, ROWS // 2),
+            lumped(f"XM{p}bl1", f"{p}bl", "0", "vdd", access, ROWS // 2 - 1),
+            lumped(f"XM{p}blb0", f"{p}blb", "0", "0", access, ROWS // 2 - 1),
+            lumped(f"XM{p}blb1", f"{p}blb", "0", "vdd", access, ROWS // 2),
+            f"X{p}wbl {p}bl 0 cparasitic c={wire['bl0']}",
+            f"X{p}wblb {p}blb 0 cparasitic c={wire['bl0']}",
+            f"X{p}sa {p}bl {p}blb {p}sae {p}q vdd 0 sense_amp",
+            f"X{p}lq {p}q_n {p}q vdd 0 sg13g2_inv_1",
+            f"X{p}wq {p}q 0 cparasitic c=10f"]
+
+
+@dataclasses.dataclass
+class Edges:
+    """Rise of the replica word line and of the row's word line in a write of the loop, in ns from
+    the replica word line's middle: each line's middle and its time from 20 % to 80 %."""
+    lag: float
+    rwl_rise: float
+    wl_rise: float
+
+
+def edges(found, tag):
+    def middle(node):
+        return found[f"{node}_50_{tag}"]
+
+    def rise(node):
+        return (found[f"{node}_80_{tag}"] - found[f"{node}_20_{tag}"]) * 1e9
+
+    result = Edges((middle("wl0") - middle("rwl")) * 1e9, rise("rwl"), rise("wl0"))
+    if not (result.rwl_rise > 0 and result.wl_rise > 0 and abs(result.lag) < CLOCK_HIGH_NS):
+        raise TimingError(f"word-line edges out of order: {result}")
+    return result
+
+
+def loop_figures(found, codes, stages=False):
+    """Per code: write pulses in ns; for the search the word-line edges, for the timing stages the
+    smallest read split in mV with the stored bit's sign and the stages in ns."""
+    result = {code: {} for code in codes}
+    splits = {code: [] for code in codes}
+    stages_found = {code: {} for code in codes}
+    for n, item in enumerate(schedule(codes, stages)):
+        figures, tag = result[item.code], f"{item.code}_{n}"
+        if item.cycle.write:
+            pulse = found[f"pulse_{tag}"] * 1e9
+            if not 0 < pulse < CLOCK_HIGH_NS + CYCLE_NS:
+                raise TimingError(f"code {item.code}: a write pulse of {pulse:g} ns")
+            figures["pulse_stress" if item.cycle.stress else "pulse"] = pulse
+            if not stages:
+                figures["edges"] = edges(found, tag)
+            continue
+        difference = found[f"bl_{tag}"] - found[f"blb_{tag}"]
+        splits[item.code].append((difference if item.cycle.data else -difference) * 1e3)
+        for stage in ("t_clk", "t_wl", "t_sense", "t_out"):
+            delay = found[f"{stage}_{tag}"] * 1e9
+            if not 0 < delay < CYCLE_NS:
+                raise TimingError(f"code {item.code}: {stage} of {delay:g} ns")
+            stages_found[item.code][stage] = max(delay, stages_found[item.code].get(stage, 0.0))
+    if stages:
+        for code in codes:
+            result[code]["split"] = min(splits[code])
+            result[code].update(stages_found[code])
+    return result
+
+
+def loop(folder, header, netlist, load_levels, codes=LOOP_CODES, stages=False, vdd=None, temp=None):
+    """Run the access loop and return loop_figures at each simulated code."""
+    lines, names = loop_deck(header, netlist, codes, load_levels, stages, vdd, temp)
+    log = characterise.run_log(folder, "stages" if stages else "loop", lines, singular_ok=True)
+    return loop_figures(measure.printed_values(log, names), codes, stages)
+
+
+def sense_path(netlist_text):
+    """The control's sense-enable gates, with its read input held, as subcircuit trim_sense."""
+    text = subcircuit_text(netlist_text, "ctrl")
+    kept = [line for line in text.splitlines() if re.match(r"^X(SS|SB|WSAEN)\s", line)]
+    if len(kept) != 3:
+        raise TimingError("ctrl no longer holds the sense-enable gates XSS, XSB and their wire XWSAEN")
+    return [".subckt trim_sense sense_done rd sae vdd vss"] + kept + [".ends trim_sense"]
+
+
+def word_line(name, node, segments):
+    """A source that takes node, in each segment (start, middle, rise, level), from 0 to level in a
+    straight line through level/2 at middle with rise from 20 % to 80 %, and back to 0 at the
+    segment's end, all in ns."""
+    points = ["0 0"]
+    for middle, rise, level, end in segments:
+        span = rise / 0.6
+        points.append(f"{middle - span / 2:.4f}n 0 {middle + span / 2:.4f}n {level:.6f} {end:.4f}n {level:.6f} {end + span:.4f}n 0")
+    return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def read_deck(header, netlist, codes, load_levels, word_lines, vdd=None, temp=None):
+    """Deck and measure names of a normal-mode read at each code in turn: one column of the array
+    with its col_io and sense amplifier, the replica, and the control's sense-enable gates. The
+    replica's and the row's word lines copy the edges that the loop measured at the code, and the
+    bitlines are precharged between the reads."""
+    head = characterise.header_lines(header, vdd, temp)
+    supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
+    text = pathlib.Path(netlist).read_text()
+    access = access_device(characterise.half_devices(text))
+    wire = wires()
+    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    lines = (["* normal-mode read"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"', f".option reltol={LOOP_RELTOL}"]
+             + sense_path(text) + [f"Vsupply vdd 0 {supply}"])
+    order = sorted(codes)
+    starts = [n * READ_CYCLE_NS for n in range(len(order))]
+    replica_line, row_line, precharge = [], [], ["0 0"]
+    for start, code in zip(starts, order):
+        edge, level, end = word_lines[code], load_levels[code], start + READ_WINDOW_NS
+        replica_line.append((start + READ_START_NS, edge.rwl_rise, level, end))
+        row_line.append((start + READ_START_NS + edge.lag, edge.wl_rise, level, end))
+        precharge.append(f"{start + 0.1:.3f}n 0 {start + 0.2:.3f}n {{vdd}} {end + 0.5:.3f}n {{vdd}} {end + 0.6:.3f}n 0")
+    lines += [word_line("Vrwl", "rwl", replica_line), word_line("Vwl", "wl0", row_line),
+              "Vpre pre_in 0 pwl(" + " ".join(precharge) + ")", "Xbpre pre_n pre_in vdd 0 sg13g2_buf_1",
+              "Xrep rwl 0 pre_n rbl_done sense_done vdd 0 replica",
+              "Xsense sense_done vdd sae vdd 0 trim_sense",
+              f"Xwsae sae 0 cparasitic c={characterise.value(wire['sae']) * 1e15 + (ROWS - 1) * COLUMN_LOAD_FF['sae']:.2f}f",
+              f"Xwpre pre_n 0 cparasitic c={characterise.value(wire['pre_n']) * 1e15 + (ROWS - 1) * COLUMN_LOAD_FF['pre_n']:.2f}f",
+              f"Xwrbl rbl_done 0 cparasitic c={wire['rbl_done']}",
+              f"Xwdone sense_done 0 cparasitic c={wire['sense_done']}",
+              "Xcell bl blb wl0 vdd 0 sram_cell"] + column("", access, wire) + ["Xio bl blb pre_n 0 0 vdd 0 col_io"]
+    lines += [f".ic v(xcell.q)={supply} v(xcell.qb)=0 v(xsa.qi)=0 v(xsa.qib)={supply}",
+              f".nodeset v(xrep.xssa.qi)=0 v(xrep.xssa.qib)={supply} v(sae)=0"]
+    names = []
+    for start, code in zip(starts, order):
+        for node in ("bl", "blb"):
+            lines.append(f".meas tran {node}_{code} find v({node}) when v(sae)='vdd/2' td={start:.3f}n rise=1")
+            names.append(f"{node}_{code}")
+    lines += [".save v(bl) v(blb) v(sae) v(wl0) v(rwl)", f".tran 0.2n {starts[-1] + READ_WINDOW_NS:.3f}n", ".end"]
+    return lines, names
+
+
+def splits(folder, header, netlist, load_levels, word_lines, codes=LOOP_CODES, vdd=None, temp=None):
+    """{code: split in mV} at the rise of sense enable in a read of a stored 1."""
+    lines, names = read_deck(header, netlist, codes, load_levels, word_lines, vdd, temp)
+    log = characterise.run_log(folder, "read_split", lines, singular_ok=True)
+    found = measure.printed_values(log, names)
+    return {code: (found[f"bl_{code}"] - found[f"blb_{code}"]) * 1e3 for code in codes}
