@@ -189,8 +189,8 @@ def with_timing(rows, flips, loop, splits):
             for row, (flip, weak) in zip(rows, flips)]
 
 
-def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
-    """Characterise every code and return the Result; raise SearchError when no code passes."""
+def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
+    """(rows, tau_ns): the figures of every code and the time constant of VWL, before any decision."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -205,16 +205,32 @@ def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_g
         loop = timing.loop(folder, header, netlist, found_levels[1], vdd=vdd, temp=temp)
         splits = timing.splits(folder, header, netlist, found_levels[1],
                                {code: figures["edges"] for code, figures in loop.items()}, vdd=vdd, temp=temp)
-        rows = with_timing(rows, flips, loop, splits)
+        return with_timing(rows, flips, loop, splits), found_levels[2]
     except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
         raise SearchError(str(error)) from None
+
+
+def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
+    """Characterise every code and return the Result; raise SearchError when no code passes."""
+    rows, tau = characterised(folder, header, netlist, vdd, temp, levels_given)
     decision = decide([row.passes for row in rows])
     if decision is None:
         raise SearchError("no code passes", rows)
-    return Result(*decision, rows, found_levels[2])
+    return Result(*decision, rows, tau)
 
 
 def report(rows, result=None):
+    report_rows(rows)
+    if result:
+        print(f"lo = {result.lo}")
+        print(f"hi = {result.hi}")
+        print(f"code = {result.code}")
+        print("found = 1")
+    else:
+        print("found = 0")
+
+
+def report_rows(rows):
     for row in rows:
         print(f"vwl_dc{row.code} = {row.vwl_dc:.4f}")
         print(f"vwl_load{row.code} = {row.vwl_load:.4f}")
@@ -230,13 +246,6 @@ def report(rows, result=None):
         print(f"pulse_stress{row.code}_ns = {row.pulse_stress:.4f}")
         print(f"split{row.code}_mv = {row.split * 1e3:.1f}")
         print(f"pass{row.code} = {int(row.passes)}")
-    if result:
-        print(f"lo = {result.lo}")
-        print(f"hi = {result.hi}")
-        print(f"code = {result.code}")
-        print("found = 1")
-    else:
-        print("found = 0")
 
 
 def main(argv=None):
