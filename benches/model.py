@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Trim search on the real-number model, and the model against the transistors."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import access, macro  # noqa: E402
+from trim import characterise, controller, measure, params, samples, search, timing  # noqa: E402
+
+STAGE_CODES = (0, 7)
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def error_pct(model, transistor):
+    """Model against transistors, in percent of the transistors' figure."""
+    if not transistor > 0:
+        raise macro.BenchError(f"the transistors' access time is {transistor:g} ns")
+    return 100 * abs(model - transistor) / transistor
+
+
+def transistor_access_ns(code):
+    """Read access time of the whole macro at code, with the access testbench's program and measures."""
+    program = access.program(code)
+    lines = access.measures(program)
+    log = macro.simulate(program, lines, ["v(clk)", f"v(q{access.BIT})"], "read access time", "access")
+    return access.worst(macro.values(log, {"t_read1", "t_read0"}))
+
+
+def body():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not header or not netlist or not corner:
+        raise macro.BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
+    vdd = macro.vdd()
+    try:
+        # characterise the blocks at this corner
+        rows, tau = search.characterised(folder / "search", header, netlist)
+        search.report_rows(rows)
+        stages = timing.loop(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES, stages=True)
+        sa_sigma, _ = samples.sa_sigma_mv(folder / "samples", header, netlist)
+
+        # write the parameter file and search on the model
+        path = folder / "sram16x16.params"
+        written = params.write(path, corner, vdd, rows, tau, stages, sa_sigma)
+        for name in ("tau_ns", "sa_sigma_mv", "t_clk_ns", "t_out_ns"):
+            show(name, written[name])
+        # the search prints its own STRESS pulse under pulse_stress<k>_ns
+        for code in range(8):
+            for name, label in (("pulse_ns", "pulse"), ("pulse_stress_ns", "loop_pulse_stress"),
+                                ("t_wl_ns", "t_wl"), ("t_sense_ns", "t_sense")):
+                show(f"{label}{code}_ns", written[name][code])
+        run = controller.run_search(path, folder / "controller")
+        for code, passing in enumerate(run.passing):
+            print(f"model_pass{code} = {int(passing)}")
+        if not run.found:
+            print("window_codes = 0", flush=True)
+            raise macro.BenchError("no code passes on the model")
+        print(f"window_codes = {run.hi - run.lo + 1}\nlo = {run.lo}\nhi = {run.hi}\ncode = {run.code}", flush=True)
+
+        # access time of the model and of the transistors at the code
+        model = controller.model_access_ns(path, folder / "model_access", run.code)
+        show("access_ns_model", model)
+        transistor = transistor_access_ns(run.code)
+        show("access_ns_transistor", transistor)
+        show("access_error_pct", error_pct(model, transistor), 2)
+
+        # sigmas of the model against mismatch samples at the code
+        row = rows[run.code]
+        show("snm_sigma_model_mv", row.snm_sigma * 1e3, 2)
+        show("snm_sigma_samples_mv", samples.snm_sigma_mv(folder / "samples", header, netlist, row.vwl_dc)[0], 2)
+        show("wtp_sigma_model_mv", row.wtp_sigma * 1e3, 2)
+        show("wtp_sigma_samples_mv", samples.wtp_sigma_mv(folder / "samples", header, netlist, row.vwl_load)[0], 2)
+    except (search.SearchError, characterise.CharacteriseError, measure.MeasureError, timing.TimingError,
+            samples.SampleError, params.ParamsError, controller.ControllerError) as error:
+        raise macro.BenchError(str(error)) from None
+    macro.report("model_cpu_s", macro.cpu_seconds())
+
+
+if __name__ == "__main__":
+    macro.main(body)
