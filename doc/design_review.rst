@@ -67,7 +67,9 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        sign-off run of commit 0f1fa00 (schematic) it gave 22.4 and 21.9 mV for the write trip point
        at ss and sf, code 5, against 21.6 and 21.8 mV over the 30 transistor samples, and 14.4 and
        14.6 mV for the SNM at ff and fs, code 4, against 7.4 mV, because it takes the sigma of one
-       lobe and the testbench the worse of two. The comparison is not automated.
+       lobe and the testbench the worse of two. The model testbench now prints both sigmas beside
+       those of 30 fixed-seed transistor samples at its code (snm_sigma_model_mv against
+       snm_sigma_samples_mv, wtp_sigma_model_mv against wtp_sigma_samples_mv).
    * - DR6
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI

@@ -187,8 +187,8 @@ def test_schedule_runs_the_codes_upward():
 
 
 def test_steps_change_as_clock_falls_before_the_edge():
-    source = timing.steps([0, 1, 1, 0], [1.0, 9.0, 17.0, 25.0])
-    assert source == "pwl(0 {0*vdd} 6.000n {0*vdd} 6.100n {1*vdd} 22.000n {1*vdd} 22.100n {0*vdd})"
+    source = timing.steps([0, 1, 1, 0], [1.0, 15.0, 29.0, 43.0])
+    assert source == "pwl(0 {0*vdd} 10.000n {0*vdd} 10.100n {1*vdd} 38.000n {1*vdd} 38.100n {0*vdd})"
 
 
 def test_word_line_edges_known_answer():
@@ -234,3 +234,64 @@ def test_stage_figures_reject_a_wrong_read():
     found["pulse_0_1"] = 0.0
     with pytest.raises(timing.TimingError):
         timing.loop_figures(found, (0, 7), True)
+
+
+# one-cell writes
+def flip_rows():
+    shifts = {(side, f"d{n}{term}"): 0.001 for side in characterise.SIDES for n in range(3) for term in characterise.TERMS}
+    return [characterise.Margins(code, 1.0, 0.9, 0.2, 0.01, 0.02 if code == 0 else 0.2, 0.01, shifts) for code in range(8)]
+
+
+def flip_data(rows):
+    times = [n * 0.1e-9 for n in range(30)]
+    data = {"time": times}
+    for row in rows:
+        data[f"wl{row.code}"] = [0.0] * 4 + [row.vwl_load] * 26
+        for kind, fall in (("nom", 8), ("weak", 12)):
+            data[f"q{kind}{row.code}"] = [1.2] * fall + [0.0] * (30 - fall)
+    return data
+
+
+def test_flips_skip_cells_below_zero_trip_point(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "sram_cell.sp").read_text())
+    rows = flip_rows()
+    decks = []
+
+    def run(folder, name, lines):
+        decks.append(lines)
+        return flip_data(rows)
+    monkeypatch.setattr(characterise, "run", run)
+    monkeypatch.setattr(characterise, "kit_sigmas", lambda: {(kind, term): 0.01 for kind in ("nmos", "pmos") for term in characterise.TERMS})
+    found = timing.flips(tmp_path, header, netlist, rows)
+    print(found[:2])
+    assert found[0][1] == math.inf and found[0][0] == pytest.approx(0.4, abs=0.06)
+    assert found[3] == pytest.approx((0.4, 0.8), abs=0.06)
+    assert not [line for line in decks[0] if line.startswith("Xwweak0 ")]
+    assert [line for line in decks[0] if line.startswith("Xwnom0 ")]
+
+
+def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "sram_cell.sp").read_text())
+    rows = flip_rows()
+    decks = []
+
+    def run(folder, name, lines):
+        decks.append(list(lines))
+        if len(decks) == 1:
+            raise characterise.CharacteriseError("ngspice failed on flip.sp: doAnalyses: TRAN:  Timestep too small")
+        return flip_data(rows)
+    monkeypatch.setattr(characterise, "run", run)
+    monkeypatch.setattr(characterise, "kit_sigmas", lambda: {(kind, term): 0.01 for kind in ("nmos", "pmos") for term in characterise.TERMS})
+    timing.flips(tmp_path, header, netlist, rows)
+    assert len(decks) == 2 and f".option reltol={timing.FLIP_RETRY_RELTOL}" in decks[1]
+
+    decks.clear()
+    monkeypatch.setattr(characterise, "run", lambda *args: (_ for _ in ()).throw(characterise.CharacteriseError("no such vector")))
+    with pytest.raises(characterise.CharacteriseError):
+        timing.flips(tmp_path, header, netlist, rows)

@@ -31,13 +31,17 @@ WRITE_START_NS = 0.2
 WORD_LINE_START_NS = 0.35
 WORD_LINE_RISE_NS = 0.15
 FLIP_WINDOW_NS = 10.0
+FLIP_RETRY_RELTOL = 1e-3
 
 # Access loop cycles: CLK high for CLOCK_HIGH_NS of each CYCLE_NS, inputs change as CLK falls.
-# The run stops TAIL_NS after the last edge, once the word line of the last write has fallen.
+# CLK stays high past the slowest normal write (its word line falls 5.6 ns after the edge at ss,
+# code 0), because the input latches open as CLK falls and a read enable would then fire sense
+# enable inside the write. The run stops TAIL_NS after the last edge, once the word line of the
+# last write has fallen.
 FIRST_EDGE_NS = 1.0
-CYCLE_NS = 8.0
-CLOCK_HIGH_NS = 5.0
-TAIL_NS = 4.0
+CYCLE_NS = 14.0
+CLOCK_HIGH_NS = 9.0
+TAIL_NS = 5.0
 
 # After a change of TRIM the loop waits SETTLE_NS, over five time constants of VWL at the
 # higher code, before the next access.
@@ -161,8 +165,15 @@ def lumped(name, drain, gate, source, device, count):
             f"l={device.length:.6e} {device.rest}").rstrip()
 
 
+def writable(row, kind):
+    """Whether the cell's static trip point lies above zero. A cell below it keeps its data however
+    long the pulse, and left in the testbench it would hang near its metastable point and stop the
+    run on its time step."""
+    return row.wtp - (3 if kind == "weak" else 0) * row.wtp_sigma > 0
+
+
 def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None):
-    """Deck and vector names of the one-cell writes: a nominal and a weakest cell at each code."""
+    """Deck of the one-cell writes: a nominal and a weakest cell at each code, where each can flip."""
     head = characterise.header_lines(header, vdd, temp)
     supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
     access = access_device(devices)
@@ -182,6 +193,8 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None):
         lines.append(f"Vwl{row.code} wl{row.code} 0 pwl(0 0 {WORD_LINE_START_NS}n 0 {rise}n {row.vwl_load:.6f})")
         vectors.append(f"wl{row.code}")
         for kind in ("nom", "weak"):
+            if not writable(row, kind):
+                continue
             cell = f"{kind}{row.code}"
             own, other = ("trim_half_nom",) * 2 if kind == "nom" else (f"trim_weak{row.code}_{side}" for side in characterise.SIDES)
             # write 0: bl is pulled low and q falls; 15 idle cells hold a checkerboard
@@ -207,13 +220,23 @@ def flips(folder, header, netlist, rows, vdd=None, temp=None):
     text = pathlib.Path(netlist).read_text()
     devices = characterise.half_devices(text)
     lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp)
-    data = characterise.run(folder, "flip", lines)
+    try:
+        data = characterise.run(folder, "flip", lines)
+    except characterise.CharacteriseError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # A weak cell that flips slowly near its metastable point can stop the run on its time step
+        # (sf, code 1). The looser tolerance gets past it and gives flip times up to 15 % short.
+        print(f"flip: ngspice stopped on its time step; running again at reltol={FLIP_RETRY_RELTOL}", flush=True)
+        lines.insert(lines.index(".control"), f".option reltol={FLIP_RETRY_RELTOL}")
+        data = characterise.run(folder, "flip", lines)
     times = characterise.column(data, "time")
     found = []
     for row in rows:
         word_line = characterise.column(data, f"wl{row.code}")
         pair = [measure.flip_time(times, word_line, characterise.column(data, f"q{kind}{row.code}"),
-                                  row.vwl_load / 2, supply / 2) * 1e9 for kind in ("nom", "weak")]
+                                  row.vwl_load / 2, supply / 2) * 1e9 if writable(row, kind) else math.inf
+                for kind in ("nom", "weak")]
         found.append(tuple(pair))
     return found
 
@@ -231,10 +254,13 @@ def loop_deck(header, netlist, codes, load_levels, stages=False, vdd=None, temp=
     accesses = schedule(codes, stages)
     edges = [item.edge for item in accesses]
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-    lines = ["* access loop"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"', f".option reltol={LOOP_RELTOL}"]
+    lines = ["* access loop"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"']
     control = "ctrl" if stages else "trim_ctrl"
     if not stages:
-        lines += reduced_ctrl(text)
+        # The search's loop holds no cell, and at the looser tolerance it takes half the time. The
+        # timing stages keep the kit's tolerance, because at the looser one the solver flipped the
+        # idle cell of the column between two accesses (ss, code 0).
+        lines += [f".option reltol={LOOP_RELTOL}"] + reduced_ctrl(text)
 
     # clock and pins through kit buffers, as the macro's testbenches drive them
     pins = {"clk": clock(edges), "we": steps([item.cycle.write for item in accesses], edges),

@@ -83,10 +83,24 @@ the same code. It takes the DC level of every code from the levels testbench, fi
 times at codes 0 and 7 for the loaded level, and interpolates the droop between them. It simulates
 the cell's sensitivities to the kit's four mismatch terms at codes 0, 4 and 7 and interpolates the
 sigmas between them. A code passes where the weakest of the 256 cells, three sigma out, still reads and
-writes (read SNM and write trip point above zero), because the tester sees only wrong data. The
-search returns the middle of the longest run of passing codes. A run of even length is broken away
-from its failing side. With no passing code the search and every testbench that asked for it fail.
-The specification's 40 mV margins are then judged at the returned code.
+writes (read SNM and write trip point above zero), because the tester sees only wrong data. It
+must also pass two timing conditions, which the tester sees in the same way:
+
+- The weakest cell for a write must flip within the STRESS pulse. Its devices are moved three
+  sigma along the gradient of the write trip point, and a one-cell write (word line ramped to the
+  loaded level, bitline pulled by col_io) times its flip at every code. A cell whose trip point is
+  below zero never flips. The STRESS pulse comes from a write loop of the control, the decoder, the
+  bank and the replica at codes 0 and 7, measured as the replica testbench measures it.
+- The bitline split at the rise of sense enable in a read must be at least six offset sigmas of the
+  sense amplifier. The search takes the project's bound of 12 mV (the sa_offset row), so the limit
+  is 72 mV. The split comes from a read of one column with the sense replica and the control's
+  sense-enable gates at codes 0 and 7, whose word lines copy the edges measured in the write loop.
+
+The STRESS pulse and the split are interpolated between codes 0 and 7. The search returns the
+middle of the longest run of passing codes. A run of even length is broken away from its failing
+side. With no passing code the search and every testbench that asked for it fail. The
+specification's 40 mV margins are then judged at the returned code. One search takes about 15 s of
+CPU.
 
 ## Results
 
