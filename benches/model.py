@@ -24,11 +24,19 @@ def error_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
+# The array keeps the column of the bit that is timed and the two words that are read, and every
+# column keeps its periphery. The other cells only load idle bitlines: with the whole array the
+# access time at tt, code 4, came out the same within 0.01 ps for well under half the CPU time.
+KEPT = ({(word, access.BIT) for word in range(macro.WORDS)}
+        | {(word, bit) for word in (access.FAR_WORD, access.NEAR_WORD) for bit in range(macro.BITS)})
+
+
 def transistor_access_ns(code):
-    """Read access time of the whole macro at code, with the access testbench's program and measures."""
+    """Read access time of the macro at code, with the access testbench's program and measures."""
     program = access.program(code)
     lines = access.measures(program)
-    log = macro.simulate(program, lines, ["v(clk)", f"v(q{access.BIT})"], "read access time", "access")
+    log = macro.simulate(program, lines, ["v(clk)", f"v(q{access.BIT})"], "read access time", "access",
+                         kept=KEPT, columns=tuple(range(macro.BITS)))
     return access.worst(macro.values(log, {"t_read1", "t_read0"}))
 
 
@@ -43,7 +51,7 @@ def body():
         # characterise the blocks at this corner
         rows, tau = search.characterised(folder / "search", header, netlist)
         search.report_rows(rows)
-        stages = timing.loop(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES, stages=True)
+        stages = timing.stages(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES)
         sa_sigma, _ = samples.sa_sigma_mv(folder / "samples", header, netlist)
 
         # write the parameter file and search on the model
@@ -51,11 +59,11 @@ def body():
         written = params.write(path, corner, vdd, rows, tau, stages, sa_sigma)
         for name in ("tau_ns", "sa_sigma_mv", "t_clk_ns", "t_out_ns"):
             show(name, written[name])
-        # the search prints its own STRESS pulse under pulse_stress<k>_ns
         for code in range(8):
-            for name, label in (("pulse_ns", "pulse"), ("pulse_stress_ns", "loop_pulse_stress"),
-                                ("t_wl_ns", "t_wl"), ("t_sense_ns", "t_sense")):
-                show(f"{label}{code}_ns", written[name][code])
+            for name in ("pulse_ns", "t_wl_ns", "t_sense_ns"):
+                show(f"{name[:-3]}{code}_ns", written[name][code])
+        for code, figures in stages.items():
+            show(f"split_stages{code}_mv", figures["split"], 1)
         run = controller.run_search(path, folder / "controller")
         for code, passing in enumerate(run.passing):
             print(f"model_pass{code} = {int(passing)}")

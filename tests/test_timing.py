@@ -183,7 +183,7 @@ def test_schedule_runs_the_codes_upward():
     found = timing.schedule((7, 0), False)
     assert [(item.code, item.cycle.stress) for item in found] == [(0, 1), (7, 1)]
     assert found[1].edge - found[0].edge == pytest.approx(timing.CYCLE_NS + timing.SETTLE_NS)
-    assert len(timing.schedule((0, 7), True)) == 8
+    assert len(timing.schedule((0, 7), True)) == 4
 
 
 def test_steps_change_as_clock_falls_before_the_edge():
@@ -203,37 +203,50 @@ def test_word_line_edges_known_answer():
 
 def stage_measures(codes):
     found = {}
-    for n, item in enumerate(timing.schedule(codes, True)):
-        tag = f"{item.code}_{n}"
-        if item.cycle.write:
-            found[f"pulse_{tag}"] = (0.8e-9 if item.cycle.stress else 1.9e-9) - item.code * 1e-11
-            continue
-        # a stored 1 gives bl above blb; the read of 0 splits less
-        found[f"bl_{tag}"], found[f"blb_{tag}"] = (1.2, 1.0) if item.cycle.data else (1.05, 1.2)
-        found[f"t_clk_{tag}"] = 0.48e-9
-        found[f"t_wl_{tag}"] = 0.28e-9
-        found[f"t_sense_{tag}"] = 0.12e-9
-        found[f"t_out_{tag}"] = 0.36e-9 if item.cycle.data else 0.40e-9
+    for code in codes:
+        found[f"pulse_{code}"] = 1.9e-9 - code * 1e-10
+        # the column holding 1 has bl above blb, the one holding 0 splits less
+        found[f"bl_one_{code}"], found[f"blb_one_{code}"] = 1.2, 1.0
+        found[f"bl_zero_{code}"], found[f"blb_zero_{code}"] = 1.05, 1.2
+        found[f"t_clk_{code}"], found[f"t_wl_{code}"], found[f"t_sense_{code}"] = 0.48e-9, 0.28e-9, 0.12e-9
+        found[f"t_out_one_{code}"], found[f"t_out_zero_{code}"] = 0.36e-9, 0.40e-9
     return found
 
 
 def test_stage_figures_known_answer():
-    result = timing.loop_figures(stage_measures((0, 7)), (0, 7), True)
+    result = timing.stage_figures(stage_measures((0, 7)), (0, 7))
     print(result)
-    assert result[0]["pulse"] == pytest.approx(1.9) and result[7]["pulse_stress"] == pytest.approx(0.73)
+    assert result[0]["pulse"] == pytest.approx(1.9) and result[7]["pulse"] == pytest.approx(1.2)
     assert result[0]["split"] == pytest.approx(150.0)
     assert result[7]["t_out"] == pytest.approx(0.40) and result[0]["t_wl"] == pytest.approx(0.28)
 
 
+def test_stage_figures_take_the_slower_q_edge_in_both_orders():
+    found = stage_measures((0,))
+    found["t_out_one_0"], found["t_out_zero_0"] = 0.45e-9, 0.30e-9
+    assert timing.stage_figures(found, (0,))[0]["t_out"] == pytest.approx(0.45)
+
+
 def test_stage_figures_reject_a_wrong_read():
     found = stage_measures((0, 7))
-    found["t_sense_7_4"] = -1e-10
+    found["t_sense_7"] = -1e-10
     with pytest.raises(timing.TimingError):
-        timing.loop_figures(found, (0, 7), True)
+        timing.stage_figures(found, (0, 7))
     found = stage_measures((0, 7))
-    found["pulse_0_1"] = 0.0
+    found["pulse_0"] = 0.0
     with pytest.raises(timing.TimingError):
-        timing.loop_figures(found, (0, 7), True)
+        timing.stage_figures(found, (0, 7))
+
+
+def test_stage_deck_reads_two_columns_of_opposite_data(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "sram_cell.sp").read_text())
+    lines, names = timing.stages_deck(header, netlist, (0, 7), [0.9 + 0.04 * code for code in range(8)])
+    assert sum(line.startswith("Xc0_one_io ") or line.startswith("Xc0_zero_io ") for line in lines) == 2
+    assert ".ic v(xc0_zero_cell.q)=0 v(xc0_zero_cell.qb)=1.2 v(xc0_zero_sa.qi)=1.2 v(xc0_zero_sa.qib)=0" in lines
+    assert "t_out_zero_7" in names and "pulse_0" in names and len(names) == 2 * 10
 
 
 # one-cell writes

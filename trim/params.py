@@ -17,8 +17,7 @@ def finite_flip(value):
 
 def parameters(corner, vdd, rows, tau_ns, stages, sa_sigma_mv):
     """Every name of the parameter file, from the search's rows and VWL time constant, the timing
-    stages of the access loop ({code: figures} at the simulated codes) and the sense amplifier's
-    offset sigma in mV."""
+    stages ({code: figures} at the simulated codes) and the sense amplifier's offset sigma in mV."""
     if [row.code for row in rows] != list(range(8)):
         raise ParamsError("the search must give one row for each of the eight codes")
     if len(stages) < 2:
@@ -40,7 +39,7 @@ def parameters(corner, vdd, rows, tau_ns, stages, sa_sigma_mv):
             "flip_ns": [finite_flip(row.flip) for row in rows],
             "flip_weak_ns": [finite_flip(row.flip_weak) for row in rows],
             "pulse_ns": spread("pulse"),
-            "pulse_stress_ns": spread("pulse_stress"),
+            "pulse_stress_ns": [row.pulse_stress for row in rows],
             "split_mv": [row.split * 1e3 for row in rows],
             "sa_sigma_mv": sa_sigma_mv,
             "t_clk_ns": max(figures["t_clk"] for figures in stages.values()),

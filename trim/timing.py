@@ -72,11 +72,10 @@ class Cycle:
 
 
 def cycles(stages):
-    """The accesses of the loop. For the search, a write of 0 in STRESS. For the timing stages the
-    cell starts at 1: a read of 1, a write of 0 in normal mode, a read of 0 so that Q falls too,
-    and a write of 1 in STRESS."""
+    """The accesses of the loop. For the search, a write of 0 in STRESS. For the timing stages, a
+    read and then a write in normal mode that gives each column the data it holds."""
     if stages:
-        return [Cycle(0, 1, 0), Cycle(1, 0, 0), Cycle(0, 0, 0), Cycle(1, 1, 1)]
+        return [Cycle(0, 1, 0), Cycle(1, 1, 0)]
     return [Cycle(1, 0, 1)]
 
 
@@ -241,30 +240,26 @@ def flips(folder, header, netlist, rows, vdd=None, temp=None):
     return found
 
 
-def loop_deck(header, netlist, codes, load_levels, stages=False, vdd=None, temp=None):
-    """Deck and measure names of the access loop: the control, the row decoder, the word-line bank
-    and the replica, and for the timing stages one column of the array. It runs the codes one
-    after another. The search's loop leaves out the column and the control's address and data
-    latches."""
+def loop_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
+    """Deck and measure names of the search's write loop: the control without its address and data
+    latches, the row decoder, the word-line bank and the replica, with the codes one after another."""
     head = characterise.header_lines(header, vdd, temp)
     supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
     text = pathlib.Path(netlist).read_text()
     access = access_device(characterise.half_devices(text))
     wire = wires()
-    accesses = schedule(codes, stages)
+    accesses = schedule(codes, False)
     edges = [item.edge for item in accesses]
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-    lines = ["* access loop"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"']
-    control = "ctrl" if stages else "trim_ctrl"
-    if not stages:
-        # The search's loop holds no cell, and at the looser tolerance it takes half the time. The
-        # timing stages keep the kit's tolerance, because at the looser one the solver flipped the
-        # idle cell of the column between two accesses (ss, code 0).
-        lines += [f".option reltol={LOOP_RELTOL}"] + reduced_ctrl(text)
+
+    # The loop holds no cell, and at the looser tolerance it takes half the time. The timing stages
+    # keep the kit's tolerance, because at the looser one the solver flipped an idle cell of the
+    # column between two accesses (ss, code 0).
+    lines = (["* write loop"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"', f".option reltol={LOOP_RELTOL}"]
+             + reduced_ctrl(text))
 
     # clock and pins through kit buffers, as the macro's testbenches drive them
     pins = {"clk": clock(edges), "we": steps([item.cycle.write for item in accesses], edges),
-            "d": steps([item.cycle.data for item in accesses], edges),
             "stress": steps([item.cycle.stress for item in accesses], edges)}
     for bit in range(3):
         pins[f"trim{bit}"] = steps([(item.code >> bit) & 1 for item in accesses], edges)
@@ -272,65 +267,44 @@ def loop_deck(header, netlist, codes, load_levels, stages=False, vdd=None, temp=
     for pin, source in pins.items():
         lines += [f"V{pin} {pin}_in 0 {source}", f"Xb{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1"]
 
-    absent = ROWS - 1 if stages else ROWS
     zeros = " ".join(["0"] * ROWS)
-    latched = " ".join(f"aq{bit}" for bit in range(4)) + " " + " ".join(f"dq{bit}" for bit in range(ROWS)) if stages else "0 0 0 0 " + zeros
     selects = " ".join(f"sel{row}" for row in range(ROWS))
     word_lines = " ".join(f"wl{row}" for row in range(ROWS))
-    lines += [f"Xctrl clk vdd we 0 0 0 0 {zeros} rbl_done sense_done {latched} wlen pre_n wen sae vdd 0 {control}",
+    lines += [f"Xctrl clk vdd we 0 0 0 0 {zeros} rbl_done sense_done 0 0 0 0 {zeros} wlen pre_n wen sae vdd 0 trim_ctrl",
               f"Xdec 0 0 0 0 wlen {selects} vdd 0 row_decoder",
               f"Xbank trim0 trim1 trim2 {selects} wlen {word_lines} rwl vwl vdd 0 wl_bank",
               "Xrep rwl stress pre_n rbl_done sense_done vdd 0 replica"]
 
-    # wires, and the gate load of the absent columns' periphery
+    # wires, and the gate load of the columns' periphery
     for net in ("pre_n", "wen", "sae", "wlen", "rbl_done", "sense_done"):
-        farads = characterise.value(wire[net]) * 1e15 + absent * COLUMN_LOAD_FF.get(net, 0.0)
+        farads = characterise.value(wire[net]) * 1e15 + ROWS * COLUMN_LOAD_FF.get(net, 0.0)
         lines.append(f"Xw{net} {net} 0 cparasitic c={farads:.2f}f")
 
-    # accessed row: the other cells' access devices, one side of each cell at 0
+    # accessed row: the cells' access devices, one side of each cell at 0
     lines += [f"Xwwl wl0 0 cparasitic c={wire['wl0']}",
-              lumped("XMrow0", "vdd", "wl0", "0", access, absent),
-              lumped("XMrow1", "vdd", "wl0", "vdd", access, absent)]
+              lumped("XMrow0", "vdd", "wl0", "0", access, ROWS),
+              lumped("XMrow1", "vdd", "wl0", "vdd", access, ROWS)]
     lines.append(f".nodeset v(xctrl.act)=0 v(xctrl.act_n)={supply} v(xctrl.pulse)=0 v(xctrl.armed)={supply} "
                  f"v(xctrl.fired)=0 v(xctrl.sae_n)={supply} v(xctrl.rst_n)={supply} "
                  f"v(xrep.xssa.qi)=0 v(xrep.xssa.qib)={supply}")
 
-    # column: the accessed cell, 15 idle cells in a checkerboard, col_io and sense amplifier
-    if stages:
-        lines += ["Xcell bl blb wl0 vdd 0 sram_cell"] + column("", access, wire) + ["Xio bl blb pre_n wen d vdd 0 col_io"]
-        lines.append(f".ic v(xcell.q)={supply} v(xcell.qb)=0 v(xsa.qi)=0 v(xsa.qib)={supply}")
-
-    # measures of each access
+    # STRESS pulse and word-line edges of each write
     names = []
     for n, item in enumerate(accesses):
         start = f"td={item.edge - 0.5:.3f}n"
         tag = f"{item.code}_{n}"
-        half = load_levels[item.code] / 2
-        if item.cycle.write:
-            lines.append(f".meas tran pulse_{tag} trig v(wl0) val='vdd/3' {start} rise=1 targ v(wl0) val='vdd/3' {start} fall=1")
-            names.append(f"pulse_{tag}")
-            if not stages:
-                for node in ("rwl", "wl0"):
-                    for share in EDGE_SHARES:
-                        label = f"{node}_{round(share * 100)}_{tag}"
-                        lines.append(f".meas tran {label} when v({node})={share * load_levels[item.code]:.6f} {start} rise=1")
-                        names.append(label)
-            continue
-        for node in ("bl", "blb"):
-            lines.append(f".meas tran {node}_{tag} find v({node}) when v(sae)='vdd/2' {start} rise=1")
-            names.append(f"{node}_{tag}")
-        edge = "rise" if item.cycle.data else "fall"
-        lines += [f".meas tran t_clk_{tag} trig v(clk) val='vdd/2' {start} rise=1 targ v(wlen) val='vdd/2' {start} rise=1",
-                  f".meas tran t_wl_{tag} trig v(wlen) val='vdd/2' {start} rise=1 targ v(wl0) val={half:.6f} {start} rise=1",
-                  f".meas tran t_sense_{tag} trig v(wl0) val={half:.6f} {start} rise=1 targ v(sae) val='vdd/2' {start} rise=1",
-                  f".meas tran t_out_{tag} trig v(sae) val='vdd/2' {start} rise=1 targ v(q) val='vdd/2' {start} {edge}=1"]
-        names += [f"{stage}_{tag}" for stage in ("t_clk", "t_wl", "t_sense", "t_out")]
-    saves = ["v(clk)", "v(wl0)", "v(rwl)", "v(wlen)", "v(sae)"] + (["v(bl)", "v(blb)", "v(q)"] if stages else [])
-    lines += [".save " + " ".join(saves), f".tran 0.5n {edges[-1] + TAIL_NS:.3f}n 0 {LOOP_STEP_NS}n", ".end"]
+        lines.append(f".meas tran pulse_{tag} trig v(wl0) val='vdd/3' {start} rise=1 targ v(wl0) val='vdd/3' {start} fall=1")
+        names.append(f"pulse_{tag}")
+        for node in ("rwl", "wl0"):
+            for share in EDGE_SHARES:
+                label = f"{node}_{round(share * 100)}_{tag}"
+                lines.append(f".meas tran {label} when v({node})={share * load_levels[item.code]:.6f} {start} rise=1")
+                names.append(label)
+    lines += [".save v(clk) v(wl0) v(rwl) v(wlen)", f".tran 0.5n {edges[-1] + TAIL_NS:.3f}n 0 {LOOP_STEP_NS}n", ".end"]
     return lines, names
 
 
-def column(p, access, wire):
+def column(p, access, wire, sense="sae"):
     """Idle cells, wires, sense amplifier and Q load of one data column, on nodes {p}bl and {p}blb."""
     return [lumped(f"XM{p}bl0", f"{p}bl", "0", "0", access, ROWS // 2),
             lumped(f"XM{p}bl1", f"{p}bl", "0", "vdd", access, ROWS // 2 - 1),
@@ -338,7 +312,7 @@ def column(p, access, wire):
             lumped(f"XM{p}blb1", f"{p}blb", "0", "vdd", access, ROWS // 2),
             f"X{p}wbl {p}bl 0 cparasitic c={wire['bl0']}",
             f"X{p}wblb {p}blb 0 cparasitic c={wire['bl0']}",
-            f"X{p}sa {p}bl {p}blb {p}sae {p}q vdd 0 sense_amp",
+            f"X{p}sa {p}bl {p}blb {sense} {p}q vdd 0 sense_amp",
             f"X{p}lq {p}q_n {p}q vdd 0 sg13g2_inv_1",
             f"X{p}wq {p}q 0 cparasitic c=10f"]
 
@@ -365,41 +339,130 @@ def edges(found, tag):
     return result
 
 
-def loop_figures(found, codes, stages=False):
-    """Per code: write pulses in ns; for the search the word-line edges, for the timing stages the
-    smallest read split in mV with the stored bit's sign and the stages in ns."""
+def loop_figures(found, codes):
+    """Per code: the STRESS pulse in ns and the word-line edges of the search's write loop."""
     result = {code: {} for code in codes}
-    splits = {code: [] for code in codes}
-    stages_found = {code: {} for code in codes}
-    for n, item in enumerate(schedule(codes, stages)):
-        figures, tag = result[item.code], f"{item.code}_{n}"
-        if item.cycle.write:
-            pulse = found[f"pulse_{tag}"] * 1e9
-            if not 0 < pulse < CLOCK_HIGH_NS + CYCLE_NS:
-                raise TimingError(f"code {item.code}: a write pulse of {pulse:g} ns")
-            figures["pulse_stress" if item.cycle.stress else "pulse"] = pulse
-            if not stages:
-                figures["edges"] = edges(found, tag)
-            continue
-        difference = found[f"bl_{tag}"] - found[f"blb_{tag}"]
-        splits[item.code].append((difference if item.cycle.data else -difference) * 1e3)
-        for stage in ("t_clk", "t_wl", "t_sense", "t_out"):
-            delay = found[f"{stage}_{tag}"] * 1e9
-            if not 0 < delay < CYCLE_NS:
-                raise TimingError(f"code {item.code}: {stage} of {delay:g} ns")
-            stages_found[item.code][stage] = max(delay, stages_found[item.code].get(stage, 0.0))
-    if stages:
-        for code in codes:
-            result[code]["split"] = min(splits[code])
-            result[code].update(stages_found[code])
+    for n, item in enumerate(schedule(codes, False)):
+        tag = f"{item.code}_{n}"
+        result[item.code]["pulse_stress"] = pulse_ns(found, tag, item.code)
+        result[item.code]["edges"] = edges(found, tag)
     return result
 
 
-def loop(folder, header, netlist, load_levels, codes=LOOP_CODES, stages=False, vdd=None, temp=None):
-    """Run the access loop and return loop_figures at each simulated code."""
-    lines, names = loop_deck(header, netlist, codes, load_levels, stages, vdd, temp)
-    log = characterise.run_log(folder, "stages" if stages else "loop", lines, singular_ok=True)
-    return loop_figures(measure.printed_values(log, names), codes, stages)
+def pulse_ns(found, tag, code):
+    pulse = found[f"pulse_{tag}"] * 1e9
+    if not 0 < pulse < CLOCK_HIGH_NS + CYCLE_NS:
+        raise TimingError(f"code {code}: a write pulse of {pulse:g} ns")
+    return pulse
+
+
+def loop(folder, header, netlist, load_levels, codes=LOOP_CODES, vdd=None, temp=None):
+    """Run the search's write loop and return loop_figures at each simulated code."""
+    lines, names = loop_deck(header, netlist, codes, load_levels, vdd, temp)
+    log = characterise.run_log(folder, "loop", lines, singular_ok=True)
+    return loop_figures(measure.printed_values(log, names), codes)
+
+
+# columns of the timing stages: (name, stored bit); one read makes Q rise in the first and fall in the second
+STAGE_COLUMNS = (("one", 1), ("zero", 0))
+STAGES = ("t_clk", "t_wl", "t_sense", "t_out")
+
+
+def stages_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
+    """Deck and measure names of the timing stages: at each code its own circuit of the whole control,
+    the row decoder, the word-line bank, the replica and two columns of the array, which holds its
+    data from the start, so that no idle cell is read after a stretch of large time steps. Each
+    circuit reads, then writes each column's own data in normal mode."""
+    head = characterise.header_lines(header, vdd, temp)
+    supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
+    text = pathlib.Path(netlist).read_text()
+    access = access_device(characterise.half_devices(text))
+    wire = wires()
+    accesses = cycles(True)
+    edges_ns = [FIRST_EDGE_NS + n * CYCLE_NS for n in range(len(accesses))]
+    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    lines = ["* timing stages"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"', f"Vsupply vdd 0 {supply}"]
+    for pin, source in (("clk", clock(edges_ns)), ("we", steps([cycle.write for cycle in accesses], edges_ns))):
+        lines += [f"V{pin} {pin}_in 0 {source}", f"Xb{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1"]
+
+    absent = ROWS - len(STAGE_COLUMNS)
+    zeros = " ".join(["0"] * ROWS)
+    names = []
+    for code in codes:
+        p = f"c{code}_"
+        trim = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(3))
+        latched = " ".join(f"{p}aq{bit}" for bit in range(4)) + " " + " ".join(f"{p}dq{bit}" for bit in range(ROWS))
+        selects = " ".join(f"{p}sel{row}" for row in range(ROWS))
+        word_lines = " ".join(f"{p}wl{row}" for row in range(ROWS))
+        lines += [f"X{p}ctrl clk vdd we 0 0 0 0 {zeros} {p}rbl_done {p}sense_done {latched} {p}wlen {p}pre_n {p}wen {p}sae vdd 0 ctrl",
+                  f"X{p}dec 0 0 0 0 {p}wlen {selects} vdd 0 row_decoder",
+                  f"X{p}bank {trim} {selects} {p}wlen {word_lines} {p}rwl {p}vwl vdd 0 wl_bank",
+                  f"X{p}rep {p}rwl 0 {p}pre_n {p}rbl_done {p}sense_done vdd 0 replica"]
+        for net in ("pre_n", "wen", "sae", "wlen", "rbl_done", "sense_done"):
+            farads = characterise.value(wire[net]) * 1e15 + absent * COLUMN_LOAD_FF.get(net, 0.0)
+            lines.append(f"X{p}w{net} {p}{net} 0 cparasitic c={farads:.2f}f")
+        lines += [f"X{p}wwl {p}wl0 0 cparasitic c={wire['wl0']}",
+                  lumped(f"XM{p}row0", "vdd", f"{p}wl0", "0", access, absent),
+                  lumped(f"XM{p}row1", "vdd", f"{p}wl0", "vdd", access, absent)]
+        nodes = (f"v(x{p}ctrl.act)=0 v(x{p}ctrl.act_n)={supply} v(x{p}ctrl.pulse)=0 v(x{p}ctrl.armed)={supply} "
+                 f"v(x{p}ctrl.fired)=0 v(x{p}ctrl.sae_n)={supply} v(x{p}ctrl.rst_n)={supply} "
+                 f"v(x{p}rep.xssa.qi)=0 v(x{p}rep.xssa.qib)={supply}")
+        lines.append(".nodeset " + nodes)
+        for name, bit in STAGE_COLUMNS:
+            c = f"{p}{name}_"
+            lines += [f"X{c}cell {c}bl {c}blb {p}wl0 vdd 0 sram_cell"] + column(c, access, wire, f"{p}sae")
+            lines.append(f"X{c}io {c}bl {c}blb {p}pre_n {p}wen {'vdd' if bit else '0'} vdd 0 col_io")
+            # Q starts at the other bit (Q follows qi), so that the read moves it
+            stored, latch = (supply, 0) if bit else (0, supply)
+            lines.append(f".ic v(x{c}cell.q)={stored:g} v(x{c}cell.qb)={supply - stored:g} "
+                         f"v(x{c}sa.qi)={latch:g} v(x{c}sa.qib)={supply - latch:g}")
+
+        read = f"td={edges_ns[0] - 0.5:.3f}n"
+        half = load_levels[code] / 2
+        lines += [f".meas tran t_clk_{code} trig v(clk) val='vdd/2' {read} rise=1 targ v({p}wlen) val='vdd/2' {read} rise=1",
+                  f".meas tran t_wl_{code} trig v({p}wlen) val='vdd/2' {read} rise=1 targ v({p}wl0) val={half:.6f} {read} rise=1",
+                  f".meas tran t_sense_{code} trig v({p}wl0) val={half:.6f} {read} rise=1 targ v({p}sae) val='vdd/2' {read} rise=1"]
+        names += [f"{stage}_{code}" for stage in STAGES[:3]]
+        for name, bit in STAGE_COLUMNS:
+            c = f"{p}{name}_"
+            for node in ("bl", "blb"):
+                lines.append(f".meas tran {node}_{name}_{code} find v({c}{node}) when v({p}sae)='vdd/2' {read} rise=1")
+                names.append(f"{node}_{name}_{code}")
+            lines.append(f".meas tran t_out_{name}_{code} trig v({p}sae) val='vdd/2' {read} rise=1 "
+                         f"targ v({c}q) val='vdd/2' {read} {'rise' if bit else 'fall'}=1")
+            names.append(f"t_out_{name}_{code}")
+        write = f"td={edges_ns[1] - 0.5:.3f}n"
+        lines.append(f".meas tran pulse_{code} trig v({p}wl0) val='vdd/3' {write} rise=1 targ v({p}wl0) val='vdd/3' {write} fall=1")
+        names.append(f"pulse_{code}")
+    saves = ["v(clk)"] + [f"v(c{code}_{node})" for code in codes for node in ("wl0", "wlen", "sae")]
+    lines += [".save " + " ".join(saves), f".tran 0.5n {edges_ns[-1] + TAIL_NS:.3f}n", ".end"]
+    return lines, names
+
+
+def stage_figures(found, codes):
+    """Per code: the normal write pulse, the stages in ns (the slower Q edge for t_out) and the
+    smaller read split in mV with the stored bit's sign."""
+    result = {}
+    for code in codes:
+        figures = {"pulse": pulse_ns(found, code, code)}
+        delays = {stage: found[f"{stage}_{code}"] * 1e9 for stage in STAGES[:3]}
+        delays["t_out"] = max(found[f"t_out_{name}_{code}"] for name, _ in STAGE_COLUMNS) * 1e9
+        for stage, delay in delays.items():
+            if not 0 < delay < CYCLE_NS:
+                raise TimingError(f"code {code}: {stage} of {delay:g} ns")
+        splits = []
+        for name, bit in STAGE_COLUMNS:
+            difference = found[f"bl_{name}_{code}"] - found[f"blb_{name}_{code}"]
+            splits.append((difference if bit else -difference) * 1e3)
+        result[code] = figures | delays | {"split": min(splits)}
+    return result
+
+
+def stages(folder, header, netlist, load_levels, codes=LOOP_CODES, vdd=None, temp=None):
+    """Run the timing stages and return stage_figures at each code."""
+    lines, names = stages_deck(header, netlist, codes, load_levels, vdd, temp)
+    log = characterise.run_log(folder, "stages", lines, singular_ok=True)
+    return stage_figures(measure.printed_values(log, names), codes)
 
 
 def sense_path(netlist_text):
