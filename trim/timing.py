@@ -41,7 +41,7 @@ FLIP_RETRY_RELTOL = 1e-3
 FIRST_EDGE_NS = 1.0
 CYCLE_NS = 14.0
 CLOCK_HIGH_NS = 9.0
-TAIL_NS = 5.0
+TAIL_NS = 8.0
 
 # After a change of TRIM the loop waits SETTLE_NS, over five time constants of VWL at the
 # higher code, before the next access.
