@@ -189,8 +189,9 @@ def with_timing(rows, flips, loop, splits):
             for row, (flip, weak) in zip(rows, flips)]
 
 
-def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
-    """(rows, tau_ns): the figures of every code and the time constant of VWL, before any decision."""
+def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None, nominal=True):
+    """(rows, tau_ns): the figures of every code and the time constant of VWL, before any decision.
+    Without nominal the write flip of the nominal cell, which no criterion uses, is left out."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -201,7 +202,7 @@ def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, l
         if not (len(found_levels) == 3 and all(len(side) == 8 for side in found_levels[:2])):
             raise SearchError("levels need eight dc and eight loaded values and a time constant")
         rows = characterise.characterise(folder, header, netlist, found_levels[:2], vdd, temp)
-        flips = timing.flips(folder, header, netlist, rows, vdd, temp)
+        flips = timing.flips(folder, header, netlist, rows, vdd, temp, nominal)
         loop = timing.loop(folder, header, netlist, found_levels[1], vdd=vdd, temp=temp)
         splits = timing.splits(folder, header, netlist, found_levels[1],
                                {code: figures["edges"] for code, figures in loop.items()}, vdd=vdd, temp=temp)
@@ -212,7 +213,7 @@ def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, l
 
 def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
     """Characterise every code and return the Result; raise SearchError when no code passes."""
-    rows, tau = characterised(folder, header, netlist, vdd, temp, levels_given)
+    rows, tau = characterised(folder, header, netlist, vdd, temp, levels_given, nominal=False)
     decision = decide([row.passes for row in rows])
     if decision is None:
         raise SearchError("no code passes", rows)
@@ -239,6 +240,8 @@ def report_rows(rows):
         print(f"wtp{row.code}_mv = {row.wtp * 1e3:.2f}")
         print(f"wtp{row.code}_sigma_mv = {row.wtp_sigma * 1e3:.2f}")
         for name, value in ((f"flip{row.code}_ns", row.flip), (f"flip_weak{row.code}_ns", row.flip_weak)):
+            if math.isnan(value):
+                continue
             if math.isinf(value):
                 print(f"{name}: no flip within {timing.FLIP_WINDOW_NS:g} ns")
             else:

@@ -171,7 +171,7 @@ def writable(row, kind):
     return row.wtp - (3 if kind == "weak" else 0) * row.wtp_sigma > 0
 
 
-def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None):
+def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds=("nom", "weak")):
     """Deck of the one-cell writes: a nominal and a weakest cell at each code, where each can flip."""
     head = characterise.header_lines(header, vdd, temp)
     supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
@@ -191,7 +191,7 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None):
         rise = WORD_LINE_START_NS + WORD_LINE_RISE_NS
         lines.append(f"Vwl{row.code} wl{row.code} 0 pwl(0 0 {WORD_LINE_START_NS}n 0 {rise}n {row.vwl_load:.6f})")
         vectors.append(f"wl{row.code}")
-        for kind in ("nom", "weak"):
+        for kind in kinds:
             if not writable(row, kind):
                 continue
             cell = f"{kind}{row.code}"
@@ -213,12 +213,14 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None):
     return lines, supply
 
 
-def flips(folder, header, netlist, rows, vdd=None, temp=None):
+def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True):
     """(flip_ns, flip_weak_ns) per row: word line at half its loaded level to q at half of VDD,
-    math.inf where the cell never flips."""
+    math.inf where the cell never flips. Without nominal, only the weakest cell is simulated, which
+    is all that the pass criterion needs, and flip_ns is nan."""
     text = pathlib.Path(netlist).read_text()
     devices = characterise.half_devices(text)
-    lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp)
+    kinds = ("nom", "weak") if nominal else ("weak",)
+    lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp, kinds)
     try:
         data = characterise.run(folder, "flip", lines)
     except characterise.CharacteriseError as error:
@@ -233,7 +235,8 @@ def flips(folder, header, netlist, rows, vdd=None, temp=None):
     found = []
     for row in rows:
         word_line = characterise.column(data, f"wl{row.code}")
-        pair = [measure.flip_time(times, word_line, characterise.column(data, f"q{kind}{row.code}"),
+        pair = [math.nan if kind not in kinds else
+                measure.flip_time(times, word_line, characterise.column(data, f"q{kind}{row.code}"),
                                   row.vwl_load / 2, supply / 2) * 1e9 if writable(row, kind) else math.inf
                 for kind in ("nom", "weak")]
         found.append(tuple(pair))
