@@ -40,6 +40,14 @@ def transistor_access_ns(code):
     return access.worst(macro.values(log, {"t_read1", "t_read0"}))
 
 
+def pulse_ratio(written, code):
+    """The model's write pulse in STRESS over its normal one, at code."""
+    normal, stress = written["pulse_ns"][code], written["pulse_stress_ns"][code]
+    if not (normal > 0 and stress > 0):
+        raise macro.BenchError(f"code {code}: write pulses of {normal:g} and {stress:g} ns")
+    return stress / normal
+
+
 def body():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -71,6 +79,7 @@ def body():
             print("window_codes = 0", flush=True)
             raise macro.BenchError("no code passes on the model")
         print(f"window_codes = {run.hi - run.lo + 1}\nlo = {run.lo}\nhi = {run.hi}\ncode = {run.code}", flush=True)
+        show("pulse_ratio", pulse_ratio(written, run.code), 3)
 
         # access time of the model and of the transistors at the code
         model = controller.model_access_ns(path, folder / "model_access", run.code)

@@ -63,13 +63,15 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - Sensitivities to all four mismatch terms of every cell device, simulated at codes 0, 4 and 7
        and interpolated between them. At tt the interpolated sigmas agree with sigmas simulated at
        every code within 0.02 mV (run by hand at commit 0945128).
-     - The search prints its predicted sigma of SNM and write trip point at every code. In the
-       sign-off run of commit 0f1fa00 (schematic) it gave 22.4 and 21.9 mV for the write trip point
-       at ss and sf, code 5, against 21.6 and 21.8 mV over the 30 transistor samples, and 14.4 and
-       14.6 mV for the SNM at ff and fs, code 4, against 7.4 mV, because it takes the sigma of one
-       lobe and the testbench the worse of two. The model testbench now prints both sigmas beside
-       those of 30 fixed-seed transistor samples at its code (snm_sigma_model_mv against
-       snm_sigma_samples_mv, wtp_sigma_model_mv against wtp_sigma_samples_mv).
+     - The model testbench prints the model's sigma of SNM and of the write trip point at the
+       searched code beside the sigma of 30 fixed-seed transistor samples at the same corner and
+       code. In ``signoff sim`` runs of the model testbench at commit 50e9704 (schematic, extracted
+       bank, code 4) the write trip point's sigma was 17.41 against 16.37 mV at tt, 17.86 against
+       15.73 mV at ss and 17.25 against 16.35 mV at fs, so the model's weakest write sits at about
+       3.2 to 3.4 sigma of the samples. The SNM sigma was 14.25 against 9.19 mV at tt, 13.78
+       against 9.48 mV at ss and 14.65 against 9.45 mV at fs, because the model combines the shifts of
+       both lobes, while a sample's SNM is the smaller of its two lobes, which spreads less. The
+       model's read sigma is about 1.5 times the samples', so its read margin is pessimistic.
    * - DR6
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI

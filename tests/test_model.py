@@ -129,3 +129,15 @@ def test_wtp_samples_known_answer(monkeypatch, tmp_path):
     del data["x3.qb"]
     with pytest.raises(characterise.CharacteriseError):
         samples.wtp_sigma_mv(tmp_path, header, tmp_path / "cells.spice", 1.0)
+
+
+def test_pulse_ratio_takes_the_code_asked():
+    written = {"pulse_ns": [4.0, 2.0], "pulse_stress_ns": [1.0, 1.5]}
+    assert model.pulse_ratio(written, 0) == pytest.approx(0.25)
+    assert model.pulse_ratio(written, 1) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("normal, stress", [(0.0, 1.0), (1.0, -0.5), (float("nan"), 1.0)])
+def test_pulse_ratio_needs_two_positive_pulses(normal, stress):
+    with pytest.raises(model.macro.BenchError):
+        model.pulse_ratio({"pulse_ns": [normal], "pulse_stress_ns": [stress]}, 0)
