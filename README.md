@@ -142,8 +142,8 @@ the new cell or the new timing.
 | trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
 | trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | schematic, sign-off run |
 | supply_current | at most 400 uA | 204.9 uA | tt | schematic, sign-off run |
-| trim_search (passing codes on the model) | at least 1 | not built | every corner | open |
-| model_agreement | at most 15 % | not built | every corner | open |
+| trim_search (passing codes on the model) | at least 1 | 7 codes (tt, ff, fs 8) | ss, sf | schematic, `signoff sim` of the model testbench at commit ba6054b (tt at 5810606) |
+| model_agreement | at most 15 % | 3.83 % (tt 1.39, ff 0.17, sf 3.13, fs 0.16 %) | ss | schematic, `signoff sim` of the model testbench at commit ba6054b (tt at 5810606) |
 | logic_bench, logic_reset | 0 | not built | none | open |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
 | standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | schematic, `signoff sim` at b27c0e7 (28.6 s of CPU) |
@@ -201,6 +201,44 @@ and script) the worst margin after trim was 87 mV (write at sf, code 5), and the
 7, with 149 mV (read at fs). The read margin falls by only about 19 mV a code while the write margin
 rises by about 39 mV, so a window clipped by reads would leave little read margin at its middle
 code, and the cell is sized so that reads pass at every code.
+
+### Model and the trim search on it
+
+The model testbench (`benches/model.py`, bench `model`) writes the parameter file of the
+real-number model at each corner and runs the trim-search controller against it. It takes every
+parameter from block testbenches through the run's header and netlist, never from the macro run
+that the model is compared with:
+
+- the search's characterisation: levels, margins and sigmas, flip times, STRESS pulses and splits,
+  and the time constant of VWL from the recovery after the fired pulses at code 0,
+- the timing stages and the normal write pulse, from a read and then a write at codes 0 and 7 of
+  the whole control, the decoder, the bank, the replica and two columns that hold opposite data,
+  so that Q rises in one and falls in the other,
+- the sense amplifier's offset sigma, from 30 fixed-seed mismatch samples of the offset
+  testbench's circuit, bisected in one ngspice run.
+
+It writes `sram16x16.params` into the run's folder, runs the controller and the model in Icarus,
+and prints window_codes, lo, hi and code. With no passing code it prints window_codes = 0 and
+fails. It then times a read at that code on the transistors, with the access testbench's program
+on an array reduced to the timed column and the two words that are read, and prints the model's
+access time beside it. Last it prints the model's sigma of SNM and of the write trip point at the
+code beside the sigma of 30 fixed-seed transistor samples, each set taken in one ngspice run with
+the kit's mismatch on.
+
+| Corner | Window | Code | Model access | Transistor access | Error | SNM sigma, model / samples | Trip-point sigma, model / samples | Offset sigma | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 to 7 | 4 | 1.184 ns | 1.168 ns | 1.39 % | 14.3 / 9.2 mV | 17.4 / 16.4 mV | 7.7 mV | 167 s |
+| ss | 1 to 7 | 4 | 2.018 ns | 1.944 ns | 3.83 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 205 s |
+| ff | 0 to 7 | 4 | 0.832 ns | 0.831 ns | 0.17 % | 14.7 / 9.5 mV | 17.4 / 17.2 mV | 7.2 mV | 149 s |
+| sf | 1 to 7 | 4 | 1.569 ns | 1.521 ns | 3.13 % | 14.1 / 9.5 mV | 17.5 / 16.1 mV | 7.9 mV | 191 s |
+| fs | 0 to 7 | 4 | 1.011 ns | 1.009 ns | 0.16 % | 14.7 / 9.5 mV | 17.3 / 16.4 mV | 7.5 mV | 169 s |
+
+The figures come from `signoff sim signoff/sram16x16.toml model --corner X` at commit ba6054b
+(tt at 5810606, which stopped the timing stages 3 ns earlier), schematic, with the CPU time of
+each whole run. The search's SNM sigma is about 1.5 times that of the samples, because it adds
+the shifts of both lobes while a sample takes the smaller lobe. At ss code 0 now fails because
+the weakest cell, whose trip point lies 2 mV above zero, does not flip within 10 ns. At sf its
+trip point lies below zero, so code 0 failed there already.
 
 ## Word-line bank layout
 
