@@ -129,3 +129,19 @@ def test_wtp_samples_known_answer(monkeypatch, tmp_path):
     del data["x3.qb"]
     with pytest.raises(characterise.CharacteriseError):
         samples.wtp_sigma_mv(tmp_path, header, tmp_path / "cells.spice", 1.0)
+
+
+def test_snm_samples_known_answer(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n")
+    points = 400
+    data = {"v-sweep": [n / points for n in range(points)]}
+    for n in range(samples.SAMPLES):
+        lobe = 0.25 if n % 2 else 0.23
+        gaps = [-lobe + 2 * lobe * k / (points - 1) for k in range(points)]
+        data[f"in1_{n}"], data[f"out1_{n}"] = [0.5] * points, gaps
+        data[f"in2_{n}"], data[f"out2_{n}"] = [0.5] * points, [-gap for gap in gaps]
+    monkeypatch.setattr(characterise, "run", lambda *args, **keywords: data)
+    sigma, values = samples.snm_sigma_mv(tmp_path, header, tmp_path / "cells.spice", 1.0)
+    assert values[0] == pytest.approx(0.23) and values[1] == pytest.approx(0.25)
+    assert sigma == pytest.approx(10.0 * math.sqrt(30 / 29))

@@ -199,3 +199,22 @@ def test_levels_run_takes_longer_idle_steps():
     assert found == ["tran 2n 2820n 0 10n"]
     with pytest.raises(search.SearchError):
         search.coarser_run([line for line in body if not line.startswith("tran ")])
+
+
+def levels_log(tau):
+    lines = [f"vwl_dc{code} = {0.92 + 0.04 * code}" for code in range(8)]
+    lines += [f"vwl_load{code} = {0.91 + 0.04 * code}" for code in range(8)]
+    return "\n".join(lines + ([f"tau_ns = {tau}"] if tau is not None else []))
+
+
+@pytest.mark.parametrize("tau, fails", [(14.2, False), (-1.0, True), (None, True)])
+def test_levels_take_the_time_constant(monkeypatch, tmp_path, tau, fails):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setattr(characterise, "run_log", lambda *args, **keywords: levels_log(tau))
+    if fails:
+        with pytest.raises((search.SearchError, search.measure.MeasureError)):
+            search.levels_and_tau(tmp_path, str(header), str(tmp_path / "cells.spice"))
+        return
+    dc, loads, found = search.levels_and_tau(tmp_path, str(header), str(tmp_path / "cells.spice"))
+    assert found == 14.2 and dc[3] == pytest.approx(1.04) and loads[7] == pytest.approx(1.19)
