@@ -54,8 +54,8 @@ TOP = ROOT / "cells" / "sram16x16.sp"
 ARRAY = ROOT / "cells" / "sram_array.sp"
 WIRE = re.compile(r"^XW\w+\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", re.M)
 
-# Latches of the control that the loop does not use: the address latches (the decoder's inputs
-# are tied to word 0) and the data latches (the column takes its data from the testbench).
+# Latches of the control that the search's write loop does not use: the address latches (the
+# decoder's inputs are tied to word 0) and the data latches (the loop holds no column).
 IDLE_LATCH = re.compile(r"^XL[AD]\d+\s.*\bctrl_latch\b", re.I)
 IDLE_LATCHES = 20
 
@@ -249,7 +249,7 @@ def loop_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
     access = access_device(characterise.half_devices(text))
     wire = wires()
     accesses = schedule(codes, False)
-    edges = [item.edge for item in accesses]
+    times = [item.edge for item in accesses]
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
 
     # The loop holds no cell, and at the looser tolerance it takes half the time. The timing stages
@@ -259,10 +259,10 @@ def loop_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
              + reduced_ctrl(text))
 
     # clock and pins through kit buffers, as the macro's testbenches drive them
-    pins = {"clk": clock(edges), "we": steps([item.cycle.write for item in accesses], edges),
-            "stress": steps([item.cycle.stress for item in accesses], edges)}
+    pins = {"clk": clock(times), "we": steps([item.cycle.write for item in accesses], times),
+            "stress": steps([item.cycle.stress for item in accesses], times)}
     for bit in range(3):
-        pins[f"trim{bit}"] = steps([(item.code >> bit) & 1 for item in accesses], edges)
+        pins[f"trim{bit}"] = steps([(item.code >> bit) & 1 for item in accesses], times)
     lines.append(f"Vsupply vdd 0 {supply}")
     for pin, source in pins.items():
         lines += [f"V{pin} {pin}_in 0 {source}", f"Xb{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1"]
@@ -300,7 +300,7 @@ def loop_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
                 label = f"{node}_{round(share * 100)}_{tag}"
                 lines.append(f".meas tran {label} when v({node})={share * load_levels[item.code]:.6f} {start} rise=1")
                 names.append(label)
-    lines += [".save v(clk) v(wl0) v(rwl) v(wlen)", f".tran 0.5n {edges[-1] + TAIL_NS:.3f}n 0 {LOOP_STEP_NS}n", ".end"]
+    lines += [".save v(clk) v(wl0) v(rwl) v(wlen)", f".tran 0.5n {times[-1] + TAIL_NS:.3f}n 0 {LOOP_STEP_NS}n", ".end"]
     return lines, names
 
 
