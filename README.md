@@ -142,8 +142,8 @@ the new cell or the new timing.
 | trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
 | trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | schematic, sign-off run |
 | supply_current | at most 400 uA | 204.9 uA | tt | schematic, sign-off run |
-| trim_search (passing codes on the model) | at least 1 | 7 codes (tt, ff, fs 8) | ss, sf | schematic, `signoff sim` of the model testbench at commit ba6054b (tt at 5810606) |
-| model_agreement | at most 15 % | 3.83 % (tt 1.39, ff 0.17, sf 3.13, fs 0.16 %) | ss | schematic, `signoff sim` of the model testbench at commit ba6054b (tt at 5810606) |
+| trim_search (passing codes on the model) | at least 1 | 7 codes (tt, ff, fs 8) | ss, sf | schematic, `signoff sim` of the model testbench at commit 44c3ab5 |
+| model_agreement | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | schematic, `signoff sim` of the model testbench at commit 44c3ab5 |
 | logic_bench, logic_reset | 0 | not built | none | open |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
 | standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | schematic, `signoff sim` at b27c0e7 (28.6 s of CPU) |
@@ -228,15 +228,16 @@ the kit's mismatch on.
 
 | Corner | Window | Code | Model access | Transistor access | Error | SNM sigma, model / samples | Trip-point sigma, model / samples | Offset sigma | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 to 7 | 4 | 1.184 ns | 1.168 ns | 1.39 % | 14.3 / 9.2 mV | 17.4 / 16.4 mV | 7.7 mV | 167 s |
-| ss | 1 to 7 | 4 | 2.018 ns | 1.944 ns | 3.83 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 205 s |
-| ff | 0 to 7 | 4 | 0.832 ns | 0.831 ns | 0.17 % | 14.7 / 9.5 mV | 17.4 / 17.2 mV | 7.2 mV | 149 s |
-| sf | 1 to 7 | 4 | 1.569 ns | 1.521 ns | 3.13 % | 14.1 / 9.5 mV | 17.5 / 16.1 mV | 7.9 mV | 191 s |
-| fs | 0 to 7 | 4 | 1.011 ns | 1.009 ns | 0.16 % | 14.7 / 9.5 mV | 17.3 / 16.4 mV | 7.5 mV | 169 s |
+| tt | 0 to 7 | 4 | 1.184 ns | 1.177 ns | 0.56 % | 14.3 / 9.2 mV | 17.4 / 16.4 mV | 7.7 mV | 156 s |
+| ss | 1 to 7 | 4 | 2.018 ns | 1.937 ns | 4.21 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 163 s |
+| ff | 0 to 7 | 4 | 0.832 ns | 0.840 ns | 0.96 % | 14.7 / 9.5 mV | 17.4 / 17.2 mV | 7.2 mV | 142 s |
+| sf | 1 to 7 | 4 | 1.569 ns | 1.525 ns | 2.87 % | 14.1 / 9.5 mV | 17.5 / 16.1 mV | 7.9 mV | 157 s |
+| fs | 0 to 7 | 4 | 1.011 ns | 1.017 ns | 0.54 % | 14.7 / 9.5 mV | 17.3 / 16.4 mV | 7.5 mV | 162 s |
 
-The figures come from `signoff sim signoff/sram16x16.toml model --corner X` at commit ba6054b
-(tt at 5810606, which stopped the timing stages 3 ns earlier), schematic, with the CPU time of
-each whole run. The search's SNM sigma is about 1.5 times that of the samples, because it adds
+The figures come from `signoff sim signoff/sram16x16.toml model --corner X` at commit 44c3ab5,
+schematic, with the CPU time of each whole run. At sf the write flips stopped on their time step
+near the weakest cell at code 1 and were run again at reltol = 1e-3, which gives flip times up to
+15 % short. The search's SNM sigma is about 1.5 times that of the samples, because it adds
 the shifts of both lobes while a sample takes the smaller lobe. At ss code 0 now fails because
 the weakest cell, whose trip point lies 2 mV above zero, does not flip within 10 ns. At sf its
 trip point lies below zero, so code 0 failed there already.
