@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout plot plots test unit signoff checker crossings clean
+.PHONY: all build netlists layout plot plots test unit signoff checker crossings edge clean
 
 all: build checker
 
@@ -55,6 +55,10 @@ CROSSING_BENCHES := snm wm levels wordline ctrl column sa_offset replica
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  -j $(JOBS) --out build/crossings
+
+# the transistors against the model at the edge of the trim window, at ss and fs; the logs land in build/edge
+edge: build
+	$(SIGNOFF) sim benches/edge.toml edge --corner ss,fs -j 2 --out build/edge
 
 clean:
 	rm -rf build
