@@ -43,15 +43,15 @@ cell 1 ns before each read is scored too, so that a failed write can be told fro
 ## Results
 
 The figures come from the schematic with the extracted word-line bank, from `make edge` at commit
-b464697 (ss 138 s and fs 131 s of CPU for the testbench, 4.5 CPU-minutes for the whole command
+68361bd (ss 146 s and fs 124 s of CPU for the testbench, 4.6 CPU-minutes for the whole command
 with the extraction).
 
 | Corner | Code | Model | Bits right of 32 | Cells stored right | Transistors | Agree | CPU |
 |---|---|---|---|---|---|---|---|
-| ss | 0 | fail | 16 | 16 of 32 | fail | yes | 62 s |
+| ss | 0 | fail | 16 | 16 of 32 | fail | yes | 65 s |
 | ss | 1 | pass | 32 | 32 of 32 | pass | yes | 58 s |
-| fs | 0 | pass | 32 | 32 of 32 | pass | yes | 58 s |
-| fs | 7 | pass | 32 | 32 of 32 | pass | yes | 56 s |
+| fs | 0 | pass | 32 | 32 of 32 | pass | yes | 53 s |
+| fs | 7 | pass | 32 | 32 of 32 | pass | yes | 52 s |
 
 At ss the model passes codes 1 to 7. Code 0 fails because the weak cell does not flip within
 10 ns, against a STRESS pulse of 1.76 ns, although its static trip point less three sigma is still
