@@ -68,7 +68,8 @@ need to flip. In STRESS, eight more cells join the write replica and shorten the
 at most 0.6 of its normal width.
 
 Precharge returns about ten gate delays after the pulse ends, once the word line is low. CLK must
-stay high for at least the access time (4 ns), because the latches open again when CLK falls.
+stay high for at least 8 ns, because the latches open again when CLK falls and the longest write
+pulse (ss, code 0) ends about 6 ns after the rising edge.
 
 TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
 must wait 10 cycles (200 ns) before the next access, so that VWL settles. You may keep CLK running

@@ -27,7 +27,7 @@ one.
 | Supply VDD | 1.08 | 1.32 | V |
 | Junction temperature | -40 | 105 | C |
 | Clock frequency | | 50 | MHz |
-| CLK high time | 4.0 | | ns |
+| CLK high time | 8.0 | | ns |
 | Wait after power-up or a change of TRIM, CE low | 10 | | cycles (200 ns at 50 MHz) |
 | Input edges | | 0.1 | ns, from a standard cell |
 | Load on each Q | | one standard-cell input and 10 fF | |
@@ -61,7 +61,8 @@ Q       _______________X___________________________________________  (read)
               t_access
 ```
 
-CLK must stay high for at least 4 ns, because the input latches open again when CLK falls. With CE
+CLK must stay high for at least 8 ns, because the input latches open again when CLK falls. The
+longest write pulse, at ss and code 0, ends about 6 ns after the rising edge. With CE
 low the macro is idle, and you can keep CLK running or hold it low.
 
 ## Trim
