@@ -9,5 +9,5 @@ CI.
 
 The search now simulates only what its criteria use: the weakest cell's write flip (the nominal
 cell's only for the model), the STRESS write of the loop (the normal one only for the model), and
-the levels run with a longer time step between the fired codes. One search costs about 15 s at ff
-and 19 s at ss. The model testbench still runs the full set, once a corner.
+the levels run with a longer time step between the fired codes. The search's decks take about 14 s
+of CPU at ff on a quiet machine, and a whole snm run at ss, search included, took 21 s on a loaded one. The model testbench still runs the full set, once a corner.
