@@ -76,20 +76,19 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
-     - The wall and CPU time printed by ``.ci/run``. The sign-off run of commit 0f1fa00 took
-       4,053 s of wall time and 311 CPU-minutes on 8 cores, twice the 150 CPU-minutes of the plan
-       (Budgets, Simulation time). Most of it went to the five checkerboard runs, two of which
-       were repeated at the kit's tolerances, and to the 120 margin samples. Not met.
+     - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 0c7008b took
+       1,706 s of wall time and 175.5 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
+       (Budgets, Simulation time). One search takes about 15 CPU-seconds at ff on a quiet machine,
+       inside the 30 s of the plan. Not met for the CPU time, see R4.
    * - DR7
      - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
      - Breaks sign-off
      - CLK held low through a 200 ns settle, the checker bench given a time-out of its own, its CPU time
        recorded.
-     - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. At the relaxed
-       tolerance it took 1,129 to 1,242 s at ff, fs and tt in the sign-off run of commit 0f1fa00,
-       over the 15-minute aim. At the kit's tolerances, which it now uses alone, the ss and sf runs
-       of that sign-off run took 3,633 and 3,965 s including the stopped first attempt. The bench
-       has a time-out of 90 minutes. Not met.
+     - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. In the CI run of
+       commit 0c7008b its 64-cycle simulation took 909, 1,108, 848, 1,059 and 887 CPU-seconds at
+       tt, ss, ff, sf and fs (13.2 to 17.3 s a cycle), under the 25 minutes allowed for one run but
+       over the 15-minute aim of the plan at ss and sf. The bench has a time-out of 60 minutes.
    * - S1
      - The code is fused once at sort, but every testbench searches again at its own supply and
        temperature, so no run holds one code while the supply and temperature move.
@@ -98,8 +97,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        process.
      - The rows sort_read_snm (ff, fs) and sort_write_margin (ss, sf) take the code searched at
        sort and judge the margins at the corner's supply and temperature, from the search's
-       sensitivities. A checkerboard with the sort code is not run yet and is listed in
-       signoff/pending.
+       sensitivities. The checker testbench runs the checkerboard at the code that sort returns
+       for the corner's process, and also at the corner's own code where the two differ.
    * - S2
      - A decoder that ignores three address bits still passes a checkerboard, because a word's data
        depends only on A[0].
@@ -160,7 +159,14 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        2.5 ns maximum time step, a levels run of the trim search that fires only the two end codes,
        and sense enable from a sense replica, which ends a read early.
      - The CPU and wall time printed by ``.ci/run`` and recorded in the README, and the checker's
-       ``cpu_s`` at every corner. The solver study is in doc/notes.
+       ``cpu_s`` at every corner. The whole-macro testbenches now run trapezoidal at trtol 25
+       with a 1 Tohm node shunt (about 45 % fewer iterations than gear, access time within 1 %),
+       and the checker, access and power testbenches start from a supply ramp instead of an
+       operating point (solver note in doc/notes). The fresh-clone CI run of commit 0c7008b took
+       1,706 s of wall time and 175.5 CPU-minutes on 8 cores, with the checkerboard at 848 to
+       1,108 CPU-seconds a corner. Wall time and the 25-minute limit of one run are met, the
+       150 CPU-minutes are not: the checkerboard takes about half of the CPU time, and the 120
+       margin samples, each of which repeats the trim search, about a fifth. Not met.
    * - R5
      - The first cut never fails a read at any corner (149 mV of SNM less three sigma at fs and
        code 7), so every window is bounded by writes. The search returns code 5 at ss and sf, and the worst

@@ -97,6 +97,13 @@ must also pass two timing conditions, which the tester sees in the same way:
   is 72 mV. The split comes from a read of one column with the sense replica and the control's
   sense-enable gates at codes 0 and 7, whose word lines copy the edges measured in the write loop.
 
+The testbenches that need the code take it from this closed form. The model testbench writes the
+same characterisation into the model's parameter file and runs the controller (`rtl/trim_search.sv`)
+against the model in Icarus, and it prints both sets of pass flags. They agreed at every corner in
+its runs, so the closed form stands in for the controller inside the other testbenches, where an
+Icarus run would need the model's timing stages as well. The controller's testbench checks it
+against the same rule on typed-in windows.
+
 The STRESS pulse and the split are interpolated between codes 0 and 7. The search returns the
 middle of the longest run of passing codes. A run of even length is broken away from its failing
 side. With no passing code the search and every testbench that asked for it fail. The
@@ -105,75 +112,65 @@ CPU.
 
 ## Results
 
-The last fresh-clone `.ci/run` (commit afb945b, 8 cores, empty HOME) passed. It took 2,384 s of
-wall time and 278 CPU-minutes. sram16x16 ended SIGNOFF OPEN, with 20 of its 27 rows met and the 7
-rows of the model and the controller open in signoff/pending, and wl_bank ended SIGNOFF PASS. The
-CPU time is over the 150 CPU-minutes of *sram16x16 architecture* (Budgets, Simulation time), so a
-2-core CI machine would not finish within its limit. Not met. Most of it is the checkerboard, which
-reads 512 bits at every corner with the extracted bank but costs 1,838 to 2,205 CPU-seconds a
-corner (tt 2,008, ss 2,205, ff 1,838, sf 2,157, fs 1,947, from `signoff sim` of the checker at
-commit efbd02e), over the 25 CPU-minutes allowed for one run.
+The last fresh-clone `.ci/run` (commit 0c7008b, 8 cores, empty HOME) passed, and both
+configurations ended SIGNOFF PASS: sram16x16 with every row of the specification and of the
+project met (the stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its
+rows and its planted fault. The run took 1,706 s of wall time and 175.5 CPU-minutes (174.2 of user
+and 1.3 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
+(Budgets, Simulation time), and no testbench run took more than 25 CPU-minutes, but the CPU time is
+over the 150 CPU-minutes of that section. Not met. The checkerboard took about half of it.
 
+| Checker run | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| CPU of the 64-cycle simulation | 909 s | 1,108 s | 848 s | 1,059 s | 887 s |
+| CPU a cycle | 14.2 s | 17.3 s | 13.2 s | 16.6 s | 13.9 s |
 
-The figures below come from the schematic. They were made before the word-line bank was drawn,
-so the rows that the specification asks for with the extracted driver bank were judged on the
-schematic bank. The models configuration now simulates the extracted bank (see the next section),
-and of its rows only trim_span and trim_monotonic have been run on it so far. Unless
-a row says otherwise, its figure is from the sign-off run of commit 0f1fa00 (`signoff run
-signoff/sram16x16.toml` on 8 cores, 4,053 s of wall time and 311 CPU-minutes for the whole CI run).
-The checkerboard now runs at the kit's tolerances alone (see doc/notes). Its figures at ss and sf
-are from that sign-off run, where the runs at the relaxed tolerance had stopped and were repeated
-at the kit's, and its figures at tt, ff and fs are from `signoff sim` of the checker testbench at
-commit 81e901b.
+Every figure below comes from that CI run (`signoff run signoff/sram16x16.toml`), on the
+schematic with the word-line bank as extracted from its layout. signoff labels these rows "met on
+the schematic", because the other blocks have no layout. Figures of the model are marked so. The
+datasheet (doc/datasheet.md) gives the same rows for a user of the macro.
 
-The bitcell was re-balanced toward writes at commit b27c0e7 (see doc/notes). The rows of the cell
-alone (read_snm, write_margin, standby_leakage, sort_read_snm and sort_write_margin) were run again
-with the new cell by `signoff sim` at that commit, and their sources say so. The access time and
-the timing rows were run with the new cell and the new self-timing, and their sources say so too.
-The checkerboard and the supply current still come from the first cut and have not been run with
-the new cell or the new timing.
-
-| Row | Limit | Figure | Corner | Source |
+| Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| checkerboard_tt | at least 512 bits | 512 bits | tt | schematic, `signoff sim` at 81e901b (2,328 s of CPU) |
-| checkerboard | at least 512 bits | 512 bits at every corner | tt, ss, ff, sf, fs | schematic; ss and sf from the sign-off run, tt, ff and fs from `signoff sim` at 81e901b |
-| access_time | at most 4.0 ns | 1.95 ns (sf 1.53 ns) | ss | schematic, `signoff sim` at c1e43fd |
-| read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 1,440 s, fs 1,341 s of CPU) |
-| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 136.7 mV (ss 152.3 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 1,676 s, ss 1,655 s of CPU) |
-| trim_span | at least 150 mV | 280.0 mV | tt | schematic, sign-off run |
-| trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | schematic, sign-off run |
-| supply_current | at most 400 uA | 204.9 uA | tt | schematic, sign-off run |
-| trim_search (passing codes on the model) | at least 1 | 7 codes (tt, ff, fs 8) | ss, sf | schematic, `signoff sim` of the model testbench at commit 44c3ab5 |
-| model_agreement | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | schematic, `signoff sim` of the model testbench at commit 44c3ab5 |
-| logic_bench, logic_reset | 0 | not built | none | open |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | none | open |
-| standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | schematic, `signoff sim` at b27c0e7 (28.6 s of CPU) |
-| access_time_stretch (stretch) | at most 3.0 ns | 1.95 ns | ss | schematic, `signoff sim` at c1e43fd |
+| checkerboard_tt | at least 512 bits | 512 bits | tt | transistors |
+| checkerboard | at least 512 bits | 512 bits at every corner | all | transistors |
+| access_time | at most 4.0 ns | 1.937 ns (sf 1.524 ns) | ss | transistors |
+| read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | transistors |
+| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 153.0 mV) | sf | transistors |
+| trim_span | at least 150 mV | 280.0 mV | tt | transistors |
+| trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | transistors |
+| supply_current | at most 400 uA | 222.5 uA | tt | transistors |
+| trim_search (codes in the window) | at least 1 | 7 codes at ss and sf, 8 at tt, ff and fs | ss | model |
+| model_agreement | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | model against transistors |
+| logic_bench | 0 failures | 0 | none | controller and model in Icarus |
+| logic_reset | 0 unknown outputs | 0 | none | controller in Icarus |
+| flow_violations | 0 | 0 | none | OpenROAD flow |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.305 ns and 0.114 ns (hold) | none | OpenROAD flow, 5 % derate |
+| standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | transistors |
+| access_time_stretch (stretch) | at most 3.0 ns | 1.937 ns | ss | transistors |
 
-The project adds rows of its own:
+The project adds rows of its own, from the same run.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt | schematic, sign-off run |
-| sort_read_snm, from the search's sigma | at least 40 mV | 143.6 mV (fs 146.6 mV) | ff | schematic, `signoff sim` at b27c0e7 (ff 70.0 s, fs 72.2 s of CPU) |
-| sort_write_margin, from the search's sigma | at least 40 mV | 142.8 mV (ss 157.8 mV) | sf | schematic, `signoff sim` at b27c0e7 (sf 70.1 s, ss 75.7 s of CPU) |
-
-The timing rows come from `signoff sim` runs (schematic): the replica rows from commit dd0d726,
-ctrl_set_margin and the sort ratios for tt and ff from commit aabe7e0, and the sort ratios for ss,
-sf and fs from commit da946f0. These commits differ only in testbenches, comments and documents.
-The split is taken at the searched code and at both edge codes of the window, and the worst corner
-is named.
-
-| Row | Limit | Figure | Corner |
+| Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| replica_split | at least 100 mV | 119 mV (tt 157, ff 204, sf 130, fs 211 mV) | ss |
-| replica_split_max | at most 400 mV | 348 mV (tt 256, ss 209, ff 319, sf 189 mV) | fs |
-| replica_pulse_ratio | at most 0.6 | 0.465 (ss 0.460) | sf |
-| replica_pulse_ratio_sort | at most 0.6 | 0.531 (tt 0.507, ss 0.478, sf 0.484, fs 0.528) | ff at 1.08 V, 25 C |
-| replica_flip_ratio | at least 1.6 | 24.9 (ss 27.4) | sf |
+| sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt |
+| replica_split | at least 100 mV | 117.7 mV (tt 149, ff 203, sf 128, fs 208 mV) | ss |
+| replica_split_max | at most 400 mV | 338.6 mV (tt 249, ss 202, ff 315, sf 183 mV) | fs |
+| replica_pulse_ratio | at most 0.6 | 0.463 (ss 0.451) | sf |
+| replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.519 (tt 0.503, ss 0.474, sf 0.481, fs 0.517) | ff |
+| replica_flip_ratio | at least 1.6 | 26.2 (ss 28.9) | sf |
 | ctrl_set_margin | at least 50 ps | 172 ps (tt 239, ss 384, sf 304, fs 213 ps) | ff |
+| ctrl_single_pulse | 0 pulses | 0 at every corner | all |
+| startup_word_lines | 0 word lines | 0 at tt, ss and ff | all |
+| startup_reads | at least 48 bits | 48 at tt, ss and ff | all |
+| sort_read_snm, from the search's sigma | at least 40 mV | 143.7 mV (fs 146.6 mV) | ff |
+| sort_write_margin, from the search's sigma | at least 40 mV | 143.4 mV (ss 158.3 mV) | sf |
+| model_pulse_ratio, on the model | at most 0.6 | 0.514 | tt |
 
-At sort (1.08 V, 25 C) the search returned code 4 for every process.
+The four planted faults were each caught by their row: the access-pulse latch set from its own
+output (ctrl_single_pulse), the stress cells that never join (model_pulse_ratio, which read 0.982 in a
+`signoff sim` run of the patched copy at commit 29c4e4e), the March element that runs up (logic_bench), and in the wl_bank configuration the missing
+Via1 on a tap (LVS). At sort (1.08 V, 25 C) the search returned code 4 for every process.
 
 ### Bitcell margins after trim
 

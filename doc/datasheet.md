@@ -149,19 +149,44 @@ search then moves the code with the die.
 
 ![Margins against the code](cell_margins.png)
 
-## Performance
+## Results
 
-The figures below come from `signoff sim` runs of the schematic with the word-line bank as
-extracted from its layout, unless a line says otherwise.
+Every figure comes from the fresh-clone CI run of commit 0c7008b (`signoff run
+signoff/sram16x16.toml`), on the transistor schematic with the word-line bank as extracted from its
+layout, unless the source says model or flow. The worst corner is named, and the other corners are
+in brackets where the row has several.
 
-| Parameter | Condition | Value | Run |
-|---|---|---|---|
-| Read access time, CLK to Q | ss, 1.08 V, -40 C | 1.94 ns | access testbench, commit e822745 |
-| Read access time, CLK to Q | sf, 1.08 V, -40 C | 1.52 ns | access testbench, commit e822745 |
-| Checkerboard at 50 MHz | every corner | 512 of 512 bits | checker testbench, commit e822745 |
-| Read access time on the model | tt, ss, fs | 1.18, 2.02, 1.01 ns (transistors, reduced array: 1.18, 1.94, 1.02 ns) | model testbench, commits 50e9704 and 29c4e4e |
+| Row of the specification | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Checkerboard written and read back at 50 MHz | 512 bits | 512 bits | every corner | extracted bank |
+| Read access time, CLK to Q | at most 4.0 ns | 1.94 ns (sf 1.52 ns) | ss | extracted bank |
+| Read access time, stretch | at most 3.0 ns | 1.94 ns | ss | extracted bank |
+| Read SNM, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic |
+| Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 153.0 mV) | sf | schematic |
+| Word-line level span over the codes | at least 150 mV | 280.0 mV | tt | extracted bank |
+| Smallest step between codes (monotonic) | at least 1 mV | 40.0 mV | tt | extracted bank |
+| Average supply current, alternating read and write at 50 MHz | at most 400 uA | 222.5 uA | tt | extracted bank |
+| Array standby leakage per bit, stretch | at most 1.5 nA | 3.69 nA, missed | ff | schematic |
+| Codes in the trim search's window | at least 1 | 7 (tt, ff, fs 8) | ss, sf | model |
+| Model against transistors on read access time | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | model and extracted bank |
+| Controller testbench failures | 0 | 0 | none | controller and model in Icarus |
+| Unknown controller outputs after reset | 0 | 0 | none | controller in Icarus |
+| Router and DRC violations of the controller | 0 | 0 | none | OpenROAD flow |
+| Worst slack at the slow and the fast corner, 5 % derate | at least 0 ns | 0.305 and 0.114 ns | none | OpenROAD flow |
+
+The leakage row is a stretch goal and is missed. The leakage comes from the sg13_lv devices of the
+cell at 105 C, and a longer NMOS leaked more, not less (see doc/notes).
+
+The model's access time follows the transistors within 4.2 % at every corner (model testbench of
+the same run, transistors on an array reduced to the timed column and the two words read).
 
 ![Access time against the corner](access_time.png)
+
+The model's read sigma is about 1.5 times that of 30 transistor samples and its write sigma about
+1.1 times, so its margins are pessimistic. The transistor macro was also run in STRESS at the edge
+of the window, with a word of cells displaced three sigma towards a failed write. At ss it failed
+at code 0 and passed at code 1, as the model does, and at fs, where the model fails no code, it
+passed at codes 0 and 7 (doc/window_edge.md).
 
 ## Layout
 
