@@ -80,3 +80,12 @@ startup testbench does, instead of an operating point of the whole macro, which 
 (about 35 s of CPU). On the 4-cycle copy at ss after a 200 ns settle the ramp cut the analysis from
 111.0 to 87.2 s (trapezoidal, loaded machine). Each cell then powers up in a state of its own, and
 the checkerboard's complement pass still flips every cell.
+
+## Input timing
+
+The inputs of the whole-macro testbenches change as CLK falls, and that edge takes about a fifth of
+a cycle's time points. On the 8-cycle copy at tt (commit 4f8d512, trtol 25, from a supply ramp)
+the inputs were moved to 1 ns after the previous rising edge, where the latches are closed and the
+access is busy anyway. The run needed 6,739 transient iterations against 6,429, and read 64 of 64
+bits with the same access times, so the inputs stay where they are: the latches still pass the new
+values, and their transitions still follow CLK's fall.
