@@ -265,19 +265,24 @@ def flip_data(rows):
     return data
 
 
-def test_flips_skip_cells_below_zero_trip_point(monkeypatch, tmp_path):
+def flip_files(tmp_path, monkeypatch):
+    """(header, netlist, rows) of a flip run on the real cell, with unit mismatch constants."""
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "cells" / "sram_cell.sp").read_text())
-    rows = flip_rows()
+    monkeypatch.setattr(characterise, "kit_sigmas", lambda: {(kind, term): 0.01 for kind in ("nmos", "pmos") for term in characterise.TERMS})
+    return header, netlist, flip_rows()
+
+
+def test_flips_skip_cells_below_zero_trip_point(monkeypatch, tmp_path):
+    header, netlist, rows = flip_files(tmp_path, monkeypatch)
     decks = []
 
     def run(folder, name, lines):
         decks.append(lines)
         return flip_data(rows)
     monkeypatch.setattr(characterise, "run", run)
-    monkeypatch.setattr(characterise, "kit_sigmas", lambda: {(kind, term): 0.01 for kind in ("nmos", "pmos") for term in characterise.TERMS})
     found = timing.flips(tmp_path, header, netlist, rows)
     print(found[:2])
     assert found[0][1] == math.inf and found[0][0] == pytest.approx(0.4, abs=0.06)
@@ -287,11 +292,7 @@ def test_flips_skip_cells_below_zero_trip_point(monkeypatch, tmp_path):
 
 
 def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((ROOT / "cells" / "sram_cell.sp").read_text())
-    rows = flip_rows()
+    header, netlist, rows = flip_files(tmp_path, monkeypatch)
     decks = []
 
     def run(folder, name, lines):
@@ -300,7 +301,6 @@ def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatc
             raise characterise.CharacteriseError("ngspice failed on flip.sp: doAnalyses: TRAN:  Timestep too small")
         return flip_data(rows)
     monkeypatch.setattr(characterise, "run", run)
-    monkeypatch.setattr(characterise, "kit_sigmas", lambda: {(kind, term): 0.01 for kind in ("nmos", "pmos") for term in characterise.TERMS})
     timing.flips(tmp_path, header, netlist, rows)
     assert len(decks) == 2 and f".option reltol={timing.FLIP_RETRY_RELTOL}" in decks[1]
 
@@ -308,3 +308,18 @@ def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatc
     monkeypatch.setattr(characterise, "run", lambda *args: (_ for _ in ()).throw(characterise.CharacteriseError("no such vector")))
     with pytest.raises(characterise.CharacteriseError):
         timing.flips(tmp_path, header, netlist, rows)
+
+
+def test_flips_of_the_weakest_cell_alone(monkeypatch, tmp_path):
+    header, netlist, rows = flip_files(tmp_path, monkeypatch)
+    decks = []
+
+    def run(folder, name, lines):
+        decks.append(lines)
+        return flip_data(rows)
+    monkeypatch.setattr(characterise, "run", run)
+    found = timing.flips(tmp_path, header, netlist, rows, nominal=False)
+    assert math.isnan(found[3][0]) and found[3][1] == pytest.approx(0.8, abs=0.06)
+    assert found[0][1] == math.inf
+    assert not [line for line in decks[0] if line.startswith("Xwnom")]
+    assert [line for line in decks[0] if line.startswith("Xwweak3 ")]
