@@ -78,8 +78,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
      - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 0c7008b took
        1,706 s of wall time and 175.5 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
-       (Budgets, Simulation time). One search takes about 15 CPU-seconds at ff on a quiet machine,
-       inside the 30 s of the plan. Not met for the CPU time, see R4.
+       (Budgets, Simulation time). One search's decks take about 14 CPU-seconds at ff on a quiet
+       machine (snm testbench at commit ba6054b, schematic), inside the 30 s of the plan. Not met for the CPU time, see R4.
    * - DR7
      - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
      - Breaks sign-off

@@ -107,8 +107,9 @@ against the same rule on typed-in windows.
 The STRESS pulse and the split are interpolated between codes 0 and 7. The search returns the
 middle of the longest run of passing codes. A run of even length is broken away from its failing
 side. With no passing code the search and every testbench that asked for it fail. The
-specification's 40 mV margins are then judged at the returned code. One search takes about 15 s of
-CPU.
+specification's 40 mV margins are then judged at the returned code. One search's decks take about 14 s of
+CPU at ff on a quiet machine (`signoff sim signoff/sram16x16.toml snm --corner ff --samples 0` at
+commit ba6054b, schematic with the extracted bank).
 
 ## Results
 

@@ -70,9 +70,10 @@ low the macro is idle, and you can keep CLK running or hold it low.
 ### What it does
 
 VWL comes from an rsil resistor string across VDD. The code selects one of its taps through a PMOS
-switch, and a 6 pF MIM capacitor holds the tap, which supplies every word-line driver, the replica's
-included. The levels are ratiometric to VDD, about 40 mV apart at 1.2 V (36 mV at 1.08 V and 44 mV at
-1.32 V), from 0.77 VDD at code 0 to VDD at code 7. A lower level makes reads more stable, and a higher
+switch, and a MIM capacitor of four 32 by 32 um plates (6.1 pF drawn) holds the tap, which supplies every word-line driver, the replica's
+included. The levels are ratiometric to VDD, from 0.77 VDD at code 0 to VDD at code 7. The smallest step
+between codes is 40.0 mV at tt, 36.0 mV at ss and 43.9 mV at ff (row bank_min_step of the wl_bank
+configuration, extracted, `signoff run signoff/wl_bank.toml` at commit d24b513). A lower level makes reads more stable, and a higher
 one makes writes easier.
 
 ![VWL against the code](vwl_levels.png)
@@ -95,7 +96,7 @@ cell that would write only marginally in the field fails on the tester. The proc
 5. Set STRESS low and fuse the code onto TRIM.
 
 The controller's outputs are the code, the window (lo and hi) and found. It needs 1,377 cycles
-(about 28 us at 50 MHz) for the eight codes.
+(about 28 us at 50 MHz) for the eight codes, as its testbench in Icarus counts them.
 
 ### Fusing the code
 

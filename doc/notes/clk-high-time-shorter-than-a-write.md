@@ -3,7 +3,9 @@
 The README asked for CLK to stay high for at least the access time (4 ns), because the input
 latches open again when CLK falls. The timing-stage testbench of the model (a read and then a
 normal write of the whole control, decoder, bank, replica and two columns) showed that at ss and
-code 0 the normal write's word line falls about 6 ns after the rising edge (write pulse 4.79 ns).
+code 0 the normal write's word line falls about 6 ns after the rising edge (write pulse 4.79 ns in
+the parameter file of `signoff sim signoff/sram16x16.toml model --corner ss` at commit 50e9704,
+schematic with the extracted bank).
 In a block testbench with CLK high for only 5 ns, WE changed to read while the write pulse was
 still on, and sense enable fired inside the write.
 
