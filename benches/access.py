@@ -10,8 +10,6 @@ from benches import macro
 
 BIT = 15
 FAR_WORD, NEAR_WORD = 15, 14
-RAMP_NS = 100.0
-SETTLE_NS = 200.0  # ten cycles with CLK low after the supply ramp, as the README asks
 
 
 def program(code, stress=0):
@@ -23,8 +21,7 @@ def program(code, stress=0):
         macro.Cycle(ce=1, we=0, address=FAR_WORD),
         macro.Cycle(ce=1, we=0, address=NEAR_WORD),
     ]
-    # a supply ramp costs less than the operating point of the whole macro
-    return macro.Program(cycles, settle_ns=RAMP_NS + SETTLE_NS, code=code, stress=stress, power_up_ns=RAMP_NS)
+    return macro.powered_up(cycles, code, stress=stress)
 
 
 RISE_CYCLE, FALL_CYCLE = 3, 4

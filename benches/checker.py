@@ -8,8 +8,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import macro
 
-RAMP_NS = 100.0
-SETTLE_NS = 200.0  # ten cycles with CLK low after the supply ramp, as the README asks
 SAMPLE_NS = 18.0  # Q is read just before the next rising edge, so a Q that does not hold is caught
 WL_WINDOW_NS = 10.0
 
@@ -19,9 +17,8 @@ def program(code):
     for inverted in (False, True):
         cycles += [macro.Cycle(ce=1, we=1, address=w, data=macro.checkerboard(w, inverted)) for w in range(macro.WORDS)]
         cycles += [macro.Cycle(ce=1, we=0, address=w) for w in range(macro.WORDS)]
-    # Start from a supply ramp instead of an operating point, which costs more than the ramp. Each
-    # cell powers up in a state of its own, and the complement pass flips every cell in any case.
-    return macro.Program(cycles, settle_ns=RAMP_NS + SETTLE_NS, code=code, power_up_ns=RAMP_NS)
+    # Each cell powers up in a state of its own, and the complement pass flips every cell in any case.
+    return macro.powered_up(cycles, code)
 
 
 def measures(program):

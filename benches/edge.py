@@ -13,8 +13,6 @@ from trim import characterise, search  # noqa: E402
 
 WORD = 15
 BIT = 15
-RAMP_NS = 100.0
-SETTLE_NS = 200.0  # ten cycles with CLK low after the supply ramp, as the README asks
 CODE_WAIT_NS = 200.0
 SAMPLE_NS = 18.0
 TAIL_NS = 19.0
@@ -65,8 +63,7 @@ def program(code):
         macro.Cycle(ce=1, we=1, address=WORD, data=ONES),
         macro.Cycle(ce=1, we=0, address=WORD),
     ]
-    return macro.Program(cycles, settle_ns=RAMP_NS + SETTLE_NS, code=PRELOAD_CODE, power_up_ns=RAMP_NS,
-                         tail_ns=TAIL_NS)
+    return macro.powered_up(cycles, PRELOAD_CODE, tail_ns=TAIL_NS)
 
 
 def measures(program):

@@ -58,6 +58,17 @@ class Program:
         return self.settle_ns + len(self.cycles) * PERIOD_NS + sum(cycle.wait_ns for cycle in self.cycles)
 
 
+# after power-up the supply ramps over SUPPLY_RAMP_NS, and CLK stays low for ten cycles, as the README asks
+SUPPLY_RAMP_NS = 100.0
+POWER_UP_SETTLE_NS = 200.0
+
+
+def powered_up(cycles, code, **keywords):
+    """A program that starts from a supply ramp with no node preset, which costs less than the
+    operating point of the whole macro, and waits the README's ten cycles before its first edge."""
+    return Program(cycles, settle_ns=SUPPLY_RAMP_NS + POWER_UP_SETTLE_NS, code=code, power_up_ns=SUPPLY_RAMP_NS, **keywords)
+
+
 def checkerboard(word, inverted=False):
     pattern = 0x5555 if word % 2 == 0 else 0xAAAA
     return pattern ^ 0xFFFF if inverted else pattern

@@ -10,8 +10,6 @@ from benches import macro
 
 CYCLES = 12
 SKIPPED = 2  # the first two cycles are left out of the average, so eight or more are averaged
-RAMP_NS = 100.0
-SETTLE_NS = 200.0  # ten cycles with CLK low after the supply ramp, as the README asks
 
 
 def program(code):
@@ -22,8 +20,7 @@ def program(code):
             cycles.append(macro.Cycle(ce=1, we=1, address=word, data=macro.checkerboard(n // 2)))
         else:
             cycles.append(macro.Cycle(ce=1, we=0, address=word - 1))
-    # a supply ramp costs less than the operating point of the whole macro
-    return macro.Program(cycles, settle_ns=RAMP_NS + SETTLE_NS, code=code, power_up_ns=RAMP_NS)
+    return macro.powered_up(cycles, code)
 
 
 def measures(program):

@@ -8,8 +8,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import checker, macro
 
-RAMP_NS = 100.0
-SETTLE_NS = 200.0  # ten cycles with CLK low, as the README asks after power-up
 SAMPLE_NS = 18.0
 FIRST, SECOND = 3, 12
 FIRST_DATA, SECOND_DATA = 0x5A5A, 0xC3C3
@@ -33,7 +31,7 @@ def program(code, lo, hi):
     cycles += [macro.Cycle(code=code, wait_ns=120.0)]
     cycles += [macro.Cycle(stress=1), macro.Cycle(stress=0), macro.Cycle()]
     cycles += [macro.Cycle(ce=1, we=0, address=SECOND), macro.Cycle(ce=1, we=0, address=FIRST)]
-    return macro.Program(cycles, settle_ns=RAMP_NS + SETTLE_NS, code=code, power_up_ns=RAMP_NS)
+    return macro.powered_up(cycles, code)
 
 
 def reads(program):
@@ -62,7 +60,7 @@ def score(program, found, vdd, vwl_dc):
         for bit in range(macro.BITS):
             level = found[f"q_{n}_{bit}"]
             bits_ok += level > 0.7 * vdd if (data >> bit) & 1 else level < 0.3 * vdd
-    settle_ns = found["t_vwl"] * 1e9 - RAMP_NS
+    settle_ns = found["t_vwl"] * 1e9 - macro.SUPPLY_RAMP_NS
     return wl_early, bits_ok, settle_ns
 
 
