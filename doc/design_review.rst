@@ -76,8 +76,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
-     - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 0c7008b took
-       1,706 s of wall time and 175.5 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
+     - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 67fbd7e took
+       1,632 s of wall time and 167.6 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
        (Budgets, Simulation time). One search's decks take about 14 CPU-seconds at ff on a quiet
        machine (snm testbench at commit ba6054b, schematic), inside the 30 s of the plan. Not met for the CPU time, see R4.
    * - DR7
@@ -86,8 +86,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - CLK held low through a 200 ns settle, the checker bench given a time-out of its own, its CPU time
        recorded.
      - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. In the CI run of
-       commit 0c7008b its 64-cycle simulation took 909, 1,108, 848, 1,059 and 887 CPU-seconds at
-       tt, ss, ff, sf and fs (13.2 to 17.3 s a cycle), under the 25 minutes allowed for one run but
+       commit 67fbd7e its 64-cycle simulation took 859, 1,056, 803, 989 and 806 CPU-seconds at
+       tt, ss, ff, sf and fs (12.5 to 16.5 s a cycle), under the 25 minutes allowed for one run but
        over the 15-minute aim of the plan at ss and sf. The bench has a time-out of 60 minutes.
    * - S1
      - The code is fused once at sort, but every testbench searches again at its own supply and
@@ -162,9 +162,9 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        ``cpu_s`` at every corner. The whole-macro testbenches now run trapezoidal at trtol 25
        with a 1 Tohm node shunt (about 45 % fewer iterations than gear, access time within 1 %),
        and the checker, access and power testbenches start from a supply ramp instead of an
-       operating point (solver note in doc/notes). The fresh-clone CI run of commit 0c7008b took
-       1,706 s of wall time and 175.5 CPU-minutes on 8 cores, with the checkerboard at 848 to
-       1,108 CPU-seconds a corner. Wall time and the 25-minute limit of one run are met, the
+       operating point (solver note in doc/notes). The fresh-clone CI run of commit 67fbd7e took
+       1,632 s of wall time and 167.6 CPU-minutes on 8 cores, with the checkerboard at 803 to
+       1,056 CPU-seconds a corner. Wall time and the 25-minute limit of one run are met, the
        150 CPU-minutes are not: the checkerboard takes about half of the CPU time, and the 120
        margin samples, each of which repeats the trim search, about a fifth. Not met.
    * - R5

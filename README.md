@@ -113,18 +113,18 @@ commit ba6054b, schematic with the extracted bank).
 
 ## Results
 
-The last fresh-clone `.ci/run` (commit 0c7008b, 8 cores, empty HOME) passed, and both
+The last fresh-clone `.ci/run` (commit 67fbd7e, 8 cores, empty HOME) passed, and both
 configurations ended SIGNOFF PASS: sram16x16 with every row of the specification and of the
 project met (the stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its
-rows and its planted fault. The run took 1,706 s of wall time and 175.5 CPU-minutes (174.2 of user
-and 1.3 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
+rows and its planted fault. The run took 1,632 s of wall time and 167.6 CPU-minutes (166.4 of user
+and 1.2 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
 (Budgets, Simulation time), and no testbench run took more than 25 CPU-minutes, but the CPU time is
 over the 150 CPU-minutes of that section. Not met. The checkerboard took about half of it.
 
 | Checker run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| CPU of the 64-cycle simulation | 909 s | 1,108 s | 848 s | 1,059 s | 887 s |
-| CPU a cycle | 14.2 s | 17.3 s | 13.2 s | 16.6 s | 13.9 s |
+| CPU of the 64-cycle simulation | 859 s | 1,056 s | 803 s | 989 s | 806 s |
+| CPU a cycle | 13.4 s | 16.5 s | 12.5 s | 15.5 s | 12.6 s |
 
 Every figure below comes from that CI run (`signoff run signoff/sram16x16.toml`), on the
 schematic with the word-line bank as extracted from its layout. signoff labels these rows "met on

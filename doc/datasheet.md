@@ -78,6 +78,10 @@ one makes writes easier.
 
 ![VWL against the code](vwl_levels.png)
 
+The plots of this datasheet are drawn by `make plots` (scripts/plots.py) from the logs of the model
+testbench in the CI run of commit 67fbd7e (schematic with the extracted bank; the access plot
+shows the model beside the transistors). The layout picture is drawn from the GDS by `make plot`.
+
 ### How the code is found
 
 The code is searched at wafer sort, at 1.08 V and 25 C, with STRESS high. In STRESS eight more
@@ -152,7 +156,7 @@ search then moves the code with the die.
 
 ## Results
 
-Every figure comes from the fresh-clone CI run of commit 0c7008b (`signoff run
+Every figure comes from the fresh-clone CI run of commit 67fbd7e (`signoff run
 signoff/sram16x16.toml`), on the transistor schematic with the word-line bank as extracted from its
 layout, unless the source says model or flow. The worst corner is named, and the other corners are
 in brackets where the row has several.
