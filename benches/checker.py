@@ -81,6 +81,11 @@ def checkerboard_at(code, vwl, name):
     return bits_ok, wl_wrong, cpu
 
 
+def margins_mv(row):
+    """(read, write) margins of the weakest of 256 cells, SNM and trip point less three sigma, in mV."""
+    return 1e3 * (row.snm - 3 * row.snm_sigma), 1e3 * (row.wtp - 3 * row.wtp_sigma)
+
+
 def combined(results):
     """(bits_ok, wl_wrong) over the runs: the fewest bits read right, and every wrong word line."""
     results = list(results)
@@ -105,6 +110,13 @@ def body():
         macro.report(f"cpu_{kind}_s", cpu)
     macro.report("code", own.code)
     macro.report("sort_code", fused.code)
+    # the margins at this corner's supply and temperature with the code that sort fuses, from the
+    # corner's own search, whose rows hold every code
+    if len(own.rows) != 8:
+        raise macro.BenchError("the corner's search gave no figures for every code")
+    sort_snm, sort_wm = margins_mv(own.rows[fused.code])
+    macro.report("sort_snm_mv", sort_snm)
+    macro.report("sort_wm_mv", sort_wm)
     bits_ok, wl_wrong = combined(results.values())
     macro.report("wl_wrong", wl_wrong)
     macro.report("bits_ok", bits_ok)

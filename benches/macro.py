@@ -140,15 +140,19 @@ def stimulus(program, kept=None, columns=None):
     return lines
 
 
-# Solver settings, tried in order, both at the kit's reltol, abstol and vntol. Trapezoidal integration
+# Solver settings, tried in order, all at the kit's reltol, abstol and vntol. Trapezoidal integration
 # with a looser truncation-error factor (trtol) needs about 30 % fewer iterations than at its default
-# and moves the access time by under 1 %. The 1 Tohm shunt on every node keeps Newton converging
-# on the idle internal nodes of the kit's input buffers at ss, where it otherwise stopped on its
-# time step; it draws 1 pA at 1 V, far below any current that holds a node. A run that stops on its
-# time step is repeated with gear at the default trtol, and nothing is taken from the stopped run.
-# No looser reltol or abstol is used, because the cells and latches are held by leakage currents that
-# a looser abstol ignores.
+# and moves the access time by under 1 %. The shunt on every node keeps Newton converging on the
+# idle internal nodes of the kit's input buffers, where it otherwise stops on its time step: 1 Tohm
+# (1 pA at 1 V) served every checkerboard run, but the startup run at ss still stopped at 342.6 ns
+# (node xb_clk.net1) and went through with 100 Gohm (10 pA at 1 V, about 30 nA over the macro), while
+# 100 Gohm stopped the checkerboard run at ff that 1 Tohm completed. Where the stop falls follows
+# the step sequence, not a weakness of one setting, so a run that stops is repeated with the other
+# shunt, and last with gear at the default trtol; nothing is taken from a stopped run. No looser
+# reltol or abstol is used, because the cells and latches are held by leakage currents that a looser
+# abstol ignores.
 TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=25 rshunt=1e12",
+              ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=25 rshunt=1e11",
               ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear rshunt=1e12"]
 
 
@@ -286,6 +290,7 @@ class Trim:
     lo: int
     hi: int
     vwl_dc: list
+    rows: list = dataclasses.field(default_factory=list)  # the search's figures of every code
 
 
 def trim_code(vdd=None, temp=None, prefix=""):
@@ -300,7 +305,7 @@ def trim_code(vdd=None, temp=None, prefix=""):
         print(f"{prefix}found = 0", flush=True)
         raise BenchError(f"trim search: {error}") from None
     print(f"{prefix}lo = {result.lo}\n{prefix}hi = {result.hi}\n{prefix}found = 1", flush=True)
-    return Trim(result.code, result.lo, result.hi, [row.vwl_dc for row in result.rows])
+    return Trim(result.code, result.lo, result.hi, [row.vwl_dc for row in result.rows], result.rows)
 
 
 def sort_code():

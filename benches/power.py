@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import macro
 
-CYCLES = 12
+CYCLES = 10
 SKIPPED = 2  # the first two cycles are left out of the average, so eight or more are averaged
 
 

@@ -243,11 +243,10 @@ def test_checkerboard_alternates_rows_and_columns():
 
 
 def test_sort_margins_take_three_sigma_off_each():
-    from benches import sort
     from trim.characterise import Margins
 
     row = Margins(code=5, vwl_dc=1.1, vwl_load=1.09, snm=0.200, snm_sigma=0.015, wtp=0.150, wtp_sigma=0.020)
-    read, write = sort.margins_mv(row)
+    read, write = checker.margins_mv(row)
     assert read == pytest.approx(155) and write == pytest.approx(90)
 
 
@@ -272,12 +271,12 @@ def test_simulate_repeats_a_stopped_run_at_the_kit_tolerance(monkeypatch, capsys
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(macro, "run", fake_run)
     assert macro.simulate(access.program(5), [], ["v(clk)"], "title", "access") == "log"
-    assert tried == macro.TOLERANCES
+    assert tried == macro.TOLERANCES[:2]
     assert "timestep too small" not in capsys.readouterr().out.lower()
 
 
 @pytest.mark.parametrize("message, calls", [("ngspice failed on x.sp: Error: unknown subckt", 1),
-                                            ("ngspice failed on x.sp: Timestep too small", 2)])
+                                            ("ngspice failed on x.sp: Timestep too small", 3)])
 def test_simulate_gives_up_on_other_errors_and_at_the_last_tolerance(monkeypatch, message, calls):
     tried = []
 
@@ -373,4 +372,4 @@ def test_replica_reads_keep_every_column_periphery():
 def test_every_setting_keeps_the_kit_tolerances():
     for setting in macro.TOLERANCES:
         assert "reltol=1e-4" in setting and "abstol=1e-12" in setting and "vntol=1e-6" in setting
-    assert [setting.split("method=")[1].split()[0] for setting in macro.TOLERANCES] == ["trap", "gear"]
+    assert [setting.split("method=")[1].split()[0] for setting in macro.TOLERANCES] == ["trap", "trap", "gear"]

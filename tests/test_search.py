@@ -105,11 +105,13 @@ def test_a_pulse_beyond_the_flip_window_fails():
 
 
 def test_recovery_is_timed_after_the_last_pulse_of_the_first_code():
-    body = search.fire_source(search.LEVELS_DECK.read_text().splitlines(), 4, 2)
+    assert search.SEARCH_FIRES == 3
+    body = search.fire_source(search.LEVELS_DECK.read_text().splitlines(), 3, 2)
     lines = search.recovery_lines(body)
     print(lines)
-    assert lines[0] == "meas tran vwl_end0 find v(vwl) at=311.5n"
-    assert "from=311.5n" in lines[2] and "311.5e-9" in lines[3]
+    # the third pulse of code 0 ends at 291.3 ns
+    assert lines[0] == "meas tran vwl_end0 find v(vwl) at=291.5n"
+    assert "from=291.5n" in lines[2] and "291.5e-9" in lines[3]
     with pytest.raises(search.SearchError):
         search.recovery_lines([line for line in body if not line.lower().startswith("vfire")])
 
@@ -211,6 +213,7 @@ def levels_log(tau):
 def test_levels_take_the_time_constant(monkeypatch, tmp_path, tau, fails):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
     monkeypatch.setattr(characterise, "run_log", lambda *args, **keywords: levels_log(tau))
     if fails:
         with pytest.raises((search.SearchError, search.measure.MeasureError)):
@@ -218,3 +221,44 @@ def test_levels_take_the_time_constant(monkeypatch, tmp_path, tau, fails):
         return
     dc, loads, found = search.levels_and_tau(tmp_path, str(header), str(tmp_path / "cells.spice"))
     assert found == 14.2 and dc[3] == pytest.approx(1.04) and loads[7] == pytest.approx(1.19)
+
+
+EXTRACTED = ".subckt wl_bank vwl vdd vss\n" + "".join(
+    f"X{n} xlevel_tap{23 + n} xlevel_on{n}_n vwl vdd sg13_lv_pmos w=2u l=0.13u\n" for n in range(7)) + ".ends\n"
+
+
+def test_taps_are_named_as_extracted_or_as_drawn():
+    levelgen = search.LEVELGEN.read_text()
+    extracted = search.tap_nodes(levelgen, EXTRACTED)
+    assert extracted[0] == "xbank.xlevel_tap23" and extracted[6] == "xbank.xlevel_tap29" and 7 not in extracted
+    schematic = search.tap_nodes(levelgen, ".subckt wl_bank vwl vdd vss\nXLEVEL trim0 trim1 trim2 vwl vdd vss wl_levelgen\n")
+    assert schematic[3] == "xbank.xlevel.tap26"
+    with pytest.raises(search.SearchError):
+        search.tap_nodes(levelgen, ".subckt wl_bank vwl vdd vss\n.ends\n")
+    with pytest.raises(search.SearchError):
+        search.tap_nodes(levelgen.replace("XMS3 ", "XMX3 "), EXTRACTED)
+
+
+def fired_deck():
+    body = search.LEVELS_DECK.read_text().splitlines()
+    slot, delay = search.slot_timing(body)
+    taps = search.tap_nodes(search.LEVELGEN.read_text(), EXTRACTED)
+    return search.fired_only(search.fire_source(body, 4, 2), taps, delay + 2 * slot), (slot, delay)
+
+
+def test_levels_stop_after_the_fired_slots():
+    body, timing = fired_deck()
+    assert timing == (340.0, 100.0)
+    assert [line for line in body if line.startswith("tran ")] == ["tran 1n 780n 0 5n"]
+    text = "\n".join(body)
+    assert "vwl_load7" in text and "vwl_load0" in text and "vwl_load3" not in text and "vwl_fourth5" not in text
+    assert "meas tran vwl_dc7 find v(vwl) at=585n" in body and "meas tran vwl_dc0 find v(vwl) at=245n" in body
+    # the middle codes read their tap while code 0 is selected, and the taps are saved
+    assert "meas tran vwl_dc3 find v(xbank.xlevel_tap26) at=245n" in body
+    assert "v(xbank.xlevel_tap24)" in next(line for line in body if line.startswith("save "))
+
+
+def test_levels_need_every_dc_measure():
+    body = [line for line in search.LEVELS_DECK.read_text().splitlines() if not line.startswith("meas tran vwl_dc4 ")]
+    with pytest.raises(search.SearchError):
+        search.fired_only(body, search.tap_nodes(search.LEVELGEN.read_text(), EXTRACTED), 780.0)

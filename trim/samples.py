@@ -114,7 +114,8 @@ def sa_deck(header, netlist):
         # Start each trial from the initial conditions, not from an operating point: the idle
         # latches make every operating point a long gmin stepping. The bitlines settle to the
         # trial's split through their 80 ps RC well before sense enable.
-        return found + [f"tran 0.1n {SA_STOP_NS}n uic"]
+        # Steps of up to 0.25 ns before sense enable: the offsets moved by under 0.1 mV at tt.
+        return found + [f"tran 0.1n {SA_STOP_NS}n 0 0.25n uic"]
 
     def output(n):
         return f"v(q{n})[length(v(q{n})) - 1]"

@@ -17,9 +17,10 @@ from trim import characterise, measure, timing  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS_DECK = ROOT / "benches" / "levels.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SEARCH_FIRES = 4
+SEARCH_FIRES = 3
 LEVELS_STEP_NS, LEVELS_MAX_STEP_NS = 2.0, 10.0
 FIRED_CODES = (0, 7)  # the first two slots of the levels testbench, the ends of the range
+LEVELGEN = ROOT / "cells" / "wl_levelgen.sp"
 
 # wafer sort, where the code is searched and fused
 SORT_VDD = 1.08
@@ -71,19 +72,25 @@ def decide(passing):
     return (lo + hi) // 2, lo, hi
 
 
-def fire_source(body, fires, slots):
-    """The deck with Vfire firing `fires` pulses in each of its first `slots` code slots, and no others.
-
-    A pulse of zero height still puts four breakpoints into the run, and each one restarts the time
-    step, so the deck's repeated source is replaced by one that holds only the pulses that fire.
-    """
+def vfire_source(body):
+    """(first line, line after the last, text) of the levels testbench's one Vfire source, with its
+    continuation lines joined."""
     start = [n for n, line in enumerate(body) if re.match(r"\s*vfire\s", line, re.I)]
     if len(start) != 1:
         raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must hold one Vfire source")
     end = start[0] + 1
     while end < len(body) and body[end].lstrip().startswith("+"):
         end += 1
-    text = " ".join(line.lstrip().lstrip("+") for line in body[start[0]:end])
+    return start[0], end, " ".join(line.lstrip().lstrip("+") for line in body[start[0]:end])
+
+
+def fire_source(body, fires, slots):
+    """The deck with Vfire firing `fires` pulses in each of its first `slots` code slots, and no others.
+
+    A pulse of zero height still puts four breakpoints into the run, and each one restarts the time
+    step, so the deck's repeated source is replaced by one that holds only the pulses that fire.
+    """
+    start, end, text = vfire_source(body)
     pulse = re.compile(r"(\S+)n 0 (\S+)n \{vdd\*\(fires>=(\d+)\)\} (\S+)n \{vdd\*\(fires>=\d+\)\} (\S+)n 0 ")
     found = list(pulse.finditer(text))
     repeat = re.search(r"\s(\S+)n 0\)\s*r=0\s+td=(\S+)n\s*$", text)
@@ -96,7 +103,7 @@ def fire_source(body, fires, slots):
         for match in found[:fires]:
             rise, top, fall, low = (float(match[i]) + shift for i in (1, 2, 4, 5))
             points.append(f"{rise:g}n 0 {top:g}n {{vdd}} {fall:g}n {{vdd}} {low:g}n 0")
-    return body[:start[0]] + ["Vfire fire 0 pwl(" + " ".join(points) + ")"] + body[end:]
+    return body[:start] + ["Vfire fire 0 pwl(" + " ".join(points) + ")"] + body[end:]
 
 
 def interpolated_loads(dc_levels, loads, fired):
@@ -147,6 +154,72 @@ def coarser_run(body):
     return body
 
 
+def tap_nodes(levelgen_text, netlist_text, bank="xbank"):
+    """{code: node} of the string tap that each code's switch connects to VWL, named as in the
+    levels testbench, for the codes whose tap is a node of the string (not the supply).
+
+    The level generator's schematic gives each code's tap. In an extracted bank the generator's
+    nodes are flattened as xlevel_NAME, in the schematic they sit in the instance xlevel."""
+    taps = {int(match[1]): match[2] for match in re.finditer(r"(?im)^\s*XMS(\d)\s+vwl\s+on\d_n\s+(\S+)\s", levelgen_text)}
+    if sorted(taps) != list(characterise.CODES):
+        raise SearchError(f"{LEVELGEN.relative_to(ROOT)} must give one tap switch for each of the eight codes")
+    nodes = {}
+    for code, tap in taps.items():
+        if tap.lower() == "vdd":
+            continue
+        if re.search(rf"(?i)\bxlevel_{tap}\b", netlist_text):
+            nodes[code] = f"{bank}.xlevel_{tap}"
+        elif re.search(r"(?im)^\s*xlevel\s", netlist_text) or re.search(r"(?im)^\s*\.include\s+\S*wl_levelgen", netlist_text):
+            nodes[code] = f"{bank}.xlevel.{tap}"
+        else:
+            raise SearchError(f"the netlist holds no node of tap {tap} of the level generator")
+    return nodes
+
+
+def slot_timing(body):
+    """(slot_ns, delay_ns) of the levels testbench's repeated Vfire source: one code slot, and the
+    start of the first slot."""
+    _, _, text = vfire_source(body)
+    repeat = re.search(r"\s(\S+)n 0\)\s*r=0\s+td=(\S+)n\s*$", text)
+    if not repeat:
+        raise SearchError(f"Vfire in {LEVELS_DECK.relative_to(ROOT)} is not a repeated slot")
+    return float(repeat[1]), float(repeat[2])
+
+
+def fired_only(body, taps, stop_ns):
+    """The deck stopped at stop_ns, after its fired slots. Their codes keep the levels that the
+    testbench measures; every other code takes its DC level from its tap of the string while the
+    first fired code is selected, because the string carries the same current at every code and
+    an unselected tap carries no load. This leaves out the six unfired slots, about two fifths of
+    the run, and moves no level by more than 0.2 mV."""
+    dc = {int(match[1]): match[2] for line in body
+          for match in [re.match(r"\s*meas tran vwl_dc(\d) find v\(vwl\) at=(\S+)\s*$", line, re.I)] if match}
+    if sorted(dc) != list(characterise.CODES):
+        raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must take the DC level of each code")
+    runs = [n for n, line in enumerate(body) if re.match(r"\s*tran\s+\S+\s+\S+n\s", line, re.I)]
+    if len(runs) != 1:
+        raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must hold one tran")
+    saves = [n for n, line in enumerate(body) if re.match(r"\s*save\s", line, re.I)]
+    if len(saves) != 1:
+        raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must save its vectors on one line")
+    kept = []
+    for n, line in enumerate(body):
+        if n == saves[0]:
+            line += " " + " ".join(f"v({node})" for code, node in sorted(taps.items()) if code not in FIRED_CODES)
+        if n == runs[0]:
+            line = re.sub(r"^(\s*tran\s+\S+\s+)\S+n", rf"\g<1>{stop_ns:g}n", line)
+        code = re.match(r"\s*\.?meas tran vwl_(?:load|fourth|dc)(\d)\s", line, re.I)
+        if code and int(code[1]) not in FIRED_CODES:
+            number = int(code[1])
+            if line.lower().lstrip().startswith("meas tran vwl_dc"):
+                if number not in taps:
+                    raise SearchError(f"code {number} has neither a fired slot nor a tap of the string")
+                kept.append(f"meas tran vwl_dc{number} find v({taps[number]}) at={dc[FIRED_CODES[0]]}")
+            continue
+        kept.append(line)
+    return kept
+
+
 def levels_and_tau(folder, header, netlist, vdd=None, temp=None):
     """levels(), and the time constant of VWL at the first code in ns."""
     if not LEVELS_DECK.is_file():
@@ -154,25 +227,32 @@ def levels_and_tau(folder, header, netlist, vdd=None, temp=None):
     head = characterise.header_lines(header, vdd, temp)
     body = [line for line in LEVELS_DECK.read_text().splitlines()[1:]
             if not re.match(r"\s*\.include\s+\S*cells/", line, re.I)]
-    # Fire four pulses at the two end codes only. Four pulses reach the steady droop, because the
-    # capacitor recovers within a period, and the codes between are interpolated.
+    # Fire three pulses at the two end codes only, and stop after their slots. The capacitor
+    # recovers within a period, so the third pulse's level lies within 0.15 mV of the fourth's
+    # (ss, code 0; 0.05 mV or less at codes 4 to 7), and the codes between are interpolated; their
+    # DC levels come from the string's taps.
     fires = [n for n, line in enumerate(body) if re.match(r"\s*\.param\s+fires\s*=", line, re.I)]
     if len(fires) != 1:
         raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must set the parameter fires once")
     body[fires[0]] = f".param fires={SEARCH_FIRES}"
+    slot, delay = slot_timing(body)
     body = fire_source(body, SEARCH_FIRES, len(FIRED_CODES))
     end = [n for n, line in enumerate(body) if line.strip().lower() == ".endc"]
     if len(end) != 1:
         raise SearchError(f"{LEVELS_DECK.relative_to(ROOT)} must hold one control section")
     body[end[0]:end[0]] = recovery_lines(body)
     body = coarser_run(body)
+    if not LEVELGEN.is_file() or not pathlib.Path(netlist).is_file():
+        raise SearchError("the level generator's schematic and the netlist are needed to name the string's taps")
+    taps = tap_nodes(LEVELGEN.read_text(), pathlib.Path(netlist).read_text())
+    body = fired_only(body, taps, delay + len(FIRED_CODES) * slot)
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     deck = ["* word-line levels for the trim search"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"'] + body
     log = characterise.run_log(folder, "levels", deck)
-    names = [f"vwl_dc{code}" for code in characterise.CODES] + [f"vwl_load{code}" for code in characterise.CODES]
+    names = [f"vwl_dc{code}" for code in characterise.CODES] + [f"vwl_load{code}" for code in FIRED_CODES]
     found = measure.printed_values(log, names + ["tau_ns"])
     dc_levels = [found[f"vwl_dc{code}"] for code in characterise.CODES]
-    loads = [found[f"vwl_load{code}"] for code in characterise.CODES]
+    loads = {code: found[f"vwl_load{code}"] for code in FIRED_CODES}
     if not found["tau_ns"] > 0:
         raise SearchError(f"VWL recovers with a time constant of {found['tau_ns']:g} ns")
     return dc_levels, interpolated_loads(dc_levels, loads, FIRED_CODES), found["tau_ns"]

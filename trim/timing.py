@@ -257,8 +257,11 @@ def loop_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
 
     # The loop holds no cell, and at the looser tolerance it takes half the time. The timing stages
     # keep the kit's tolerance, because at the looser one the solver flipped an idle cell of the
-    # column between two accesses (ss, code 0).
-    lines = (["* write loop"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"', f".option reltol={LOOP_RELTOL}"]
+    # column between two accesses (ss, code 0). Plain Newton iteration from the nodesets does not
+    # find the loop's operating point, so noopiter starts gmin stepping at once: the same operating
+    # point and the same pulses to the last printed digit at ss, for about 100 fewer iterations.
+    lines = (["* write loop"] + head + [f'.include "{stdcells}"', f'.include "{netlist}"',
+                                         f".option reltol={LOOP_RELTOL} noopiter"]
              + reduced_ctrl(text))
 
     # clock and pins through kit buffers, as the macro's testbenches drive them
@@ -442,6 +445,11 @@ def stages_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
     return lines, names
 
 
+def stages_at(lines, setting):
+    """The stages deck with a solver setting of the whole-macro testbenches before its run."""
+    return lines[:-2] + [setting] + lines[-2:]
+
+
 def stage_figures(found, codes):
     """Per code: the normal write pulse, the stages in ns (the slower Q edge for t_out) and the
     smaller read split in mV with the stored bit's sign."""
@@ -463,8 +471,20 @@ def stage_figures(found, codes):
 
 def stages(folder, header, netlist, load_levels, codes=LOOP_CODES, vdd=None, temp=None):
     """Run the timing stages and return stage_figures at each code."""
+    from benches import macro
+
     lines, names = stages_deck(header, netlist, codes, load_levels, vdd, temp)
-    log = characterise.run_log(folder, "stages", lines, singular_ok=True)
+    # The whole-macro testbenches' settings, tried in the same order: the stages are timed as the
+    # access testbench times them, with about half the iterations of gear at the default trtol,
+    # and within 2 % of it (tt).
+    for number, setting in enumerate(macro.TOLERANCES):
+        try:
+            log = characterise.run_log(folder, "stages", stages_at(lines, setting), singular_ok=True)
+            break
+        except characterise.CharacteriseError as error:
+            if "timestep too small" not in str(error).lower() or setting == macro.TOLERANCES[-1]:
+                raise
+            print(f"stages: ngspice stopped on its time step; running again with '{macro.TOLERANCES[number + 1]}'", flush=True)
     return stage_figures(measure.printed_values(log, names), codes)
 
 

@@ -80,8 +80,9 @@ before a TRIM change, a STRESS toggle and a run of CE-low cycles reads back unch
 
 The code is chosen by a search in closed form (`trim/search.py`). It characterises the bitcell at
 the run's corner with the kit's mismatch switched off, so every mismatch sample of a corner gets
-the same code. It takes the DC level of every code from the levels testbench, fires the bank four
-times at codes 0 and 7 for the loaded level, and interpolates the droop between them. It simulates
+the same code. It runs the levels testbench for codes 0 and 7 only, fires the bank three times at
+each for the loaded level, and interpolates the droop between them; the DC levels of the other
+codes come from their taps of the string. It simulates
 the cell's sensitivities to the kit's four mismatch terms at codes 0, 4 and 7 and interpolates the
 sigmas between them. A code passes where the weakest of the 256 cells, three sigma out, still reads and
 writes (read SNM and write trip point above zero), because the tester sees only wrong data. It

@@ -6,4 +6,5 @@ costs about 350 full-circuit Newton iterations a run (model testbench runs at co
 schematic). The dummy rows hold their word line and
 their storage node at vss, so that device has no DC path on one side. The runs complete and the
 figures are not affected. This is not mended yet. The whole-macro testbenches that can start from
-a supply ramp (checker, access, power, startup) avoid the operating point altogether.
+a supply ramp (checker, access, power, startup) avoid the operating point altogether. The trim search's
+write loop skips the plain Newton attempt (`noopiter`) and goes to gmin stepping at once.

@@ -76,7 +76,7 @@ setting is recorded in the README's results.
 ## Operating point
 
 The checker and access testbenches start from a supply ramp of 100 ns with no node preset, as the
-startup testbench does, instead of an operating point of the whole macro, which needs gmin stepping
+startup run does, instead of an operating point of the whole macro, which needs gmin stepping
 (about 35 s of CPU). On the 4-cycle copy at ss after a 200 ns settle the ramp cut the analysis from
 111.0 to 87.2 s (trapezoidal, loaded machine). Each cell then powers up in a state of its own, and
 the checkerboard's complement pass still flips every cell.
@@ -89,3 +89,38 @@ the inputs were moved to 1 ns after the previous rising edge, where the latches 
 access is busy anyway. The run needed 6,739 transient iterations against 6,429, and read 64 of 64
 bits with the same access times, so the inputs stay where they are: the latches still pass the new
 values, and their transitions still follow CLK's fall.
+
+## Settings tried against the CPU budget
+
+A third study used the 8-cycle copy again (commit 0746602, code 4, from a supply ramp, schematic
+with the extracted bank), run by hand with `acct`, and full runs through `signoff sim` where marked.
+
+| Setting | Corner | Transient iterations | Outcome |
+|---|---|---|---|
+| trapezoidal, trtol 25 (adopted) | tt | 6,429 | reference |
+| trapezoidal, trtol 25 (adopted) | ss | 8,446 | reference |
+| reltol 2e-4, trtol 12.5 | tt | 6,323 | no gain |
+| reltol 2e-4, trtol 25 | tt, ss | | stopped on its time step (nodes a2, xb_ce.net1) |
+| itl4 25 | tt, ss | 6,429, 8,446 | no change |
+| trtol 40 | tt | 5,508 | stopped at ss (xb_clk.net1) |
+| maximum step 10 ns | tt, ss | 6,458, 8,340 | no gain |
+| maximum step 5 ns | tt | | stopped during the supply ramp (node clk) |
+| trtol 40, xmu 0.4 | tt, ss | 6,180, 7,128 | |
+| trtol 60, xmu 0.4 | tt, ss | 5,717, 6,333 | full runs: the checkerboard at ss read 280 of 512 bits; tt, sf and the power run stopped on their time step |
+| trtol 60, xmu 0.3 | ss | | stopped (xb_clk.net1) |
+
+So the setting stays at trtol 25, and no faster one is adopted: the only one that saved more than
+a tenth read wrong bits over the full run. Eight copies of a 4-cycle run on the 8 cores took 64 to
+67 CPU-seconds each against 68 alone, so running the CI's benches side by side does not inflate
+their CPU time.
+
+The kit's CLK buffer still stops some trapezoidal runs on its time step, and where it does follows
+the step sequence. The startup run at ss stops at 342.6 ns (node xb_clk.net1) and was repeated
+with gear at about 1.5 times the cost. On that deck a shunt of 100 Gohm on every node
+(`rshunt=1e11`, 10 pA at 1 V) and xmu 0.49 each ran through, while gmin 1e-11, trtol 20 and vntol
+0.1 uV stopped at the same point. A checkerboard run that also carried the startup run's mode
+changes between its first writes and their reads (to save the startup run) read 512 of 512 bits and
+256 of 256 after the mode changes at tt, ff, sf and fs, but stopped at ss with the 1 Tohm shunt; with
+100 Gohm it stopped at ff instead. So the checkerboard keeps its program, the startup run stays, and
+a run that stops is repeated first with the other shunt, then with gear. The shunts of all nodes of
+the macro draw about 30 nA together at 100 Gohm, against the 222 uA supply current.
