@@ -52,10 +52,12 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - At least 6 pF on VWL, and the write-margin testbench and the search use the loaded level.
      - The levels testbench prints the DC level and the level during the tenth pulse of ten at
        50 MHz for every code. The wm testbench takes its loaded level from the levels run inside its
-       own trim search, which fires four pulses at codes 0 and 7 and interpolates the droop between
+       own trim search, which fires three pulses at codes 0 and 7 and interpolates the droop between
        them; the levels testbench prints the fourth and the tenth pulse's levels side by side, and
-       they agree within 0.05 mV at tt. The interpolated levels agree with levels fired at every
-       code within 0.2 mV (tt, extracted bank, run by hand at commit 309bcdf).
+       they agree within 0.05 mV at tt, and the third pulse's level lies within 0.15 mV of the
+       fourth's (ss, code 0; search runs by hand at commit 0746602). The interpolated levels agree
+       with levels fired at every code within 0.2 mV (tt, extracted bank, run by hand at commit
+       309bcdf).
    * - DR5
      - A sigma from the threshold term alone is about 25 % low for the small pull-up, so the weakest
        cell of the model sits near 2.1 sigma instead of 3.

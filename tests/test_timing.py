@@ -249,29 +249,6 @@ def test_stage_deck_reads_two_columns_of_opposite_data(tmp_path):
     assert "t_out_zero_7" in names and "pulse_0" in names and len(names) == 2 * 10
 
 
-def test_stages_run_at_the_whole_macro_settings_in_turn(tmp_path, monkeypatch):
-    from benches import macro
-
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((ROOT / "cells" / "sram_cell.sp").read_text())
-    lines, names = timing.stages_deck(header, netlist, (0, 7), [0.9 + 0.04 * code for code in range(8)])
-    placed = timing.stages_at(lines, macro.TOLERANCES[0])
-    assert placed[-3:] == [macro.TOLERANCES[0], lines[-2], ".end"] and placed[-2].startswith(".tran")
-    tried = []
-
-    def fake_run_log(folder, name, deck, singular_ok=False):
-        tried.append(deck[-3])
-        if len(tried) == 1:
-            raise characterise.CharacteriseError("ngspice failed on stages.sp: Timestep too small")
-        return "\n".join(f"{name} = {value}" for name, value in stage_measures((0, 7)).items())
-
-    monkeypatch.setattr(characterise, "run_log", fake_run_log)
-    timing.stages(tmp_path, header, netlist, [0.9 + 0.04 * code for code in range(8)])
-    assert tried == macro.TOLERANCES[:2]
-
-
 # one-cell writes
 def flip_rows():
     shifts = {(side, f"d{n}{term}"): 0.001 for side in characterise.SIDES for n in range(3) for term in characterise.TERMS}
@@ -325,7 +302,24 @@ def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatc
         return flip_data(rows)
     monkeypatch.setattr(characterise, "run", run)
     timing.flips(tmp_path, header, netlist, rows)
-    assert len(decks) == 2 and f".option reltol={timing.FLIP_RETRY_RELTOL}" in decks[1]
+    assert len(decks) == 2 and ".option reltol=0.001" in decks[1]
+
+    # where the looser tolerance stops too, reltol 3e-4 is tried, and a third stop fails the search
+    decks.clear()
+
+    def run_stops(folder, name, lines):
+        decks.append(list(lines))
+        if len(decks) < 3:
+            raise characterise.CharacteriseError("ngspice failed on flip.sp: doAnalyses: TRAN:  Timestep too small")
+        return flip_data(rows)
+    monkeypatch.setattr(characterise, "run", run_stops)
+    timing.flips(tmp_path, header, netlist, rows)
+    assert len(decks) == 3 and ".option reltol=0.0003" in decks[2] and ".option reltol=0.001" not in decks[2]
+    decks.clear()
+    monkeypatch.setattr(characterise, "run", lambda *args: (_ for _ in ()).throw(
+        characterise.CharacteriseError("ngspice failed on flip.sp: Timestep too small")))
+    with pytest.raises(characterise.CharacteriseError):
+        timing.flips(tmp_path, header, netlist, rows)
 
     decks.clear()
     monkeypatch.setattr(characterise, "run", lambda *args: (_ for _ in ()).throw(characterise.CharacteriseError("no such vector")))

@@ -31,7 +31,7 @@ WRITE_START_NS = 0.2
 WORD_LINE_START_NS = 0.35
 WORD_LINE_RISE_NS = 0.15
 FLIP_WINDOW_NS = 10.0
-FLIP_RETRY_RELTOL = 1e-3
+FLIP_RETRY_RELTOLS = (1e-3, 3e-4)  # tried in turn after a stop on the time step at the kit's reltol
 
 # Access loop cycles: CLK high for CLOCK_HIGH_NS of each CYCLE_NS, inputs change as CLK falls.
 # CLK stays high past the slowest normal write (its word line falls 5.6 ns after the edge at ss,
@@ -221,16 +221,21 @@ def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True):
     devices = characterise.half_devices(text)
     kinds = ("nom", "weak") if nominal else ("weak",)
     lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp, kinds)
-    try:
-        data = characterise.run(folder, "flip", lines)
-    except characterise.CharacteriseError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # A weak cell that flips slowly near its metastable point can stop the run on its time step
-        # (sf, code 1). The looser tolerance gets past it and gives flip times up to 15 % short.
-        print(f"flip: ngspice stopped on its time step; running again at reltol={FLIP_RETRY_RELTOL}", flush=True)
-        lines.insert(lines.index(".control"), f".option reltol={FLIP_RETRY_RELTOL}")
-        data = characterise.run(folder, "flip", lines)
+    # A weak cell that flips slowly near its metastable point can stop the run on its time step
+    # (sf, code 1). The looser tolerance gets past it and gives flip times up to 15 % short. Where
+    # that stops too (the model's run with the nominal cells at ss), reltol 3e-4 got past it.
+    settings = [None] + [f".option reltol={reltol:g}" for reltol in FLIP_RETRY_RELTOLS]
+    for number, setting in enumerate(settings):
+        deck = list(lines)
+        if setting:
+            deck.insert(deck.index(".control"), setting)
+        try:
+            data = characterise.run(folder, "flip", deck)
+            break
+        except characterise.CharacteriseError as error:
+            if "timestep too small" not in str(error).lower() or number == len(settings) - 1:
+                raise
+            print(f"flip: ngspice stopped on its time step; running again with '{settings[number + 1]}'", flush=True)
     times = characterise.column(data, "time")
     found = []
     for row in rows:
@@ -445,11 +450,6 @@ def stages_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
     return lines, names
 
 
-def stages_at(lines, setting):
-    """The stages deck with a solver setting of the whole-macro testbenches before its run."""
-    return lines[:-2] + [setting] + lines[-2:]
-
-
 def stage_figures(found, codes):
     """Per code: the normal write pulse, the stages in ns (the slower Q edge for t_out) and the
     smaller read split in mV with the stored bit's sign."""
@@ -471,20 +471,8 @@ def stage_figures(found, codes):
 
 def stages(folder, header, netlist, load_levels, codes=LOOP_CODES, vdd=None, temp=None):
     """Run the timing stages and return stage_figures at each code."""
-    from benches import macro
-
     lines, names = stages_deck(header, netlist, codes, load_levels, vdd, temp)
-    # The whole-macro testbenches' settings, tried in the same order: the stages are timed as the
-    # access testbench times them, with about half the iterations of gear at the default trtol,
-    # and within 2 % of it (tt).
-    for number, setting in enumerate(macro.TOLERANCES):
-        try:
-            log = characterise.run_log(folder, "stages", stages_at(lines, setting), singular_ok=True)
-            break
-        except characterise.CharacteriseError as error:
-            if "timestep too small" not in str(error).lower() or setting == macro.TOLERANCES[-1]:
-                raise
-            print(f"stages: ngspice stopped on its time step; running again with '{macro.TOLERANCES[number + 1]}'", flush=True)
+    log = characterise.run_log(folder, "stages", lines, singular_ok=True)
     return stage_figures(measure.printed_values(log, names), codes)
 
 
