@@ -78,8 +78,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
-     - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 67fbd7e took
-       1,632 s of wall time and 167.6 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
+     - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit dbd6359 took
+       1,587 s of wall time and 164.8 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
        (Budgets, Simulation time). One search's decks take about 14 CPU-seconds at ff on a quiet
        machine (snm testbench at commit ba6054b, schematic), inside the 30 s of the plan. Not met for the CPU time, see R4.
    * - DR7
@@ -88,8 +88,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - CLK held low through a 200 ns settle, the checker bench given a time-out of its own, its CPU time
        recorded.
      - The checker bench prints ``cpu_s`` and ``cpu_per_cycle_s`` at every corner. In the CI run of
-       commit 67fbd7e its 64-cycle simulation took 859, 1,056, 803, 989 and 806 CPU-seconds at
-       tt, ss, ff, sf and fs (12.5 to 16.5 s a cycle), under the 25 minutes allowed for one run but
+       commit dbd6359 its 64-cycle simulation took 877, 1,140, 807, 1,041 and 844 CPU-seconds at
+       tt, ss, ff, sf and fs (12.6 to 17.8 s a cycle), under the 25 minutes allowed for one run but
        over the 15-minute aim of the plan at ss and sf. The bench has a time-out of 60 minutes.
    * - S1
      - The code is fused once at sort, but every testbench searches again at its own supply and
@@ -126,7 +126,7 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        holds before its set ends. act drives only the latch, a buffer drives the five loads, and every
        net of ctrl carries an estimated wire load.
      - Row ctrl_set_margin (ctrl testbench, 5 fF added on act, at least 50 ps, every corner):
-       239, 384, 172, 304 and 213 ps at tt, ss, ff, sf and fs.
+       240, 386, 172, 305 and 214 ps at tt, ss, ff, sf and fs (CI run of commit dbd6359).
    * - R2
      - Sense enable came four gates after the detector that ends the write pulse. At ss the split at
        sense enable was 1,044 mV and the access 3.16 ns, over the 3.0 ns stretch row, and every read
@@ -165,10 +165,15 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        with a 1 Tohm node shunt (about 45 % fewer iterations than gear, access time within 1 %),
        and the checker, access and power testbenches start from a supply ramp instead of an
        operating point (solver note in doc/notes). The fresh-clone CI run of commit 67fbd7e took
-       1,632 s of wall time and 167.6 CPU-minutes on 8 cores, with the checkerboard at 803 to
-       1,056 CPU-seconds a corner. Wall time and the 25-minute limit of one run are met, the
+       1,632 s of wall time and 167.6 CPU-minutes on 8 cores. After it, the search's levels run
+       stopped after its two fired codes, the sort margins moved into the checkerboard run, the
+       control and offset testbenches took longer steps, and a stopped run first tries the other
+       node shunt; faster solver settings were tried and dropped, the fastest because it read wrong
+       bits at ss (solver note). The fresh-clone CI run of commit dbd6359 took 1,587 s and 164.8
+       CPU-minutes, with the checkerboard at 807 to 1,140 CPU-seconds a corner, 4 % more than the
+       same decks took in the run before. Wall time and the 25-minute limit of one run are met, the
        150 CPU-minutes are not: the checkerboard takes about half of the CPU time, and the 120
-       margin samples, each of which repeats the trim search, about a fifth. Not met.
+       margin samples, each of which repeats the trim search, about a sixth. Not met.
    * - R5
      - The first cut never fails a read at any corner (149 mV of SNM less three sigma at fs and
        code 7), so every window is bounded by writes. The search returns code 5 at ss and sf, and the worst

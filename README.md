@@ -108,24 +108,34 @@ against the same rule on typed-in windows.
 The STRESS pulse and the split are interpolated between codes 0 and 7. The search returns the
 middle of the longest run of passing codes. A run of even length is broken away from its failing
 side. With no passing code the search and every testbench that asked for it fail. The
-specification's 40 mV margins are then judged at the returned code. One search's decks take about 14 s of
+specification's 40 mV margins are then judged at the returned code. One search's decks took about 14 s of
 CPU at ff on a quiet machine (`signoff sim signoff/sram16x16.toml snm --corner ff --samples 0` at
-commit ba6054b, schematic with the extracted bank).
+commit ba6054b, schematic with the extracted bank). Since then its levels run stops after the two
+fired codes and needs about 40 % fewer Newton iterations (tt, run by hand at commit 049e48b); the
+CPU seconds of single runs on this machine now vary by up to a fifth between identical runs.
 
 ## Results
 
-The last fresh-clone `.ci/run` (commit 67fbd7e, 8 cores, empty HOME) passed, and both
+The last fresh-clone `.ci/run` (commit dbd6359, 8 cores, empty HOME) passed, and both
 configurations ended SIGNOFF PASS: sram16x16 with every row of the specification and of the
 project met (the stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its
-rows and its planted fault. The run took 1,632 s of wall time and 167.6 CPU-minutes (166.4 of user
-and 1.2 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
+rows and its planted fault. The run took 1,587 s of wall time and 164.8 CPU-minutes (163.5 of user
+and 1.3 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
 (Budgets, Simulation time), and no testbench run took more than 25 CPU-minutes, but the CPU time is
 over the 150 CPU-minutes of that section. Not met. The checkerboard took about half of it.
 
-| Checker run | tt | ss | ff | sf | fs |
+The run before (commit 67fbd7e) took 1,632 s and 167.6 CPU-minutes. Since then the trim search's
+levels run stops after its two fired codes, the sort margins come from the checkerboard run, which
+searches the sort code anyway, the control and offset testbenches take longer steps, and a run that
+stops on its time step first tries the other node shunt. The unchanged checkerboard decks took 4 %
+more CPU time in this run than in the one before (4,709 against 4,513 s over the five corners),
+which is as much as the changes saved elsewhere; runs of identical decks on this machine varied by
+up to a fifth. The settings tried and their outcomes are in the solver note in doc/notes.
+
+| Checker run (commit dbd6359) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| CPU of the 64-cycle simulation | 859 s | 1,056 s | 803 s | 989 s | 806 s |
-| CPU a cycle | 13.4 s | 16.5 s | 12.5 s | 15.5 s | 12.6 s |
+| CPU of the 64-cycle simulation | 877 s | 1,140 s | 807 s | 1,041 s | 844 s |
+| CPU a cycle | 13.7 s | 17.8 s | 12.6 s | 16.3 s | 13.2 s |
 
 Every figure below comes from that CI run (`signoff run signoff/sram16x16.toml`), on the
 schematic with the word-line bank as extracted from its layout. signoff labels these rows "met on
@@ -138,10 +148,10 @@ datasheet (doc/datasheet.md) gives the same rows for a user of the macro.
 | checkerboard | at least 512 bits | 512 bits at every corner | all | transistors |
 | access_time | at most 4.0 ns | 1.937 ns (sf 1.524 ns) | ss | transistors |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | transistors |
-| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 153.0 mV) | sf | transistors |
+| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 152.9 mV) | sf | transistors |
 | trim_span | at least 150 mV | 280.0 mV | tt | transistors |
 | trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | transistors |
-| supply_current | at most 400 uA | 222.5 uA | tt | transistors |
+| supply_current | at most 400 uA | 222.4 uA | tt | transistors |
 | trim_search (codes in the window) | at least 1 | 7 codes at ss and sf, 8 at tt, ff and fs | ss | model |
 | model_agreement | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | model against transistors |
 | logic_bench | 0 failures | 0 | none | controller and model in Icarus |
@@ -155,18 +165,18 @@ The project adds rows of its own, from the same run.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| sa_offset, sigma of 30 samples | at most 12 mV | 7.96 mV | tt |
+| sa_offset, sigma of 30 samples | at most 12 mV | 7.95 mV | tt |
 | replica_split | at least 100 mV | 117.7 mV (tt 149, ff 203, sf 128, fs 208 mV) | ss |
 | replica_split_max | at most 400 mV | 338.6 mV (tt 249, ss 202, ff 315, sf 183 mV) | fs |
 | replica_pulse_ratio | at most 0.6 | 0.463 (ss 0.451) | sf |
 | replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.519 (tt 0.503, ss 0.474, sf 0.481, fs 0.517) | ff |
 | replica_flip_ratio | at least 1.6 | 26.2 (ss 28.9) | sf |
-| ctrl_set_margin | at least 50 ps | 172 ps (tt 239, ss 384, sf 304, fs 213 ps) | ff |
+| ctrl_set_margin | at least 50 ps | 172 ps (tt 240, ss 386, sf 305, fs 214 ps) | ff |
 | ctrl_single_pulse | 0 pulses | 0 at every corner | all |
 | startup_word_lines | 0 word lines | 0 at tt, ss and ff | all |
 | startup_reads | at least 48 bits | 48 at tt, ss and ff | all |
-| sort_read_snm, from the search's sigma | at least 40 mV | 143.7 mV (fs 146.6 mV) | ff |
-| sort_write_margin, from the search's sigma | at least 40 mV | 143.4 mV (ss 158.3 mV) | sf |
+| sort_read_snm, from the search's sigma, in the checkerboard run | at least 40 mV | 143.6 mV (fs 146.6 mV) | ff |
+| sort_write_margin, from the search's sigma, in the checkerboard run | at least 40 mV | 143.5 mV (ss 158.3 mV) | sf |
 | model_pulse_ratio, on the model | at most 0.6 | 0.514 | tt |
 
 The four planted faults were each caught by their row: the access-pulse latch set from its own

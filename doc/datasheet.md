@@ -156,7 +156,7 @@ search then moves the code with the die.
 
 ## Results
 
-Every figure comes from the fresh-clone CI run of commit 67fbd7e (`signoff run
+Every figure comes from the fresh-clone CI run of commit dbd6359 (`signoff run
 signoff/sram16x16.toml`), on the transistor schematic with the word-line bank as extracted from its
 layout, unless the source says model or flow. The worst corner is named, and the other corners are
 in brackets where the row has several.
@@ -167,10 +167,10 @@ in brackets where the row has several.
 | Read access time, CLK to Q | at most 4.0 ns | 1.94 ns (sf 1.52 ns) | ss | extracted bank |
 | Read access time, stretch | at most 3.0 ns | 1.94 ns | ss | extracted bank |
 | Read SNM, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic |
-| Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 153.0 mV) | sf | schematic |
+| Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 152.9 mV) | sf | schematic |
 | Word-line level span over the codes | at least 150 mV | 280.0 mV | tt | extracted bank |
 | Smallest step between codes (monotonic) | at least 1 mV | 40.0 mV | tt | extracted bank |
-| Average supply current, alternating read and write at 50 MHz | at most 400 uA | 222.5 uA | tt | extracted bank |
+| Average supply current, alternating read and write at 50 MHz | at most 400 uA | 222.4 uA | tt | extracted bank |
 | Array standby leakage per bit, stretch | at most 1.5 nA | 3.69 nA, missed | ff | schematic |
 | Codes in the trim search's window | at least 1 | 7 (tt, ff, fs 8) | ss, sf | model |
 | Model against transistors on read access time | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | model and extracted bank |

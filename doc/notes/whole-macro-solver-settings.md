@@ -124,3 +124,14 @@ changes between its first writes and their reads (to save the startup run) read 
 100 Gohm it stopped at ff instead. So the checkerboard keeps its program, the startup run stays, and
 a run that stops is repeated first with the other shunt, then with gear. The shunts of all nodes of
 the macro draw about 30 nA together at 100 Gohm, against the 222 uA supply current.
+
+The model testbench's timing stages were also tried at the whole-macro setting (trapezoidal, trtol
+25) instead of gear: 1,958 against 3,518 Newton iterations at tt, with stage delays within 2 %. But
+in the model testbench at ss the model's access time then came out 7.15 % above the transistors'
+instead of 4.21 %, so the stages stay at gear.
+
+The control testbench's run now takes steps of up to 100 ps instead of 10 ps (every delay within
+1.4 %, half the CPU time), and the offset testbench's runs steps of up to 50 ps instead of 5 ps (the
+30 offsets at tt within the bisection's 0.13 mV). The one-cell write run of the model testbench at
+ss stopped on its time step at reltol 1e-4 and at 1e-3 once the search's levels run changed, and now
+gets a third try at reltol 3e-4, which ran through.
