@@ -26,6 +26,7 @@ Cwen wen 0 40f
 Csae sae 0 80f
 .save clk wlen pre_n wen sae rbl_done xdut.act_n xdut.set_n
 * steps of up to 100 ps: every delay moved by under 1.4 % against 10 ps steps, at half the CPU time
+* (signoff sim of this bench at the five corners on commit 0746602, schematic)
 .tran 10p 90n 0 100p
 .meas tran t_clk trig v(clk) val='vdd/2' rise=2 targ v(wlen) val='vdd/2' rise=1
 .meas tran pulse_ns trig v(wlen) val='vdd/2' rise=1 targ v(wlen) val='vdd/2' fall=1

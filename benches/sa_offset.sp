@@ -31,7 +31,7 @@ set noaskquit
 save v(vdd) v(q)
 
 * Each run takes steps of up to 50 ps: the 30 offsets at tt moved by under 0.13 mV (the bisection's
-* resolution) against 5 ps steps, at under half the CPU time.
+* resolution) against 5 ps steps, at under half the CPU time (signoff sim on commit 0746602, schematic).
 
 * check that the bracket decides both ways
 alterparam split = 60m

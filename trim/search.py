@@ -93,10 +93,9 @@ def fire_source(body, fires, slots):
     start, end, text = vfire_source(body)
     pulse = re.compile(r"(\S+)n 0 (\S+)n \{vdd\*\(fires>=(\d+)\)\} (\S+)n \{vdd\*\(fires>=\d+\)\} (\S+)n 0 ")
     found = list(pulse.finditer(text))
-    repeat = re.search(r"\s(\S+)n 0\)\s*r=0\s+td=(\S+)n\s*$", text)
-    if [int(match[3]) for match in found] != list(range(1, len(found) + 1)) or len(found) < fires or not repeat:
+    if [int(match[3]) for match in found] != list(range(1, len(found) + 1)) or len(found) < fires:
         raise SearchError(f"Vfire in {LEVELS_DECK.relative_to(ROOT)} is not a repeated slot of pulses 1 to {fires}")
-    slot, delay = float(repeat[1]), float(repeat[2])
+    slot, delay = slot_timing(body)
     points = ["0 0"]
     for number in range(slots):
         shift = delay + number * slot

@@ -14,8 +14,9 @@ of CPU at ff on a quiet machine, and a whole snm run at ss, search included, too
 
 ## Second cut
 
-Three further changes took about a quarter off each search (runs by hand of `trim/search.py`'s
-search at the five corners, schematic with the extracted bank, on a machine running other jobs):
+Three further changes took about a quarter off each search's Newton iterations (runs by hand of
+`trim/search.py`'s search at the five corners on commit 0746602 with these changes, schematic with
+the extracted bank):
 
 - The levels run stops after the two fired slots (codes 0 and 7). The other codes take their DC
   level from their tap of the string while code 0 is selected: the string carries the same current

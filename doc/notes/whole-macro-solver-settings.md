@@ -127,8 +127,9 @@ the macro draw about 30 nA together at 100 Gohm, against the 222 uA supply curre
 
 The model testbench's timing stages were also tried at the whole-macro setting (trapezoidal, trtol
 25) instead of gear: 1,958 against 3,518 Newton iterations at tt, with stage delays within 2 %. But
-in the model testbench at ss the model's access time then came out 7.15 % above the transistors'
-instead of 4.21 %, so the stages stay at gear.
+in the model testbench at ss (`signoff sim signoff/sram16x16.toml model --corner ss` on commit 049e48b
+with the flip retry added, schematic with the extracted bank) the model's access time then came out
+7.15 % above the transistors' instead of 4.21 %, so the stages stay at gear.
 
 The control testbench's run now takes steps of up to 100 ps instead of 10 ps (every delay within
 1.4 %, half the CPU time), and the offset testbench's runs steps of up to 50 ps instead of 5 ps (the
