@@ -78,8 +78,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - With a search per bench and sample costing minutes, CI takes 70 to 120 minutes on 8 cores.
      - Breaks CI
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
-     - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit dbd6359 took
-       1,587 s of wall time and 164.8 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
+     - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 816edf9 took
+       1,475 s of wall time and 157.4 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
        (Budgets, Simulation time). One search's decks take about 14 CPU-seconds at ff on a quiet
        machine (snm testbench at commit ba6054b, schematic), inside the 30 s of the plan. Not met for the CPU time, see R4.
    * - DR7
@@ -171,7 +171,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        node shunt; faster solver settings were tried and dropped, the fastest because it read wrong
        bits at ss (solver note). The fresh-clone CI run of commit dbd6359 took 1,587 s and 164.8
        CPU-minutes, with the checkerboard at 807 to 1,140 CPU-seconds a corner, 4 % more than the
-       same decks took in the run before. Wall time and the 25-minute limit of one run are met, the
+       same decks took in the run before; the run of commit 816edf9, with the same simulations, took
+       1,475 s and 157.4 CPU-minutes. Wall time and the 25-minute limit of one run are met, the
        150 CPU-minutes are not: the checkerboard takes about half of the CPU time, and the 120
        margin samples, each of which repeats the trim search, about a sixth. Not met.
    * - R5

@@ -116,26 +116,27 @@ CPU seconds of single runs on this machine now vary by up to a fifth between ide
 
 ## Results
 
-The last fresh-clone `.ci/run` (commit dbd6359, 8 cores, empty HOME) passed, and both
+The last fresh-clone `.ci/run` (commit 816edf9, 8 cores, empty HOME) passed, and both
 configurations ended SIGNOFF PASS: sram16x16 with every row of the specification and of the
 project met (the stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its
-rows and its planted fault. The run took 1,587 s of wall time and 164.8 CPU-minutes (163.5 of user
-and 1.3 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
+rows and its planted fault. The run took 1,475 s of wall time and 157.4 CPU-minutes (156.1 of user
+and 1.2 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
 (Budgets, Simulation time), and no testbench run took more than 25 CPU-minutes, but the CPU time is
 over the 150 CPU-minutes of that section. Not met. The checkerboard took about half of it.
 
-The run before (commit 67fbd7e) took 1,632 s and 167.6 CPU-minutes. Since then the trim search's
+The run of commit dbd6359, whose simulations were the same, took 1,587 s and 164.8 CPU-minutes,
+and the run of commit 67fbd7e took 1,632 s and 167.6 CPU-minutes. Since 67fbd7e the trim search's
 levels run stops after its two fired codes, the sort margins come from the checkerboard run, which
 searches the sort code anyway, the control and offset testbenches take longer steps, and a run that
 stops on its time step first tries the other node shunt. The unchanged checkerboard decks took 4 %
 more CPU time in this run than in the one before (4,709 against 4,513 s over the five corners),
-which is as much as the changes saved elsewhere; runs of identical decks on this machine varied by
-up to a fifth. The settings tried and their outcomes are in the solver note in doc/notes.
+in the run of dbd6359, which is as much as the changes saved elsewhere; runs of identical decks on
+this machine varied by up to a fifth. The settings tried and their outcomes are in the solver note in doc/notes.
 
-| Checker run (commit dbd6359) | tt | ss | ff | sf | fs |
+| Checker run (commit 816edf9) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| CPU of the 64-cycle simulation | 877 s | 1,140 s | 807 s | 1,041 s | 844 s |
-| CPU a cycle | 13.7 s | 17.8 s | 12.6 s | 16.3 s | 13.2 s |
+| CPU of the 64-cycle simulation | 884 s | 1,101 s | 830 s | 999 s | 846 s |
+| CPU a cycle | 13.8 s | 17.2 s | 13.0 s | 15.6 s | 13.2 s |
 
 Every figure below comes from that CI run (`signoff run signoff/sram16x16.toml`), on the
 schematic with the word-line bank as extracted from its layout. signoff labels these rows "met on
