@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout plot plots test unit signoff checker crossings edge clean
+.PHONY: all build netlists layout plot plots test unit signoff checker checker-own inputs crossings edge clean
 
 all: build checker
 
@@ -34,8 +34,17 @@ PLOTS_OPTIONS ?=
 plots:
 	$(PYTHON) scripts/plots.py $(PLOTS_RUN) $(PLOTS_OPTIONS)
 
+# the checkerboard at tt, with its progress; CHECKER_MINUTES is about its CPU time in the last CI runs
+CHECKER_MINUTES ?= 14
+
 checker: build
-	$(SIGNOFF) sim signoff/sram16x16.toml checker --corner tt -j $(JOBS)
+	$(PYTHON) scripts/follow_sim.py --minutes $(CHECKER_MINUTES) \
+	  --about "Checkerboard at tt: the whole transistor-level macro powers up, then 64 accesses at 50 MHz write and read both patterns" \
+	  -- $(SIGNOFF) sim signoff/sram16x16.toml checker --corner tt -j $(JOBS) --out build/checker
+
+# the checkerboard at each corner's own code instead of the code fused at sort (outside CI); the logs land in build/checker_own
+checker-own: build
+	$(SIGNOFF) sim benches/checker_own.toml checker_own --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/checker_own
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +56,10 @@ signoff: build
 	done
 
 test: build unit signoff
+
+# the inputs' setup and hold by bisection at every corner (outside CI); the logs land in build/inputs
+inputs: build
+	$(SIGNOFF) sim benches/inputs_measure.toml inputs_measure --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/inputs
 
 # each block's shortest testbench once at the crossing corners; the logs land in build/crossings
 CROSSING_CORNERS := ss_hv_hot,ff_lv_hot,fs_lv_hot,sf_hv_cold,ss_hv_cold,ss_bcs,ff_wcs

@@ -27,7 +27,7 @@ def main(name, title, parameter, level_of, figure):
     """Search, run the deck at the returned code's level, and print NAME_mv. Any failure exits non-zero."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        result = search.search(folder / "search")
+        result = search.decided(folder / "search")
         search.report(result.rows, result)
         level = level_of(result.rows[result.code])
         lines = deck(name, title, parameter, level, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])

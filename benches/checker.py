@@ -86,43 +86,30 @@ def margins_mv(row):
     return 1e3 * (row.snm - 3 * row.snm_sigma), 1e3 * (row.wtp - 3 * row.wtp_sigma)
 
 
-def combined(results):
-    """(bits_ok, wl_wrong) over the runs: the fewest bits read right, and every wrong word line."""
-    results = list(results)
-    if not results:
-        raise macro.BenchError("no checkerboard run to score")
-    return min(bits for bits, _, _ in results), sum(wrong for _, wrong, _ in results)
-
-
 def body():
+    """Run the code fused at sort, which a die uses in the field. With --own the corner's own code
+    is run instead, outside CI (make checker-own)."""
     own = macro.trim_code()
     fused = macro.sort_code()
-    # run the code fused at sort, and the corner's own code where it differs
-    codes = {"sort": fused.code}
-    if own.code != fused.code:
-        codes["own"] = own.code
-    results = {}
-    for kind, code in codes.items():
-        results[kind] = checkerboard_at(code, own.vwl_dc[code], f"checker_{kind}")
-        bits_ok, wl_wrong, cpu = results[kind]
-        macro.report(f"bits_ok_{kind}", bits_ok)
-        macro.report(f"wl_wrong_{kind}", wl_wrong)
-        macro.report(f"cpu_{kind}_s", cpu)
+    kind = "own" if "--own" in sys.argv[1:] else "sort"
+    code = own.code if kind == "own" else fused.code
+    bits_ok, wl_wrong, cpu = checkerboard_at(code, own.vwl_dc[code], f"checker_{kind}")
     macro.report("code", own.code)
     macro.report("sort_code", fused.code)
-    # the margins at this corner's supply and temperature with the code that sort fuses, from the
+    macro.report("run_code", code)
+
+    # margins at this corner's supply and temperature with the code that sort fuses, from the
     # corner's own search, whose rows hold every code
     if len(own.rows) != 8:
         raise macro.BenchError("the corner's search gave no figures for every code")
     sort_snm, sort_wm = margins_mv(own.rows[fused.code])
     macro.report("sort_snm_mv", sort_snm)
     macro.report("sort_wm_mv", sort_wm)
-    bits_ok, wl_wrong = combined(results.values())
+
     macro.report("wl_wrong", wl_wrong)
     macro.report("bits_ok", bits_ok)
-    cpu = sum(seconds for _, _, seconds in results.values())
     macro.report("cpu_s", cpu)
-    macro.report("cpu_per_cycle_s", cpu / (len(program(own.code).cycles) * len(results)))
+    macro.report("cpu_per_cycle_s", cpu / len(program(code).cycles))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Stimulus, deck assembly, ngspice runs and result parsing for the whole-macro testbenches."""
 
+import codecs
 import dataclasses
 import os
 import pathlib
@@ -142,15 +143,12 @@ def stimulus(program, kept=None, columns=None):
 
 # Solver settings, tried in order, all at the kit's reltol, abstol and vntol. Trapezoidal integration
 # with a looser truncation-error factor (trtol) needs about 30 % fewer iterations than at its default
-# and moves the access time by under 1 %. The shunt on every node keeps Newton converging on the
-# idle internal nodes of the kit's input buffers, where it otherwise stops on its time step: 1 Tohm
-# (1 pA at 1 V) served every checkerboard run, but the startup run at ss still stopped at 342.6 ns
-# (node xb_clk.net1) and went through with 100 Gohm (10 pA at 1 V, about 30 nA over the macro), while
-# 100 Gohm stopped the checkerboard run at ff that 1 Tohm completed. Where the stop falls follows
-# the step sequence, not a weakness of one setting, so a run that stops is repeated with the other
-# shunt, and last with gear at the default trtol; nothing is taken from a stopped run. No looser
-# reltol or abstol is used, because the cells and latches are held by leakage currents that a looser
-# abstol ignores.
+# and moves the access time by under 1 %. The shunt on every node (1 pA at 1 V) keeps Newton
+# converging on most idle nodes. Some runs still stop on their time step at the inner node of a kit
+# input buffer, where the trapezoidal rule rings across 0 V, and where the stop falls follows the
+# step sequence (solver note in doc/notes). Such a run is repeated with a 100 Gohm shunt, and last
+# with gear at the default trtol; nothing is taken from a stopped run. No looser reltol or abstol is
+# used, because the cells and latches are held by leakage currents that a looser abstol ignores.
 TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=25 rshunt=1e12",
               ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=25 rshunt=1e11",
               ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear rshunt=1e12"]
@@ -212,26 +210,88 @@ def deck(program, measures, saves, title, step_ps=2500, tolerance=TOLERANCES[0],
     return "\n".join(lines) + "\n"
 
 
-def run(text, name, folder=None):
-    """Run one deck in the bench's folder; return the log. Any ngspice error raises."""
+def run(text, name, folder=None, marks=()):
+    """Run one deck in the bench's folder; return the log. Any ngspice error raises. marks is a list
+    of (time_ns, label), each printed once the simulation has passed its time."""
     folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"running {path.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               env=progress_environment(folder))
+    decoder = codecs.getincrementaldecoder("utf-8")(errors="replace")
+    chunks = (decoder.decode(chunk) for chunk in iter(lambda: process.stdout.read1(4096), b""))
+    lines = follow(chunks, f"{name}: ", list(marks))
+    process.wait()
+    log = "\n".join(lines) + "\n"
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    errors = [line for line in lines if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if process.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % process.returncode])[0]}")
     return log
+
+
+def progress_environment(folder):
+    """The environment for ngspice with its progress values switched back on. The sign-off tool's
+    start-up file turns them off; a copy without that one line goes into the run's folder, and
+    every other setting is kept."""
+    environment = dict(os.environ)
+    source = environment.get("SPICE_USERINIT_DIR")
+    if not source:
+        return environment
+    init = pathlib.Path(source) / ".spiceinit"
+    if not init.is_file():
+        raise BenchError(f"SPICE_USERINIT_DIR holds no .spiceinit: {source}")
+    kept = [line for line in init.read_text().splitlines() if line.split() != ["set", "norefvalue"]]
+    target = pathlib.Path(folder) / "progress_init"
+    target.mkdir(exist_ok=True)
+    (target / ".spiceinit").write_text("\n".join(kept) + "\n")
+    environment["SPICE_USERINIT_DIR"] = str(target)
+    return environment
+
+
+# ngspice puts an error straight after a progress value, with no line break between them
+PROGRESS = re.compile(r"\s*Reference value\s*:\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)(.*)")
+
+
+def follow(chunks, prefix, marks):
+    """The lines of ngspice's output, less its progress lines. Each mark is printed as the
+    simulated time passes it, so a long run shows how far it has come."""
+    lines = []
+    pending = ""
+    marks = sorted(marks)
+    for chunk in chunks:
+        pending += chunk
+        *complete, pending = re.split(r"\r\n|\r|\n", pending)
+        for line in complete:
+            progress = PROGRESS.match(line)
+            if not progress:
+                lines.append(line)
+                continue
+            if progress[2].strip():
+                lines.append(progress[2])
+            now_ns = float(progress[1]) * 1e9
+            while marks and marks[0][0] <= now_ns:
+                print(prefix + marks.pop(0)[1], flush=True)
+    if pending:
+        lines.append(pending)
+    return lines
+
+
+def cycle_marks(program):
+    """(time_ns, label) at the end of each cycle of the program."""
+    count = len(program.cycles)
+    ends = [program.edge_ns(n + 1) if n + 1 < count else program.stop_ns for n in range(count)]
+    return [(end, f"cycle {n + 1} of {count} done") for n, end in enumerate(ends)]
 
 
 def simulate(program, measures, saves, title, name, tolerances=TOLERANCES, kept=None, columns=None):
     """Run the program at the first tolerance that ngspice completes; return the log."""
-    for tolerance in tolerances:
+    for attempt, tolerance in enumerate(tolerances):
+        # a repeated run keeps the stopped run's deck and log beside its own
         try:
-            return run(deck(program, measures, saves, title, tolerance=tolerance, kept=kept, columns=columns), name)
+            return run(deck(program, measures, saves, title, tolerance=tolerance, kept=kept, columns=columns),
+                       f"{name}_retry{attempt}" if attempt else name, marks=cycle_marks(program))
         except BenchError as error:
             if "timestep too small" not in str(error).lower() or tolerance == tolerances[-1]:
                 raise
@@ -294,13 +354,15 @@ class Trim:
 
 
 def trim_code(vdd=None, temp=None, prefix=""):
-    """Run the trim search for this run's corner (or another supply and temperature with its process).
-    No code is never replaced by a default: the bench fails."""
+    """Decide the trim code for this run's corner (or another supply and temperature with its
+    process), with the cheap decision that returns the full search's code and window. Its rows hold
+    the static margins and the weak flip at every code, and the STRESS pulse and split only where
+    they were simulated (nan elsewhere). No code is never replaced by a default: the bench fails."""
     from trim import search
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{prefix}search"
     try:
-        result = search.search(folder, vdd=vdd, temp=temp)
+        result = search.decided(folder, vdd=vdd, temp=temp)
     except search.SearchError as error:
         print(f"{prefix}found = 0", flush=True)
         raise BenchError(f"trim search: {error}") from None

@@ -59,6 +59,12 @@ def body():
         # characterise the blocks at this corner
         rows, tau = search.characterised(folder / "search", header, netlist)
         search.report_rows(rows)
+
+        # hold the cheap decision to the full search on the same figures
+        cheap = search.decide(search.screened(search.as_screened(rows)))
+        timed = search.timed_codes(rows)
+        print(f"cheap decision (code, lo, hi): {cheap}, timing simulated for codes {timed or 'none'}", flush=True)
+        show("screen_mismatch", search.screen_mismatch(rows), 0)
         stages = timing.stages(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES)
         sa_sigma, _ = samples.sa_sigma_mv(folder / "samples", header, netlist)
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Read split at sense enable and write pulse, in normal mode and in STRESS."""
 
+import math
 import sys
 import pathlib
 
@@ -91,8 +92,22 @@ def splits(found, reads=READS):
     return result
 
 
-def write_figures(found):
-    """Pulse widths, flip times and their ratios, in ns and plain ratios."""
+def weakest_flip_ns(trim):
+    """The search's flip time of its weakest cell at the lowest code of the window, in ns. The cell
+    flips slowest at that code, where the normal pulse is also longer than at the searched code, so
+    a ratio of the searched code's pulse to this time errs on the safe side."""
+    rows = [row for row in trim.rows if row.code == trim.lo]
+    if len(rows) != 1:
+        raise macro.BenchError(f"the search gave no single row for code {trim.lo}, the lowest of its window")
+    flip = rows[0].flip_weak
+    if not (math.isfinite(flip) and flip > 0):
+        raise macro.BenchError(f"the search's weakest cell at code {trim.lo} has a flip time of {flip:g} ns")
+    return flip
+
+
+def write_figures(found, flip_weak_ns):
+    """Pulse widths, flip times and their ratios, in ns and plain ratios. The flip ratio sets the
+    normal pulse against the weakest cell's flip time from the search."""
     if missing := [f"{kind}_{name}" for name in ("normal", "stress") for kind in ("pulse", "flip") if f"{kind}_{name}" not in found]:
         raise macro.BenchError(f"no value for {', '.join(missing)}")
     pulse = {name: found[f"pulse_{name}"] * 1e9 for name in ("normal", "stress")}
@@ -106,11 +121,12 @@ def write_figures(found):
         "pulse_ratio": pulse["stress"] / pulse["normal"],
         "t_flip_ns": flip["normal"],
         "t_flip_stress_ns": flip["stress"],
-        "flip_ratio": pulse["normal"] / flip["normal"],
+        "flip_weak_lo_ns": flip_weak_ns,
+        "flip_ratio": pulse["normal"] / flip_weak_ns,
     }
 
 
-def figures(found):
+def figures(found, flip_weak_ns):
     """The printed figures, in mV, ns and plain ratios."""
     split = splits(found)
     return {
@@ -120,13 +136,14 @@ def figures(found):
         "split_lo_mv": min(split["lo_one"], split["lo_zero"]),
         "split_hi_mv": max(split["hi_one"], split["hi_zero"]),
         "sae_ns": max(found["sae_code_one"], found["sae_code_zero"]) * 1e9,
-    } | write_figures(found)
+    } | write_figures(found, flip_weak_ns)
 
 
 def body():
     writes_only = "--writes" in sys.argv[1:]
     result = macro.trim_code()
     macro.report("code", result.code)
+    flip_weak = weakest_flip_ns(result)
     if writes_only:
         chosen = writes_program(result.code)
         lines = measures(chosen, [], WRITES_ONLY)
@@ -141,7 +158,7 @@ def body():
     log = macro.simulate(chosen, lines, saves, "replica timing", "replica", kept=KEPT, columns=periphery)
     macro.report("sim_cpu_s", macro.cpu_seconds() - start)
     found = macro.values(log, {line.split()[2].lower() for line in lines})
-    for name, value in (write_figures(found) if writes_only else figures(found)).items():
+    for name, value in (write_figures(found, flip_weak) if writes_only else figures(found, flip_weak)).items():
         macro.report(name, value)
 
 

@@ -11,14 +11,19 @@ XMPA y a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ parallel pair
 XMPB y b vdd vdd sg13_lv_pmos w={wp} l=0.13u $ parallel pair
 .ends ctrl_nand2
 
-.subckt ctrl_nand3 a b c y vdd vss
-XMNA y a n1 vss sg13_lv_nmos w=0.90u l=0.13u $ stack of three, three times the inverter
-XMNB n1 b n2 vss sg13_lv_nmos w=0.90u l=0.13u $ stack of three
-XMNC n2 c vss vss sg13_lv_nmos w=0.90u l=0.13u $ stack of three
-XMPA y a vdd vdd sg13_lv_pmos w=0.60u l=0.13u $ parallel
-XMPB y b vdd vdd sg13_lv_pmos w=0.60u l=0.13u $ parallel
-XMPC y c vdd vdd sg13_lv_pmos w=0.60u l=0.13u $ parallel
+.subckt ctrl_nand3 a b c y vdd vss wn=0.90u wp=0.60u
+XMNA y a n1 vss sg13_lv_nmos w={wn} l=0.13u $ stack of three, three times the inverter
+XMNB n1 b n2 vss sg13_lv_nmos w={wn} l=0.13u $ stack of three
+XMNC n2 c vss vss sg13_lv_nmos w={wn} l=0.13u $ stack of three
+XMPA y a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ parallel
+XMPB y b vdd vdd sg13_lv_pmos w={wp} l=0.13u $ parallel
+XMPC y c vdd vdd sg13_lv_pmos w={wp} l=0.13u $ parallel
 .ends ctrl_nand3
+
+.subckt ctrl_slow_inv a y vdd vss
+XMN y a vss vss sg13_lv_nmos w=0.30u l=0.39u $ three times the length, so one stage gives the delay of several inverters
+XMP y a vdd vdd sg13_lv_pmos w=0.60u l=0.39u $ twice the NMOS for equal edges
+.ends ctrl_slow_inv
 
 .subckt ctrl_nor2 a b y vdd vss wn=0.30u wp=1.20u
 XMNA y a vss vss sg13_lv_nmos w={wn} l=0.13u $ parallel pair
@@ -79,41 +84,34 @@ XARM pulse fired armed vdd vss ctrl_nor2
 XFIRE armed ckb2 fired vdd vss ctrl_nor2
 
 * access pulse latch, reset by the write replica or by sense enable
-XRST rbl_done sae rst_n vdd vss ctrl_nor2
+XRST rbl_done sae rst_n vdd vss ctrl_nor2 wn=1.00u wp=4.00u $ drives the latch and the word-line enable gate, about 7 um of gate
 XACT set_n act_n act vdd vss ctrl_nand2
 XACTN act rst_n act_n vdd vss ctrl_nand2 wn=1.00u wp=1.00u $ drives the pulse buffer at a fan-out of about three
 XPULSE act_n pulse vdd vss ctrl_inv wn=1.50u wp=3.00u $ buffered copy of act for its five loads and 15 um of wire
 
-* word-line enable
-XW1 pulse wlen_n vdd vss ctrl_inv wn=1.00u wp=2.00u $ taper of three into the next stage
+* End the word-line enable straight from the replicas, two gates ahead of the latch, which shortens
+* the write pulse by as much. A read ends it from sae_n, one gate ahead of sense enable.
+XW1 pulse rst_n sae_n wlen_n vdd vss ctrl_nand3 wn=2.40u wp=1.60u $ the stack of three pulls down as a 0.8 um device, the PMOS drives the 9 um wlen driver
 XW2 wlen_n wlen vdd vss ctrl_inv wn=3.00u wp=6.00u $ eight predecoder gates, the replica driver and 20 um of wire
 
 * write enable
 XWE1 pulse we_q wen_n vdd vss ctrl_nand2 wn=1.00u wp=1.00u $ taper into the write-enable driver
 XWE2 wen_n wen vdd vss ctrl_inv wn=2.00u wp=4.00u $ 32 write-driver gates and 40 um of wire
 
-* Precharge stays off for ten inverter delays after the pulse, so the word line is low and the
-* sense amplifiers are cut off before the bitlines are pulled up again.
-XD1 pulse p1 vdd vss ctrl_inv
-XD2 p1 p2 vdd vss ctrl_inv
-XD3 p2 p3 vdd vss ctrl_inv
-XD4 p3 p4 vdd vss ctrl_inv
-XD5 p4 p5 vdd vss ctrl_inv
-XD6 p5 p6 vdd vss ctrl_inv
-XD7 p6 p7 vdd vss ctrl_inv
-XD8 p7 p8 vdd vss ctrl_inv
-XD9 p8 p9 vdd vss ctrl_inv
-XD10 p9 p10 vdd vss ctrl_inv
-XPRE pulse p10 pre_nn vdd vss ctrl_nor2 wn=0.60u wp=2.40u $ series PMOS pair at four times the NMOS
+* Hold precharge off for two slow stages after the pulse, about the fall of a row's word line
+* through the decoder and its driver, so no bitline is pulled up under an open word line.
+XD1 pulse p1 vdd vss ctrl_slow_inv
+XD2 p1 p2 vdd vss ctrl_slow_inv
+XPRE pulse p2 pre_nn vdd vss ctrl_nor2 wn=0.60u wp=2.40u $ series PMOS pair at four times the NMOS
 XPB1 pre_nn pre_x vdd vss ctrl_inv wn=0.60u wp=1.20u $ taper of about three
 XPB2 pre_x pre_y vdd vss ctrl_inv wn=1.50u wp=3.00u $ taper of about three
 XPB3 pre_y pre_n vdd vss ctrl_inv wn=4.00u wp=8.00u $ 48 precharge gates, the replica precharge and 40 um of wire
 
 * Sense enable follows the sense replica in a read, through two gates only. It also ends the
 * read's pulse through rst_n, and it stays high until the precharge has restored the sense
-* replica, about twenty gate delays later, long after the sense amplifiers have latched Q.
+* replica, after the sense amplifiers have latched Q.
 XRD we_q rd vdd vss ctrl_inv
-XSS sense_done rd sae_n vdd vss ctrl_nand2 wn=2.00u wp=2.00u $ drives the sense-enable driver at a fan-out of about four
+XSS sense_done rd sae_n vdd vss ctrl_nand2 wn=2.30u wp=2.00u $ sets the time of sense enable, so the split stays within 100 to 400 mV at ss and fs
 XSB sae_n sae vdd vss ctrl_inv wn=6.00u wp=18.00u $ 16 sense amplifiers, the reset gate and 40 um of wire; the wide PMOS keeps the split small at fs
 
 * clock wires along the 22 latches
@@ -157,14 +155,6 @@ XWWLENN wlen_n vss cparasitic c=1f
 XWWENN wen_n vss cparasitic c=1f
 XWP1 p1 vss cparasitic c=1f
 XWP2 p2 vss cparasitic c=1f
-XWP3 p3 vss cparasitic c=1f
-XWP4 p4 vss cparasitic c=1f
-XWP5 p5 vss cparasitic c=1f
-XWP6 p6 vss cparasitic c=1f
-XWP7 p7 vss cparasitic c=1f
-XWP8 p8 vss cparasitic c=1f
-XWP9 p9 vss cparasitic c=1f
-XWP10 p10 vss cparasitic c=1f
 XWPRENN pre_nn vss cparasitic c=1f
 XWPREX pre_x vss cparasitic c=1f
 XWPREY pre_y vss cparasitic c=2f

@@ -31,11 +31,11 @@ XD8 vss rd8 rbl vss vdd vss sram_half
 
 * wire and extra load
 XCW1 rbl vss cparasitic c=8f $ 16 rows of bitline wire, as on a data column
-XC1 rbl vss cap_cmim w=9u l=9u $ makes the discharge long against the fixed loop delay, so the stress pulse stays under 0.6 of normal at sort on every process
+XC1 rbl vss cap_cmim w=6.5u l=6.5u $ makes the discharge long against the loop delay, so the stress pulse stays under 0.6 of normal at sort on every process
 
 * precharge and detector
-XMPP rbl pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ same strength as the bitline precharge
-XMPD rbl_done rbl vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ threshold skewed high, above the level where idle stress cells start to fight
+XMPP rbl pre_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ twice the bitline precharge, so the loaded replica bitline is restored as the bitlines are
+XMPD rbl_done rbl vdd vdd sg13_lv_pmos w=3.0u l=0.13u $ threshold skewed high, above the level where idle stress cells start to fight, and drives the 5 um reset gate
 XMND rbl_done rbl vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak pull-down keeps the threshold high
 
 * Sense replica, a copy of a data column with eight cells on the replica word line. Its bitline

@@ -8,7 +8,8 @@ plainly that none does yet.
 
 A second reading of the plan and the specification added the cases S1 to S3. They were found by reading
 alone, and each is listed with the run that checks it. The review of the first cut added the
-findings whose IDs begin with R.
+findings R1 to R6, the review of the closed corners R7 to R12, and the review of the plan beyond the
+specification the findings whose IDs begin with B.
 
 The figures in the rows R1 to R3, which concern the access control and the self-timing, come from
 the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names another run.
@@ -80,8 +81,11 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
      - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 816edf9 took
        1,475 s of wall time and 157.4 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
-       (Budgets, Simulation time). One search's decks take about 14 CPU-seconds at ff on a quiet
-       machine (snm testbench at commit ba6054b, schematic), inside the 30 s of the plan. Not met for the CPU time, see R4.
+       (Budgets, Simulation time). The runs of commits 8507783, 976cd8c and 1bce616 took 145.2,
+       128.4 and 121.1 CPU-minutes, inside the 150. One search's decks take about 14 CPU-seconds at
+       ff on a quiet machine (snm testbench at commit ba6054b, schematic), inside the 30 s of the
+       plan, and the cheap decision of the snm and wm samples 6 to 14 s (search runs at commit
+       00dddf4).
    * - DR7
      - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
      - Breaks sign-off
@@ -172,9 +176,11 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        bits at ss (solver note). The fresh-clone CI run of commit dbd6359 took 1,587 s and 164.8
        CPU-minutes, with the checkerboard at 807 to 1,140 CPU-seconds a corner, 4 % more than the
        same decks took in the run before; the run of commit 816edf9, with the same simulations, took
-       1,475 s and 157.4 CPU-minutes. Wall time and the 25-minute limit of one run are met, the
-       150 CPU-minutes are not: the checkerboard takes about half of the CPU time, and the 120
-       margin samples, each of which repeats the trim search, about a sixth. Not met.
+       1,475 s and 157.4 CPU-minutes, over the 150. With the changes of finding R8 the fresh-clone
+       runs of commits 8507783, 976cd8c and 1bce616 took 145.2, 128.4 and 121.1 CPU-minutes and 19
+       to 22 minutes of wall time, with no run above 991 CPU-seconds, so the 150 CPU-minutes, the 40
+       minutes and the 25 CPU-minutes of one run of this finding are met. The tighter budget of R8
+       is not.
    * - R5
      - The first cut never fails a read at any corner (149 mV of SNM less three sigma at fs and
        code 7), so every window is bounded by writes. The search returns code 5 at ss and sf, and the worst
@@ -182,11 +188,12 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        code 7.
      - The trim costs margin
      - The cell is balanced toward writes: access device 0.36 µm, pull-down 0.35 µm, pull-up
-       0.15/0.16 µm. The search returns code 4 at every corner, and the worst margin after trim is
-       143 mV (write at sf). The pull-up stays short so that the search's write fold keeps its
-       minimum inside the sweep at ff.
+       0.15/0.16 µm. The search returns code 5 at sf and code 4 at the other corners, and the worst
+       margin after trim is 144 mV (read at ff), against 143 mV for a word line fixed at code 4.
+       The pull-up stays short so that the search's write fold keeps its minimum inside the sweep
+       at ff.
      - The margin table in the README, from ``signoff sim signoff/sram16x16.toml snm --corner X
-       --samples 0`` at commit b27c0e7 at each corner (schematic), and the rows read_snm,
+       --samples 0`` at commit b76cc43 at each corner (schematic), and the rows read_snm,
        write_margin, sort_read_snm and sort_write_margin.
    * - R6
      - In the 64-cycle checkerboard at reltol 1e-3, abstol 1e-10 A and vntol 10 uV the idle cells of
@@ -196,3 +203,96 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        kit's tolerances, trapezoidal first and gear where it stops.
      - The checkerboard rows at every corner over the full 64 cycles, and the corrected note on the
        relaxed tolerance in doc/notes.
+   * - R7
+     - A fresh clone on a machine where nothing was installed by hand stops in the plots' unit tests
+       with ``ModuleNotFoundError: matplotlib``, because CI installed pytest only.
+     - Nothing lands from a new machine
+     - ``requirements.txt`` lists every package that the tests and scripts import, and ``.ci/run``
+       installs it. A unit test fails when a script imports a package that the file does not list.
+     - ``tests/test_requirements.py``, and the fresh-clone CI run recorded in the README, made after
+       matplotlib, pytest and their dependencies had been removed from the machine.
+   * - R8
+     - The CI of commit a37c5b8 took 230 CPU-minutes on another machine of the same kind (157 on this
+       one), past the 120 minutes of a 2-core machine. The 120 mismatch samples of snm and wm each
+       repeat the corner's whole trim search, and the checkerboard is half of the total.
+     - Nothing lands on a 2-core machine
+     - A write pulse sized from the weakest cell's flip time and a word line that falls from the
+       replicas two gates ahead of the pulse latch, a two-stage precharge delay in place of ten
+       inverters, one checkerboard a corner at the code fused at sort, and a trim decision that
+       simulates the write loop and the read split only where a write margin under 60 mV lets them
+       decide (held to the full search by the row screen_mismatch at every corner).
+     - The CPU and wall time of the fresh-clone CI run and the time of each testbench in the README
+       (``scripts/cpu_table.py``). The fresh-clone run of commit 1bce616 took 1,124 s and
+       121.1 CPU-minutes, and those of commits 976cd8c and 8507783, with the same simulations,
+       128.4 and 145.2 CPU-minutes; unchanged decks took up to 59 % longer in the slowest run. The
+       30 minutes of wall time are met, and so are the 15 CPU-minutes of one run in the last run
+       (checkerboard at ss, 831 s; 908 and 991 s in the others). The 120 and 100 CPU-minutes of
+       *sram16x16 architecture* (Simulation budget) are not. Not met.
+   * - R9
+     - At ss, code 0, the bitlines have split by 120 mV when sense enable crosses half of VDD, but the
+       latch nodes by only 39 mV, and the offset testbench cannot see it.
+     - The sense margin is about a third of what the rows claim
+     - Not built yet. The split is still judged at the bitlines.
+     - None yet. The pending file lists it.
+   * - R10
+     - At sort the STRESS timing criterion changes no window, because halving the pulse moves the
+       screen by under 4 mV of trip point against the 31 mV that -40 C moves it.
+     - The screen screens nothing
+     - Not built yet.
+     - None yet. The pending file lists it.
+   * - R11
+     - The model scales its largest draw to exactly three sigma, so its agreement with the closed
+       form cannot fail.
+     - Hides a failure
+     - Not built yet.
+     - None yet. The pending file lists it.
+   * - R12
+     - At ss and 25 C, WE rising 27 or 55 ps after the CLK pin crosses half of VDD turns a read into a
+       write, and no setup or hold time is stated.
+     - A read turned into a write by clock skew
+     - The setup and hold of CE, WE, A and D are measured by bisection on the access control with kit
+       buffers at every corner (``make inputs``), stated in ``benches/input_timing.toml`` and the
+       datasheet, and given to the controller's flow as output delays.
+     - The rows inputs_wrong_at_stated and inputs_right_when_shorter at every corner (the stated
+       windows sample correctly, and 30 % shorter they do not), ``tests/test_inputs.py``, and the
+       flow's slack rows with the new output delays.
+   * - B1
+     - A screen row bounded at 0 mV would already be met by the inert screen (-0.8 mV).
+     - The screen row would pass with the screen still inert
+     - Not built yet. The bound is to be the smallest trip point that a normal write at -40 C flips
+       within the normal pulse.
+     - None yet. The pending file lists it with R10.
+   * - B2
+     - The model's flip time is linear in z, while the transistors' has a cliff near 26 mV of trip
+       point, and the sense check is one flag per code for every die.
+     - The model over dies passes dies that fail
+     - Not built yet.
+     - None yet. The pending file lists it with R11.
+   * - B3
+     - The ss checkerboard took 1,101 CPU-seconds, over the 15 minutes of one run, and a corner whose
+       own code differs from the sort code ran 64 cycles twice.
+     - Breaks CI
+     - One checkerboard a corner at the code fused at sort. The corner's own code runs in
+       ``make checker-own``, outside CI.
+     - The checkerboard's CPU time a cycle in the README: 12.1, 14.9, 13.6 and 12.6 s at ss in
+       the CI runs of commits b76cc43, 8507783, 976cd8c and 1bce616, against 17.2 s at commit 816edf9. Only the
+       fused code runs in CI. At sf, the one corner whose own code (5) differs from it, ``make
+       checker-own`` read 512 of 512 bits at code 5 (commit 8507783).
+   * - B4
+     - replica_flip_ratio timed a nominal cell (0.13 ns at ss), while the weakest cell at ss, code 1
+       needs 0.32 ns.
+     - Costs margin, moves windows
+     - The normal pulse is sized from the trim search's flip time of the weakest cell (z = 3) at the
+       lowest code of the window, and replica_flip_ratio divides the normal pulse at the searched
+       code by that flip time.
+     - replica_flip_ratio at ss and sf: 6.38 and 7.72 in the CI run of commit 8507783, with the
+       weakest cell's flip at code 1 (ss, 0.33 ns) and code 2 (sf, 0.20 ns), and normal pulses
+       of 2.10 ns (ss) and 1.53 ns (sf).
+   * - B5
+     - The two planned work orders each held several re-timings of every whole-macro row besides the
+       drawing of blocks, and neither fitted one session.
+     - Neither fits one session
+     - CI and the input timing came first, with no block drawn. The margin repairs (R9 to R11, B1,
+       B2) follow, then the array, the periphery and replica, and last the views and modes.
+     - The order of the work. The CI run recorded in the README is the one before any further
+       drawing.

@@ -14,6 +14,14 @@ set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_load 0.01 [all_outputs]
 
+# The macro's input latches sample CE, WE, A and D at the rising edge of the shared clock. These
+# outputs take the largest setup and hold of the datasheet's timing table over every corner, the
+# hold as a negative minimum delay. TRIM and STRESS change only with CE low, so they keep the
+# defaults above.
+set macro_inputs [get_ports {mem_ce mem_we mem_a[*] mem_d[*]}]
+set_output_delay -clock clk -max -0.021 $macro_inputs
+set_output_delay -clock clk -min -0.235 $macro_inputs
+
 # on-chip variation
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -1,7 +1,9 @@
 """Measurement code of the whole-macro testbenches."""
 
+import math
 import pathlib
 import re
+import types
 
 import pytest
 
@@ -118,8 +120,14 @@ def replica_found(splits, pulses=(2.0e-9, 1.0e-9), flips=(0.25e-9, 0.30e-9)):
 SPLITS = [0.20, 0.18, 0.13, 0.12, 0.33, 0.35]
 
 
+def searched(lo, flips):
+    """A search result whose rows hold the weakest cell's flip time, in ns, of each code from 0."""
+    rows = [types.SimpleNamespace(code=code, flip_weak=flip) for code, flip in enumerate(flips)]
+    return macro.Trim(code=4, lo=lo, hi=7, vwl_dc=[0.9] * len(rows), rows=rows)
+
+
 def test_replica_figures_known_answer():
-    figures = replica.figures(replica_found(SPLITS))
+    figures = replica.figures(replica_found(SPLITS), 0.8)
     assert figures["split_code_mv"] == pytest.approx(180)
     assert figures["split_lo_mv"] == pytest.approx(120)
     assert figures["split_hi_mv"] == pytest.approx(350)
@@ -127,13 +135,14 @@ def test_replica_figures_known_answer():
     assert figures["pulse_ns"] == pytest.approx(2.0) and figures["pulse_stress_ns"] == pytest.approx(1.0)
     assert figures["pulse_ratio"] == pytest.approx(0.5)
     assert figures["t_flip_ns"] == pytest.approx(0.25) and figures["t_flip_stress_ns"] == pytest.approx(0.30)
-    assert figures["flip_ratio"] == pytest.approx(8.0)
+    assert figures["flip_weak_lo_ns"] == pytest.approx(0.8)
+    assert figures["flip_ratio"] == pytest.approx(2.5)
     assert figures["sae_ns"] == pytest.approx(1.5)
 
 
 @pytest.mark.parametrize("first, second", [(0.12, 0.35), (0.35, 0.12)])
 def test_replica_takes_the_smallest_and_largest_split(first, second):
-    figures = replica.figures(replica_found([0.20, 0.18, first, 0.15, 0.30, second]))
+    figures = replica.figures(replica_found([0.20, 0.18, first, 0.15, 0.30, second]), 0.8)
     assert figures["split_mv"] == pytest.approx(120)
     assert figures["split_max_mv"] == pytest.approx(350)
 
@@ -141,29 +150,41 @@ def test_replica_takes_the_smallest_and_largest_split(first, second):
 def test_replica_split_of_the_wrong_sign_is_negative():
     splits = list(SPLITS)
     splits[1] = -0.15
-    assert replica.figures(replica_found(splits))["split_mv"] == pytest.approx(-150)
+    assert replica.figures(replica_found(splits), 0.8)["split_mv"] == pytest.approx(-150)
 
 
 def test_replica_missing_measure_fails():
     found = replica_found(SPLITS)
     del found["blb_lo_one"]
     with pytest.raises(macro.BenchError):
-        replica.figures(found)
+        replica.figures(found, 0.8)
 
 
 @pytest.mark.parametrize("pulses", [(-1e-9, 1e-9), (2e-9, 15e-9)])
 def test_replica_rejects_a_pulse_outside_the_clock_high_phase(pulses):
     with pytest.raises(macro.BenchError):
-        replica.figures(replica_found(SPLITS, pulses=pulses))
+        replica.figures(replica_found(SPLITS, pulses=pulses), 0.8)
 
 
 def test_replica_write_figures_alone():
     found = {"pulse_normal": 3.0e-9, "pulse_stress": 1.5e-9, "flip_normal": 0.2e-9, "flip_stress": 0.3e-9}
-    figures = replica.write_figures(found)
-    assert figures["pulse_ratio"] == pytest.approx(0.5) and figures["flip_ratio"] == pytest.approx(15.0)
+    figures = replica.write_figures(found, 1.2)
+    assert figures["pulse_ratio"] == pytest.approx(0.5) and figures["flip_ratio"] == pytest.approx(2.5)
     del found["flip_stress"]
     with pytest.raises(macro.BenchError):
-        replica.write_figures(found)
+        replica.write_figures(found, 1.2)
+
+
+@pytest.mark.parametrize("flips, expected", [((math.inf, 0.9, 0.4, 0.3), 0.9), ((math.inf, 0.3, 0.9, 0.4), 0.3)])
+def test_replica_takes_the_weakest_flip_at_the_lowest_code(flips, expected):
+    # the lowest code of the window is 1, whatever the flip times of the codes above it
+    assert replica.weakest_flip_ns(searched(1, flips)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("flips", [(0.5, math.inf, 0.4), (0.5, math.nan, 0.4), (0.5, 0.0, 0.4), (0.5,)])
+def test_replica_weakest_flip_missing_fails(flips):
+    with pytest.raises(macro.BenchError):
+        replica.weakest_flip_ns(searched(1, flips))
 
 
 def test_replica_program_edges_follow_the_waits():
@@ -261,7 +282,10 @@ def test_checker_starts_from_a_supply_ramp_with_no_node_preset():
 def test_simulate_repeats_a_stopped_run_at_the_kit_tolerance(monkeypatch, capsys):
     tried = []
 
-    def fake_run(text, name, folder=None):
+    names = []
+
+    def fake_run(text, name, folder=None, marks=()):
+        names.append(name)
         tried.append(next(line for line in text.split("\n") if line.startswith(".option")))
         if len(tried) == 1:
             raise macro.BenchError("ngspice failed on x.sp: doAnalyses: TRAN:  Timestep too small; time = 5e-07")
@@ -272,6 +296,7 @@ def test_simulate_repeats_a_stopped_run_at_the_kit_tolerance(monkeypatch, capsys
     monkeypatch.setattr(macro, "run", fake_run)
     assert macro.simulate(access.program(5), [], ["v(clk)"], "title", "access") == "log"
     assert tried == macro.TOLERANCES[:2]
+    assert names == ["access", "access_retry1"]
     assert "timestep too small" not in capsys.readouterr().out.lower()
 
 
@@ -280,7 +305,7 @@ def test_simulate_repeats_a_stopped_run_at_the_kit_tolerance(monkeypatch, capsys
 def test_simulate_gives_up_on_other_errors_and_at_the_last_tolerance(monkeypatch, message, calls):
     tried = []
 
-    def fake_run(text, name, folder=None):
+    def fake_run(text, name, folder=None, marks=()):
         tried.append(name)
         raise macro.BenchError(message)
 
@@ -349,17 +374,6 @@ def test_startup_missing_measure_fails():
     del found["t_vwl"]
     with pytest.raises(KeyError):
         startup.score(program, found, VDD, VWL)
-
-
-@pytest.mark.parametrize("runs", [[(512, 0, 1.0), (384, 0, 1.0)], [(384, 0, 1.0), (512, 0, 1.0)]])
-def test_checker_takes_the_worse_of_the_two_codes(runs):
-    assert checker.combined(runs) == (384, 0)
-
-
-def test_checker_adds_wrong_word_lines_of_both_codes():
-    assert checker.combined([(0, 2, 1.0), (512, 0, 1.0)]) == (0, 2)
-    with pytest.raises(macro.BenchError):
-        checker.combined([])
 
 
 def test_replica_reads_keep_every_column_periphery():

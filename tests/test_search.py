@@ -41,19 +41,21 @@ def rows(passing):
     return [timed(code, 0.2, 0.01, 0.2 if ok else -0.1, 0.02) for code, ok in enumerate(passing)]
 
 
-def test_search_with_no_passing_code_exits_non_zero(monkeypatch, capsys):
+@pytest.mark.parametrize("name, argv", [("search", ["--full"]), ("decided", [])])
+def test_search_with_no_passing_code_exits_non_zero(monkeypatch, capsys, name, argv):
     def empty(*arguments, **keywords):
         raise search.SearchError("no code passes", rows([False] * 8))
-    monkeypatch.setattr(search, "search", empty)
-    assert search.main([]) != 0
+    monkeypatch.setattr(search, name, empty)
+    assert search.main(argv) != 0
     printed = capsys.readouterr().out
     assert re.search(r"^found = 0$", printed, re.M)
     assert not re.search(r"^code = ", printed, re.M)
 
 
-def test_search_reports_the_window(monkeypatch, capsys):
-    monkeypatch.setattr(search, "search", lambda *a, **k: search.Result(*search.decide(flags({2, 3, 4})), rows(flags({2, 3, 4}))))
-    assert search.main([]) == 0
+@pytest.mark.parametrize("name, argv", [("search", ["--full"]), ("decided", [])])
+def test_search_reports_the_window(monkeypatch, capsys, name, argv):
+    monkeypatch.setattr(search, name, lambda *a, **k: search.Result(*search.decide(flags({2, 3, 4})), rows(flags({2, 3, 4}))))
+    assert search.main(argv) == 0
     printed = capsys.readouterr().out
     assert "code = 3" in printed and "lo = 2" in printed and "hi = 4" in printed and "found = 1" in printed
 

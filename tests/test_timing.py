@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 import pytest
 
@@ -340,3 +341,17 @@ def test_flips_of_the_weakest_cell_alone(monkeypatch, tmp_path):
     assert found[0][1] == math.inf
     assert not [line for line in decks[0] if line.startswith("Xwnom")]
     assert [line for line in decks[0] if line.startswith("Xwweak3 ")]
+
+
+def test_flip_cells_have_buffered_edges_of_their_own(monkeypatch, tmp_path):
+    header, netlist, rows = flip_files(tmp_path, monkeypatch)
+    lines, _ = timing.flip_deck(header, netlist, rows, characterise.half_devices(netlist.read_text()),
+                                characterise.kit_sigmas(), kinds=("weak",))
+    print("each writable weak cell drives its col_io from two kit buffers of its own")
+    for code in range(1, 8):
+        assert f"Xbpreweak{code} pre_nweak{code} pre_in vdd 0 sg13g2_buf_1" in lines
+        assert f"Xbwenweak{code} wenweak{code} wen_in vdd 0 sg13g2_buf_1" in lines
+        assert f"Xioweak{code} blweak{code} blbweak{code} pre_nweak{code} wenweak{code} 0 vdd 0 col_io" in lines
+    assert not [line for line in lines if line.startswith("Xbpreweak0 ")]
+    assert [line for line in lines if line.startswith(".include") and "sg13g2_stdcell" in line]
+    assert not [line for line in lines if re.match(r"V\w+ (pre_n|wen) ", line)]

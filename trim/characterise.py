@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 from trim import measure
@@ -225,14 +226,21 @@ def run_log(folder, name, lines, singular_ok=False):
     if "SPICE_USERINIT_DIR" not in os.environ:
         write_spiceinit(folder)
     print(f"running {deck.name}", flush=True)
+    before = child_cpu_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
+    print(f"{deck.name} took {child_cpu_seconds() - before:.1f} s of CPU", flush=True)
     (folder / f"{name}.log").write_text(log)
     failures = r"(?i)^\s*error|timestep too small|aborted|no such vector" + ("" if singular_ok else "|singular")
     errors = [line for line in log.splitlines() if re.search(failures, line)]
     if done.returncode != 0 or errors:
         raise CharacteriseError(f"ngspice failed on {deck.name}: {(errors or ['exit code %d' % done.returncode])[0]}")
     return log
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(folder, name, lines):

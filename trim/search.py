@@ -26,6 +26,14 @@ LEVELGEN = ROOT / "cells" / "wl_levelgen.sp"
 SORT_VDD = 1.08
 SORT_TEMP = 25.0
 
+# The decision simulates the STRESS pulse and the split only where a code passes the static margins
+# with a write margin (trip point less three sigma) below this. At 28 mV the weakest cell never
+# flipped (sf, code 1) and at 36 mV it flipped in 0.24 of the STRESS pulse (ss at sort, code 0).
+# From 60 mV up no flip took more than 0.16 of the pulse and no split fell below 136 mV against
+# the 72 mV needed (`signoff sim signoff/sram16x16.toml wm --corner tt,ss,sf`, `snm --corner ff,fs`
+# and `snm --corner ff,ss,sf --at vdd=1.08 --at temp=25`, all with --samples 0, commit 2f4e5dc).
+TIMED_WRITE_MARGIN = 0.060
+
 
 class SearchError(RuntimeError):
     def __init__(self, message, rows=None):
@@ -40,6 +48,7 @@ class Result:
     hi: int
     rows: list
     tau: float = math.nan
+    passing: list = None
 
     found = 1
 
@@ -268,14 +277,19 @@ def with_timing(rows, flips, loop, splits):
             for row, (flip, weak) in zip(rows, flips)]
 
 
-def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None, nominal=True):
-    """(rows, tau_ns): the figures of every code and the time constant of VWL, before any decision.
-    Without nominal the write flip of the nominal cell, which no criterion uses, is left out."""
+def run_inputs(folder, header, netlist):
+    """(folder, header, netlist) of a search, each from the run's environment where not given."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SearchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set, or given")
-    folder = pathlib.Path(folder or pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "search")
+    return pathlib.Path(folder or pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "search"), header, netlist
+
+
+def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None, nominal=True):
+    """(rows, tau_ns): the figures of every code and the time constant of VWL, before any decision.
+    Without nominal the write flip of the nominal cell, which no criterion uses, is left out."""
+    folder, header, netlist = run_inputs(folder, header, netlist)
     try:
         found_levels = levels_given or levels_and_tau(folder, header, netlist, vdd, temp)
         if not (len(found_levels) == 3 and all(len(side) == 8 for side in found_levels[:2])):
@@ -293,14 +307,108 @@ def characterised(folder=None, header=None, netlist=None, vdd=None, temp=None, l
 def search(folder=None, header=None, netlist=None, vdd=None, temp=None, levels_given=None):
     """Characterise every code and return the Result; raise SearchError when no code passes."""
     rows, tau = characterised(folder, header, netlist, vdd, temp, levels_given, nominal=False)
-    decision = decide([row.passes for row in rows])
+    passing = [row.passes for row in rows]
+    decision = decide(passing)
     if decision is None:
         raise SearchError("no code passes", rows)
-    return Result(*decision, rows, tau)
+    return Result(*decision, rows, tau, passing)
+
+
+def write_margin(row):
+    return row.wtp - 3 * row.wtp_sigma
+
+
+def static_passes(row):
+    return row.snm - 3 * row.snm_sigma > 0 and write_margin(row) > 0
+
+
+def checked(rows):
+    """rows, once they hold the eight codes in order with finite static margins and a weak flip."""
+    if [getattr(row, "code", None) for row in rows] != list(characterise.CODES):
+        raise SearchError("the decision needs one row for each of the eight codes, in order")
+    for row in rows:
+        static = (row.vwl_load, row.snm, row.snm_sigma, row.wtp, row.wtp_sigma)
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in static):
+            raise SearchError(f"code {row.code} lacks a static margin or its sigma")
+        if not isinstance(row.flip_weak, (int, float)) or math.isnan(row.flip_weak) or row.flip_weak <= 0:
+            raise SearchError(f"code {row.code} lacks the weakest cell's flip time")
+    return rows
+
+
+def timed_codes(rows):
+    """Codes whose STRESS pulse and split the decision needs: they pass the static margins with a
+    write margin below TIMED_WRITE_MARGIN and their weakest cell flips. A cell that never flips
+    fails whatever the pulse."""
+    return [row.code for row in checked(rows)
+            if static_passes(row) and write_margin(row) < TIMED_WRITE_MARGIN and math.isfinite(row.flip_weak)]
+
+
+def screened(rows):
+    """Pass flags of the cheap decision. A code passes on its static margins and its weak flip
+    alone unless it is a timed code, which must also meet both timing criteria."""
+    timed = timed_codes(rows)
+    flags = []
+    for row in rows:
+        if row.code in timed:
+            if not (math.isfinite(row.pulse_stress) and math.isfinite(row.split)):
+                raise SearchError(f"code {row.code} needs its STRESS pulse and split, and they were not simulated")
+            flags.append(row.passes)
+        else:
+            flags.append(static_passes(row) and math.isfinite(row.flip_weak))
+    return flags
+
+
+def as_screened(rows):
+    """rows as the cheap decision holds them: no nominal flip, and no STRESS pulse or split unless
+    a code needs them."""
+    timed = timed_codes(rows)
+    return [dataclasses.replace(row, flip=math.nan, **({} if timed else {"pulse_stress": math.nan, "split": math.nan}))
+            for row in rows]
+
+
+def screen_mismatch(rows):
+    """How many of code, lo and hi the cheap decision gets differently from the full search, on
+    the same figures. A decision found by one and not the other counts all three."""
+    full = decide([row.passes for row in rows])
+    cheap = decide(screened(as_screened(rows)))
+    if full is None or cheap is None:
+        return 0 if full == cheap else 3
+    return sum(a != b for a, b in zip(full, cheap))
+
+
+def decided(folder=None, header=None, netlist=None, vdd=None, temp=None):
+    """The Result of the cheap decision, which returns the full search's code and window: the levels
+    and static margins at every code, the weakest cell's flip at every code, and the write loop and
+    read split only when timed_codes asks for them. Rows that were not timed hold nan."""
+    folder, header, netlist = run_inputs(folder, header, netlist)
+    try:
+        dc_levels, loads, tau = levels_and_tau(folder, header, netlist, vdd, temp)
+        rows = characterise.characterise(folder, header, netlist, (dc_levels, loads), vdd, temp)
+        flips = timing.flips(folder, header, netlist, rows, vdd, temp, nominal=False)
+        rows = [dataclasses.replace(row, flip_weak=weak) for row, (_, weak) in zip(rows, flips)]
+        timed = timed_codes(rows)
+        if timed:
+            listed = " and ".join(map(str, timed))
+            print(f"the write margin of code{'s' if len(timed) > 1 else ''} {listed} lies below "
+                  f"{TIMED_WRITE_MARGIN * 1e3:g} mV, so the write loop and the read split run", flush=True)
+            loop = timing.loop(folder, header, netlist, loads, vdd=vdd, temp=temp)
+            splits = timing.splits(folder, header, netlist, loads,
+                                   {code: figures["edges"] for code, figures in loop.items()}, vdd=vdd, temp=temp)
+            rows = with_timing(rows, flips, loop, splits)
+        else:
+            print(f"no passing code whose weakest cell flips has a write margin below {TIMED_WRITE_MARGIN * 1e3:g} mV, "
+                  "so the write loop and the read split are left out", flush=True)
+        passing = screened(rows)
+    except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
+        raise SearchError(str(error)) from None
+    decision = decide(passing)
+    if decision is None:
+        raise SearchError("no code passes", rows)
+    return Result(*decision, rows, tau, passing)
 
 
 def report(rows, result=None):
-    report_rows(rows)
+    report_rows(rows, result.passing if result else None)
     if result:
         print(f"lo = {result.lo}")
         print(f"hi = {result.hi}")
@@ -310,8 +418,9 @@ def report(rows, result=None):
         print("found = 0")
 
 
-def report_rows(rows):
-    for row in rows:
+def report_rows(rows, passing=None):
+    passing = passing or [row.passes for row in rows]
+    for row, passes in zip(rows, passing):
         print(f"vwl_dc{row.code} = {row.vwl_dc:.4f}")
         print(f"vwl_load{row.code} = {row.vwl_load:.4f}")
         print(f"snm{row.code}_mv = {row.snm * 1e3:.2f}")
@@ -325,9 +434,11 @@ def report_rows(rows):
                 print(f"{name}: no flip within {timing.FLIP_WINDOW_NS:g} ns")
             else:
                 print(f"{name} = {value:.4f}")
-        print(f"pulse_stress{row.code}_ns = {row.pulse_stress:.4f}")
-        print(f"split{row.code}_mv = {row.split * 1e3:.1f}")
-        print(f"pass{row.code} = {int(row.passes)}")
+        if math.isfinite(row.pulse_stress):
+            print(f"pulse_stress{row.code}_ns = {row.pulse_stress:.4f}")
+        if math.isfinite(row.split):
+            print(f"split{row.code}_mv = {row.split * 1e3:.1f}")
+        print(f"pass{row.code} = {int(passes)}")
 
 
 def main(argv=None):
@@ -335,9 +446,11 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in V, with the corner's process")
     parser.add_argument("--temp", type=float, help="temperature in C, with the corner's process")
     parser.add_argument("--folder", help="where the characterisation runs (default $SIGNOFF_DIR/search)")
+    parser.add_argument("--full", action="store_true", help="simulate the timing criteria at every code")
     arguments = parser.parse_args(argv)
     try:
-        result = search(arguments.folder, vdd=arguments.vdd, temp=arguments.temp)
+        chosen = search if arguments.full else decided
+        result = chosen(arguments.folder, vdd=arguments.vdd, temp=arguments.temp)
     except SearchError as error:
         print(f"search failed: {error}", file=sys.stderr)
         report(error.rows)

@@ -34,7 +34,7 @@ FLIP_WINDOW_NS = 10.0
 FLIP_RETRY_RELTOLS = (1e-3, 3e-4)  # tried in turn after a stop on the time step at the kit's reltol
 
 # Access loop cycles: CLK high for CLOCK_HIGH_NS of each CYCLE_NS, inputs change as CLK falls.
-# CLK stays high past the slowest normal write (its word line falls 5.6 ns after the edge at ss,
+# CLK stays high past the slowest normal write (its word line falls 4.6 ns after the edge at ss,
 # code 0), because the input latches open as CLK falls and a read enable would then fire sense
 # enable inside the write. The run stops TAIL_NS after the last edge, once the word line of the
 # last write has fallen.
@@ -177,15 +177,17 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
     supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
     access = access_device(devices)
     wire = wires()["bl0"]
-    lines = ["* write flip of the nominal and the weakest cell"] + head + [f'.include "{netlist}"']
+    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    lines = (["* write flip of the nominal and the weakest cell"] + head
+             + [f'.include "{stdcells}"', f'.include "{netlist}"'])
     lines += characterise.displaced("trim_half_nom", devices, [])
     for row in rows:
         weak = characterise.weakest_writer(devices, row.wtp_shifts, sigmas)
         for side in characterise.SIDES:
             lines += characterise.displaced(f"trim_weak{row.code}_{side}", devices, weak[side])
     start, end = WRITE_START_NS, WRITE_START_NS + 0.05
-    lines += [f"Vsupply vdd 0 {supply}", f"Vpre pre_n 0 pwl(0 0 {start}n 0 {end}n {supply})",
-              f"Vwen wen 0 pwl(0 0 {start}n 0 {end}n {supply})"]
+    lines += [f"Vsupply vdd 0 {supply}", f"Vpre pre_in 0 pwl(0 0 {start}n 0 {end}n {supply})",
+              f"Vwen wen_in 0 pwl(0 0 {start}n 0 {end}n {supply})"]
     vectors, ics = [], []
     for row in rows:
         rise = WORD_LINE_START_NS + WORD_LINE_RISE_NS
@@ -196,6 +198,13 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
                 continue
             cell = f"{kind}{row.code}"
             own, other = ("trim_half_nom",) * 2 if kind == "nom" else (f"trim_weak{row.code}_{side}" for side in characterise.SIDES)
+            # Drive each cell's precharge and write enable through kit buffers of its own. Ideal
+            # 50 ps edges coupled the floating blb 120 mV above VDD, and the weak cell at sf, code 1,
+            # then stopped the run on its time step while it hung without flipping. Separate
+            # buffers keep every cell's edges independent of how many cells the deck holds.
+            lines += [f"Xbpre{cell} pre_n{cell} pre_in vdd 0 sg13g2_buf_1",
+                      f"Xbwen{cell} wen{cell} wen_in vdd 0 sg13g2_buf_1"]
+
             # write 0: bl is pulled low and q falls; 15 idle cells hold a checkerboard
             lines += [f"Xw{cell} qb{cell} q{cell} bl{cell} wl{row.code} vdd 0 {own}",
                       f"Xh{cell} q{cell} qb{cell} blb{cell} wl{row.code} vdd 0 {other}",
@@ -205,7 +214,7 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
                       lumped(f"XMblb1{cell}", f"blb{cell}", "0", "vdd", access, ROWS // 2),
                       f"XCbl{cell} bl{cell} 0 cparasitic c={wire}",
                       f"XCblb{cell} blb{cell} 0 cparasitic c={wire}",
-                      f"Xio{cell} bl{cell} blb{cell} pre_n wen 0 vdd 0 col_io"]
+                      f"Xio{cell} bl{cell} blb{cell} pre_n{cell} wen{cell} 0 vdd 0 col_io"]
             ics.append(f"v(q{cell})={supply} v(qb{cell})=0")
             vectors.append(f"q{cell}")
     lines += [".ic " + item for item in ics]
@@ -221,9 +230,9 @@ def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True):
     devices = characterise.half_devices(text)
     kinds = ("nom", "weak") if nominal else ("weak",)
     lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp, kinds)
-    # A weak cell that flips slowly near its metastable point can stop the run on its time step
-    # (sf, code 1). The looser tolerance gets past it and gives flip times up to 15 % short. Where
-    # that stops too (the model's run with the nominal cells at ss), reltol 3e-4 got past it.
+    # Retry a stop on the time step at looser tolerances, as a fallback only. Treat such a figure
+    # with care: at sf, code 1, with ideal edges, reltol 1e-3 flipped the weak cell in 0.82 ns,
+    # where at the kit's tolerance it never flips.
     settings = [None] + [f".option reltol={reltol:g}" for reltol in FLIP_RETRY_RELTOLS]
     for number, setting in enumerate(settings):
         deck = list(lines)

@@ -48,28 +48,41 @@ it as a pin.
 ## Operation
 
 The inputs are held by latches that are transparent while CLK is low and close at its rising
-edge, so the sampled values are kept while CLK is high. At the rising edge the access-pulse latch
+edge, so the sampled values are kept while CLK is high. CE, WE, A and D must therefore be steady
+from their setup time before the rising edge of CLK to their hold time after it. The hold time is
+96 to 235 ps over the corners, and every setup time is negative, so an input may still settle up to
+21 ps after the edge. The datasheet gives both at every corner (section Timing), and the
+trim-search controller's flow is constrained by them. At the rising edge the access-pulse latch
 is set. Its set input is released only once the latch has regenerated, so a late CE or extra load
 on the latch cannot leave a runt pulse. Precharge is released, and the addressed word line and the
 replica word line rise to VWL.
 
 The replica word line also drives the sense replica, a copy of a data column in which eight cells
-discharge the bitline at once. In a read its detector fires early, and two gates later sense
-enable rises. Because the sense replica's cells are the array's cell on a word line at the trimmed
-level, the timing follows the code and the corner. The sense
-amplifiers are cut off from the bitlines and resolve, Q follows, and sense enable also ends the
-word line. The split at sense enable is held between 100 and 400 mV at every corner and at every
-code of the trim window, so a read no longer waits for the write pulse. The word line still falls
-about 1 ns after sense enable, so one bitline of each column swings by most of VDD in a read.
+discharge the bitline at once. In a read its detector fires early, and two gates later sense enable
+rises. Because the sense replica's cells are the array's cell on a word line at the trimmed level,
+the timing follows the code and the corner. The sense amplifiers are cut off from the bitlines and
+resolve, and Q follows. The gate that drives sense enable also ends the word-line enable directly,
+so the word line falls about 0.7 ns after sense enable at ss. The split at sense enable is held
+between 100 and 400 mV at every corner and at every code of the trim window, so a read does not
+wait for the write pulse. A read bitline moves about 1.5 mV/ps at ss, and the decoder and the
+word-line driver take about 0.55 ns to release the row, so one bitline of each column still swings
+by most of VDD in a read.
 
 In a write, the write drivers pull one bitline of each column low. The write replica, two cells on
-a heavily loaded bitline, ends the pulse once the cells have had well over 1.6 times the time they
-need to flip. In STRESS, eight more cells join the write replica and shorten the write pulse to
-at most 0.6 of its normal width.
+a loaded bitline, ends the word-line enable once its detector fires, ahead of the access-pulse
+latch, which it resets at the same time. The pulse is sized against the trim search's weakest cell
+(three sigma out) at the lowest code of the window, and it gives that cell at least 1.6 times its
+flip time at ss and sf. In STRESS, eight more cells join the write replica and shorten the write
+pulse to at most 0.6 of its normal width.
 
-Precharge returns about ten gate delays after the pulse ends, once the word line is low. CLK must
-stay high for at least 8 ns, because the latches open again when CLK falls and the longest write
-pulse (ss, code 0) ends about 6 ns after the rising edge.
+Precharge returns two slow gate stages after the pulse ends, which is about as long as the decoder
+and the driver take to pull the row's word line low. CLK must stay high for at least 6 ns, because
+the latches open again when CLK falls. The slowest write (ss, code 0) ends its word line 4.6 ns
+after the rising edge, and the sense replica, which any access discharges, is restored 4.9 ns after
+it. A read flag latched before then would fire sense enable at the end of the write. These edge
+times come from copies of the checkerboard testbench's deck, cut to four writes and four reads at
+code 4 and to one write and one read at code 0, run by hand with ngspice at ss on commit 2d32638
+(schematic with the extracted bank).
 
 TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
 must wait 10 cycles (200 ns) before the next access, so that VWL settles. You may keep CLK running
@@ -90,13 +103,19 @@ must also pass two timing conditions, which the tester sees in the same way:
 
 - The weakest cell for a write must flip within the STRESS pulse. Its devices are moved three
   sigma along the gradient of the write trip point, and a one-cell write (word line ramped to the
-  loaded level, bitline pulled by col_io) times its flip at every code. A cell whose trip point is
-  below zero never flips. The STRESS pulse comes from a write loop of the control, the decoder, the
-  bank and the replica at codes 0 and 7, measured as the replica testbench measures it.
+  loaded level, bitline pulled by col_io, whose precharge and write enable come through kit
+  buffers) times its flip at every code. A cell whose trip point is below zero never flips. The
+  STRESS pulse comes from a write loop of the control, the decoder, the bank and the replica at
+  codes 0 and 7, measured as the replica testbench measures it.
 - The bitline split at the rise of sense enable in a read must be at least six offset sigmas of the
   sense amplifier. The search takes the project's bound of 12 mV (the sa_offset row), so the limit
   is 72 mV. The split comes from a read of one column with the sense replica and the control's
   sense-enable gates at codes 0 and 7, whose word lines copy the edges measured in the write loop.
+
+The STRESS pulse and the split are interpolated between codes 0 and 7. The search returns the
+middle of the longest run of passing codes. A run of even length is broken away from its failing
+side. With no passing code the search and every testbench that asked for it fail. The
+specification's 40 mV margins are then judged at the returned code.
 
 The testbenches that need the code take it from this closed form. The model testbench writes the
 same characterisation into the model's parameter file and runs the controller (`rtl/trim_search.sv`)
@@ -105,85 +124,167 @@ its runs, so the closed form stands in for the controller inside the other testb
 Icarus run would need the model's timing stages as well. The controller's testbench checks it
 against the same rule on typed-in windows.
 
-The STRESS pulse and the split are interpolated between codes 0 and 7. The search returns the
-middle of the longest run of passing codes. A run of even length is broken away from its failing
-side. With no passing code the search and every testbench that asked for it fail. The
-specification's 40 mV margins are then judged at the returned code. One search's decks took about 14 s of
-CPU at ff on a quiet machine (`signoff sim signoff/sram16x16.toml snm --corner ff --samples 0` at
-commit ba6054b, schematic with the extracted bank). Since then its levels run stops after the two
-fired codes and needs about 40 % fewer Newton iterations (tt, run by hand at commit 049e48b); the
-CPU seconds of single runs on this machine now vary by up to a fifth between identical runs.
+Every testbench that needs only the code (snm, wm and the whole-macro testbenches through
+`macro.trim_code` and `macro.sort_code`) takes it from a cheaper decision, `search.decided`, which
+returns the same code and window. It runs the levels, the static margins and the weak cell's flip
+at every code, as the full search does. The write loop and the read split run only when a code
+passes the static margins with a write margin (trip point less three sigma) below 60 mV and its
+weakest cell flips. A cell that never flips fails whatever the pulse, and above 60 mV no flip took
+more than 0.16 of the STRESS pulse and no split fell below 136 mV in the runs behind that
+threshold, which are named in `trim/search.py`. The rows of a decision that did not run the loop
+hold no STRESS pulse or split (nan). `python3 trim/search.py --full` runs the full search by hand.
+
+The model testbench keeps the full characterisation and also applies the cheap decision to the
+same figures. It prints the number of differences in code, lo and hi as screen_mismatch, which the
+project's row of that name holds at 0 at every corner.
+
+| Search condition | Write margins below 60 mV | Loop and split | Code (window) | Full search | Cheap decision |
+|---|---|---|---|---|---|
+| tt | none | skipped | 4 (0 to 7) | 13.1 s | 6.0 s |
+| ss | code 1 (41 mV), code 0 never flips | run | 4 (1 to 7) | 13.8 s | 13.4 s |
+| ff | none | skipped | 4 (0 to 7) | 12.3 s | 5.8 s |
+| sf | code 1 (28 mV) never flips | skipped | 5 (2 to 7) | 14.3 s | 5.8 s |
+| fs | none | skipped | 4 (0 to 7) | 12.0 s | 5.7 s |
+| ff at sort | none | skipped | 4 (0 to 7) | 17.2 s | 6.8 s |
+| ss at sort | code 0 (36 mV) | run | 4 (0 to 7) | 16.8 s | 13.6 s |
+| sf at sort | code 1 (59.6 mV), code 0 never flips | run | 4 (1 to 7) | 15.9 s | 13.5 s |
+
+The CPU seconds are those of the search's decks alone, run by hand at commit 00dddf4 on the
+headers and netlists of `signoff sim` runs (schematic with the extracted bank). The full search
+here includes the nominal cells' flips, as in the model testbench. The two returned the same code,
+lo and hi at all eight conditions. CPU seconds of single runs on this machine vary by up to a
+third between identical runs, because other simulations share it.
 
 ## Results
 
-The last fresh-clone `.ci/run` (commit 816edf9, 8 cores, empty HOME) passed, and both
+The last fresh-clone `.ci/run`, of commit af52432, whose code differs from commit 1bce616 only in one
+helper of the trim search, passed with SIGNOFF PASS on both configurations in 1,311 s of wall time
+and 143.4 CPU-minutes, with the checkerboard's run at ss at 1,004 s. The tables below come from the
+run of commit 1bce616, the fastest of the runs.
+
+The fresh-clone `.ci/run` of commit 1bce616 (8 cores, empty HOME) passed, and both
 configurations ended SIGNOFF PASS: sram16x16 with every row of the specification and of the
 project met (the stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its
-rows and its planted fault. The run took 1,475 s of wall time and 157.4 CPU-minutes (156.1 of user
-and 1.2 of system time). The wall time is inside the 40 minutes of *sram16x16 architecture*
-(Budgets, Simulation time), and no testbench run took more than 25 CPU-minutes, but the CPU time is
-over the 150 CPU-minutes of that section. Not met. The checkerboard took about half of it.
+rows and its planted fault. Before it, matplotlib, pytest and the packages that they had brought
+were removed from the machine (`python3 -m pip uninstall`), so CI installed them from
+`requirements.txt`.
 
-The run of commit dbd6359, whose simulations were the same, took 1,587 s and 164.8 CPU-minutes,
-and the run of commit 67fbd7e took 1,632 s and 167.6 CPU-minutes. Since 67fbd7e the trim search's
-levels run stops after its two fired codes, the sort margins come from the checkerboard run, which
-searches the sort code anyway, the control and offset testbenches take longer steps, and a run that
-stops on its time step first tries the other node shunt. The unchanged checkerboard decks took 4 %
-more CPU time in this run than in the one before (4,709 against 4,513 s over the five corners),
-in the run of dbd6359, which is as much as the changes saved elsewhere; runs of identical decks on
-this machine varied by up to a fifth. The settings tried and their outcomes are in the solver note in doc/notes.
+The run took 1,124 s of wall time and 121.1 CPU-minutes (120.0 of user and 1.1 of system time),
+and no testbench run took more than 831 s (the checkerboard at ss). The wall time is inside the 30
+minutes of *sram16x16 architecture* (Simulation budget) and the longest run inside its 15
+CPU-minutes, but the CPU time is over the 120 CPU-minutes of that section and over the 100 that it
+asks for before the drawn blocks. Not met. The same simulations took 143.4 CPU-minutes in the run of
+commit af52432, 128.4 CPU-minutes in the CI
+run of commit 976cd8c (1,174 s, the checkerboard's run at ss 908 s) and 145.2 in that of commit
+8507783 (1,328 s), and those of commit b76cc43, which differ in one gate width of the control,
+116.2 CPU-minutes for the sram16x16 configuration alone (1,065 s; it stopped there on the
+replica_split_max row, which has been mended since). Unchanged decks such as leak and sa_offset
+took up to 59 % longer in the slowest of these runs, so the machine's speed moves these figures by
+about a fifth either way.
 
-| Checker run (commit 816edf9) | tt | ss | ff | sf | fs |
+| Checker run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| CPU of the 64-cycle simulation | 884 s | 1,101 s | 830 s | 999 s | 846 s |
-| CPU a cycle | 13.8 s | 17.2 s | 13.0 s | 15.6 s | 13.2 s |
+| CPU of the ngspice run, commit 1bce616 | 743 s | 805 s | 684 s | 776 s | 719 s |
+| CPU a cycle, commit 1bce616 | 11.6 s | 12.6 s | 10.7 s | 12.1 s | 11.2 s |
+| CPU a cycle, commit 976cd8c | 12.3 s | 13.6 s | 11.6 s | 13.0 s | 12.0 s |
+| CPU a cycle, commit 8507783 | 13.5 s | 14.9 s | 12.5 s | 14.6 s | 13.2 s |
+| CPU a cycle, commit b76cc43 | 11.1 s | 12.1 s | 10.3 s | 11.9 s | 10.8 s |
+| CPU a cycle, commit 816edf9 (before the pulse change) | 13.8 s | 17.2 s | 13.0 s | 15.6 s | 13.2 s |
 
-Every figure below comes from that CI run (`signoff run signoff/sram16x16.toml`), on the
-schematic with the word-line bank as extracted from its layout. signoff labels these rows "met on
-the schematic", because the other blocks have no layout. Figures of the model are marked so. The
-datasheet (doc/datasheet.md) gives the same rows for a user of the macro.
+The CPU a cycle is the checker's `cpu_per_cycle_s`, the CPU time of its ngspice run (power-up
+included) over its 64 cycles. On an 8-cycle copy at ss run by hand the pulse change cut the Newton
+iterations by 21 % (8,446 to 6,657) and the time points by 8 % (doc/notes, checkerboard CPU a cycle).
+
+The time of each testbench in the CI run of commit 1bce616, summed over corners and samples, comes
+from `scripts/cpu_table.py`, which .ci/run prints. It is the time from the start of each tool that
+signoff runs to the last write of its log, searches included. Each run takes one thread, so it is
+about the run's CPU time.
+
+| Testbench | Runs | Seconds | Largest run |
+|---|---|---|---|
+| checker | 5 | 3,816 | 831 s (ss) |
+| wm | 60 | 640 | 15 s (ss, a sample) |
+| model | 5 | 611 | 133 s (ss) |
+| snm | 60 | 407 | 8 s (ff, a sample) |
+| startup | 3 | 333 | 128 s (ss) |
+| replica | 5 | 263 | 59 s (ss) |
+| access | 2 | 189 | 98 s (ss) |
+| inputs | 5 | 149 | 32 s (sf) |
+| power | 1 | 138 | 138 s (tt) |
+| fault stress_cells_never_join (model) | 1 | 131 | 131 s (tt) |
+| replica_writes | 5 | 121 | 29 s (sf, at 1.08 V and 25 C) |
+| flow | 1 | 103 | 103 s |
+| fault set_from_latch_output (ctrl) | 5 | 98 | 23 s (ff) |
+| sa_offset | 30 | 60 | 2 s (tt, a sample) |
+| ctrl | 5 | 51 | 12 s (sf) |
+| levels | 1 | 21 | 21 s (tt) |
+| leak | 1 | 14 | 14 s (ff) |
+| logic, reset and the March fault | 3 | 5 | 2 s |
+| wl_bank: levels on the extracted bank | 3 | 67 | 24 s (ss) |
+| all | 201 | 7,216 (120.3 min) | |
+
+Against the CI run of commit 816edf9 the checkerboard's CPU a cycle fell by 11 to 31 %, the
+mismatch samples of snm and wm no longer repeat the write loop and the read split except at ss, and
+no run stopped on its time step. The new inputs testbench adds about 2.5 CPU-minutes. What remains
+is the checkerboard (about half), the model testbench and the 120 mismatch samples, each of which
+still runs the levels, the static margins and the flips of the trim decision.
+
+Every figure below comes from the CI run of commit 1bce616 (`signoff run signoff/sram16x16.toml`),
+which gave the same figures as those of commits 976cd8c and 8507783, on the schematic with the word-
+line bank as extracted from its layout. signoff labels these rows "met on the schematic", because
+the other blocks have no layout. Figures of the model are marked so. The datasheet
+(doc/datasheet.md) gives the same rows for a user of the macro.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | transistors |
 | checkerboard | at least 512 bits | 512 bits at every corner | all | transistors |
-| access_time | at most 4.0 ns | 1.937 ns (sf 1.524 ns) | ss | transistors |
+| access_time | at most 4.0 ns | 1.960 ns (sf 1.526 ns) | ss | transistors |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | transistors |
-| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 152.9 mV) | sf | transistors |
+| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 152.9 mV (sf 176.6 mV) | ss | transistors |
 | trim_span | at least 150 mV | 280.0 mV | tt | transistors |
 | trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | transistors |
-| supply_current | at most 400 uA | 222.4 uA | tt | transistors |
-| trim_search (codes in the window) | at least 1 | 7 codes at ss and sf, 8 at tt, ff and fs | ss | model |
-| model_agreement | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | model against transistors |
+| supply_current | at most 400 uA | 221.0 uA | tt | transistors |
+| trim_search (codes in the window) | at least 1 | 6 codes at sf, 7 at ss, 8 at tt, ff and fs | sf | model |
+| model_agreement | at most 15 % | 4.17 % (tt 0.91, ff 0.96, sf 2.63, fs 0.55 %) | ss | model against transistors |
 | logic_bench | 0 failures | 0 | none | controller and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | none | controller in Icarus |
 | flow_violations | 0 | 0 | none | OpenROAD flow |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.305 ns and 0.114 ns (hold) | none | OpenROAD flow, 5 % derate |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.305 ns and 0.114 ns (hold) | none | OpenROAD flow, 5 % derate, outputs constrained by the macro's setup and hold |
 | standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | transistors |
-| access_time_stretch (stretch) | at most 3.0 ns | 1.937 ns | ss | transistors |
+| access_time_stretch (stretch) | at most 3.0 ns | 1.960 ns | ss | transistors |
 
 The project adds rows of its own, from the same run.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
 | sa_offset, sigma of 30 samples | at most 12 mV | 7.95 mV | tt |
-| replica_split | at least 100 mV | 117.7 mV (tt 149, ff 203, sf 128, fs 208 mV) | ss |
-| replica_split_max | at most 400 mV | 338.6 mV (tt 249, ss 202, ff 315, sf 183 mV) | fs |
-| replica_pulse_ratio | at most 0.6 | 0.463 (ss 0.451) | sf |
-| replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.519 (tt 0.503, ss 0.474, sf 0.481, fs 0.517) | ff |
-| replica_flip_ratio | at least 1.6 | 26.2 (ss 28.9) | sf |
-| ctrl_set_margin | at least 50 ps | 172 ps (tt 240, ss 386, sf 305, fs 214 ps) | ff |
+| replica_split | at least 100 mV | 126.2 mV (tt 154, ff 203, sf 137, fs 207 mV) | ss |
+| replica_split_max | at most 400 mV | 343.0 mV (tt 252, ss 198, ff 320, sf 184 mV) | fs |
+| replica_pulse_ratio | at most 0.6 | 0.511 (ss 0.486) | sf |
+| replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.552 (tt 0.534, ss 0.507, sf 0.512, fs 0.552) | ff |
+| replica_flip_ratio, on the weakest cell at the window's lowest code | at least 1.6 | 6.38 (sf 7.72) | ss |
+| ctrl_set_margin | at least 50 ps | 178 ps (tt 248, ss 399, sf 314, fs 221 ps) | ff |
 | ctrl_single_pulse | 0 pulses | 0 at every corner | all |
+| inputs_wrong_at_stated | 0 edges | 0 at every corner | all |
+| inputs_right_when_shorter | 0 figures | 0 at every corner | all |
 | startup_word_lines | 0 word lines | 0 at tt, ss and ff | all |
 | startup_reads | at least 48 bits | 48 at tt, ss and ff | all |
 | sort_read_snm, from the search's sigma, in the checkerboard run | at least 40 mV | 143.6 mV (fs 146.6 mV) | ff |
 | sort_write_margin, from the search's sigma, in the checkerboard run | at least 40 mV | 143.5 mV (ss 158.3 mV) | sf |
-| model_pulse_ratio, on the model | at most 0.6 | 0.514 | tt |
+| model_pulse_ratio, on the model | at most 0.6 | 0.536 | tt |
+| screen_mismatch, cheap decision against the full search | 0 codes | 0 at every corner | all |
 
 The four planted faults were each caught by their row: the access-pulse latch set from its own
-output (ctrl_single_pulse), the stress cells that never join (model_pulse_ratio, which read 0.982 in a
-`signoff sim` run of the patched copy at commit 29c4e4e), the March element that runs up (logic_bench), and in the wl_bank configuration the missing
-Via1 on a tap (LVS). At sort (1.08 V, 25 C) the search returned code 4 for every process.
+output (ctrl_single_pulse, 2 stray pulses at every corner), the stress cells that never join
+(model_pulse_ratio, 0.991), the March element that runs up (logic_bench, 12 failures), and in the
+wl_bank configuration the missing Via1 on a tap (LVS). The checkerboard ran the code fused at sort,
+which is 4 on every process. The corner's own code is 4 as well, except at sf, where it is 5. `make
+checker-own` runs the checkerboard at the own code at every corner. At sf it read 512 of 512 bits
+at code 5 with no wrong word line, in 824 CPU-seconds (`signoff sim benches/checker_own.toml
+checker_own --corner sf` at commit 8507783, schematic with the extracted bank). At the other
+corners the own code is the fused one, which the CI run covers. No run of CI stopped on its time
+step.
 
 ### Bitcell margins after trim
 
@@ -198,21 +299,28 @@ at ss and sf, and the smaller of the two at tt.
 | tt | read and write | 281 / 112 | 263 / 154 | 245 / 196 | 227 / 238 | **209 / 280** | 191 / 323 | 174 / 366 | 156 / 409 | 0 to 7 | 4 | 209 mV |
 | ss | write | 304 / 2 | 288 / 41 | 271 / 80 | 254 / 119 | **238 / 158** | 221 / 198 | 205 / 238 | 188 / 279 | 1 to 7 | 4 | 158 mV |
 | ff | read | 219 / 234 | 200 / 279 | 182 / 324 | 163 / 370 | **144 / 417** | 125 / 464 | 106 / 512 | 86 / 562 | 0 to 7 | 4 | 144 mV |
-| sf | write | 310 / -10 | 294 / 28 | 277 / 66 | 260 / 105 | **244 / 143** | 227 / 182 | 211 / 222 | 195 / 261 | 1 to 7 | 4 | 143 mV |
+| sf | write | 310 / -10 | 294 / 28 | 277 / 66 | 260 / 105 | 244 / 143 | **227 / 182** | 211 / 222 | 195 / 261 | 2 to 7 | 5 | 182 mV |
 | fs | read | 222 / 247 | 204 / 292 | 185 / 338 | 166 / 384 | **147 / 431** | 128 / 478 | 108 / 525 | 89 / 574 | 0 to 7 | 4 | 147 mV |
 
-Worst corner after trim: 143 mV at sf, code 4. Best fixed code: 4, worst corner 143 mV at sf.
+Worst corner after trim: 144 mV at ff, code 4. Best fixed code: 4, worst corner 143 mV at sf.
 
-Generated by `scripts/margin_table.py` from `signoff sim signoff/sram16x16.toml snm --corner X --samples 0` at commit f07bbbc, one run a corner (schematic).
+Generated by `scripts/margin_table.py` from `signoff sim signoff/sram16x16.toml snm --corner tt,ss,ff,sf,fs --samples 0` at commit b76cc43, one run a corner (schematic with the extracted bank).
 
-The window counts the search's timing conditions too, which take code 0 out of it at ss. The
-search returns code 4 at every corner, and the worst margin after trim is 143 mV (write at sf).
-A word line fixed at code 4 would give the same 143 mV at these five corners, so with this cell the
-trim buys no margin at the corners themselves. For the first cut (commit 2e1ecaa, the same command
-and script) the worst margin after trim was 87 mV (write at sf, code 5), and the best fixed code was
-7, with 149 mV (read at fs). The read margin falls by only about 19 mV a code while the write margin
-rises by about 39 mV, so a window clipped by reads would leave little read margin at its middle
-code, and the cell is sized so that reads pass at every code.
+The window counts the search's timing conditions too. They take code 0 out of it at ss, and codes 0
+and 1 at sf, where the weakest cell (z = 3) does not flip within 10 ns at code 1 (28 mV of write
+margin). Its flip deck now drives precharge and write enable through kit buffers of its own. With
+the ideal 50 ps edges it had before, the deck stopped on its time step at sf, and the retry at
+reltol 1e-3 flipped the cell in 0.82 ns, which kept code 1 in the window (solver note on the write
+flip in doc/notes). The edge testbench confirms the new edge on the transistors: at sf, code 1 read 16 of 32
+bits of a weakest-biased word right, and code 2 all 32 (`signoff sim benches/edge.toml edge
+--corner sf` at commit bec0284, schematic). The search therefore returns code 5 at sf and code 4
+at the other corners, and the worst margin after trim is 144 mV (read at ff). A word line fixed at
+code 4 would give 143 mV (write at sf), so with this cell the trim buys about 1 mV at the corners
+themselves. For the first cut (commit 2e1ecaa, the same command and script) the worst margin after
+trim was 87 mV (write at sf, code 5), and the best fixed code was 7, with 149 mV (read at fs). The
+read margin falls by only about 19 mV a code while the write margin rises by about 39 mV, so a
+window clipped by reads would leave little read margin at its middle code, and the cell is sized so
+that reads pass at every code.
 
 ### Model and the trim search on it
 
@@ -239,19 +347,20 @@ the kit's mismatch on.
 
 | Corner | Window | Code | Model access | Transistor access | Error | SNM sigma, model / samples | Trip-point sigma, model / samples | Offset sigma | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 to 7 | 4 | 1.184 ns | 1.177 ns | 0.56 % | 14.3 / 9.2 mV | 17.4 / 16.4 mV | 7.7 mV | 156 s |
-| ss | 1 to 7 | 4 | 2.018 ns | 1.937 ns | 4.21 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 163 s |
-| ff | 0 to 7 | 4 | 0.832 ns | 0.840 ns | 0.96 % | 14.7 / 9.5 mV | 17.4 / 17.2 mV | 7.2 mV | 142 s |
-| sf | 1 to 7 | 4 | 1.569 ns | 1.525 ns | 2.87 % | 14.1 / 9.5 mV | 17.5 / 16.1 mV | 7.9 mV | 157 s |
-| fs | 0 to 7 | 4 | 1.011 ns | 1.017 ns | 0.54 % | 14.7 / 9.5 mV | 17.3 / 16.4 mV | 7.5 mV | 162 s |
+| tt | 0 to 7 | 4 | 1.198 ns | 1.187 ns | 0.91 % | 14.2 / 9.2 mV | 17.4 / 16.1 mV | 7.8 mV | 149 s |
+| ss | 1 to 7 | 4 | 2.039 ns | 1.957 ns | 4.17 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 147 s |
+| ff | 0 to 7 | 4 | 0.843 ns | 0.851 ns | 0.96 % | 14.7 / 9.5 mV | 17.4 / 17.0 mV | 7.2 mV | 128 s |
+| sf | 2 to 7 | 5 | 1.567 ns | 1.527 ns | 2.63 % | 14.1 / 9.5 mV | 17.6 / 16.4 mV | 7.9 mV | 138 s |
+| fs | 0 to 7 | 4 | 1.024 ns | 1.030 ns | 0.55 % | 14.7 / 9.4 mV | 17.2 / 16.4 mV | 7.5 mV | 140 s |
 
-The figures come from `signoff sim signoff/sram16x16.toml model --corner X` at commit 44c3ab5,
-schematic, with the CPU time of each whole run. At sf the write flips stopped on their time step
-near the weakest cell at code 1 and were run again at reltol = 1e-3, which gives flip times up to
-15 % short. The search's SNM sigma is about 1.5 times that of the samples, because it adds
-the shifts of both lobes while a sample takes the smaller lobe. At ss code 0 now fails because
-the weakest cell, whose trip point lies 2 mV above zero, does not flip within 10 ns. At sf its
-trip point lies below zero, so code 0 failed there already.
+The figures come from the model testbench in the CI run of commit 8507783, schematic with the
+extracted bank, with the time of each whole run (`scripts/cpu_table.py`). The search's SNM sigma is
+about 1.5 times that of the samples, because it adds the shifts of both lobes while a sample takes
+the smaller lobe. At ss code 0 fails because the weakest cell, whose trip point lies 2 mV above
+zero, does not flip within 10 ns. At sf code 0 fails on its trip point, which lies below zero, and
+code 1 because its weakest cell does not flip within 10 ns either. The model testbench also applies
+the cheap decision of the other testbenches to its full figures and prints screen_mismatch, which
+was 0 at every corner.
 
 ## Word-line bank layout
 
@@ -322,25 +431,35 @@ The project needs these tools on the PATH:
   figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
   that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded by `signoff`).
-- Python 3 with pytest, and GNU make.
+- Python 3 with the packages in `requirements.txt` (pytest, and matplotlib for `make plots`), and
+  GNU make. `.ci/run` installs the packages, and a unit test fails when a script imports a package
+  that the file does not list.
 - KLayout 0.30 with `KLAYOUT_PATH` at the kit's libs.tech/klayout (the Makefile sets it from
   `$PDK_ROOT`), and Magic and netgen for the checks of the drawn bank.
 - Icarus Verilog 13 (`iverilog`, `vvp`) for the model, the controller and their testbenches.
 - OpenROAD-flow-scripts at `$FLOW_HOME` with OpenROAD and Yosys (with read_slang) for the flow of
   the controller.
-- matplotlib, only for `make plots`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists and the bank's GDS, and runs the checkerboard testbench at tt, printing the result |
+| `make` | Builds the netlists and the bank's GDS, and runs the checkerboard testbench at tt |
 | `make layout` | Draws the word-line bank into build/gds/wl_bank.gds |
 | `make plot` | Draws doc/wl_bank_layout.png from that GDS |
 | `make plots` | Draws the datasheet's plots into doc/ from the logs of a sign-off run (build/signoff/sram16x16 by default) |
 | `make crossings` | Runs each block's shortest testbench at the crossing corners (outside CI) |
+| `make checker-own` | Runs the checkerboard at each corner's own code instead of the code fused at sort (outside CI) |
+| `make inputs` | Measures the inputs' setup and hold by bisection at every corner (outside CI) |
 | `make test` | Builds everything, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` checks the tools, installs pytest and runs `make test`. The open items, each with its
-reason, are in `signoff/pending`, and CI prints them.
+`make` first says what it runs and about how long it takes, then prints the trim searches' decks
+and each of the checkerboard's 64 cycles as it completes, with the minutes since the start. It
+ends with the figures, the verdict on the two checkerboard rows and the folder of the logs
+(build/checker/spec/checker/tt). The checkerboard run at tt takes 12 to 15 minutes of one core (708 to 867 CPU-seconds in the CI
+runs of commits b76cc43 to 1bce616).
+
+`.ci/run` checks the tools, installs the Python packages and runs `make test`. Then it prints
+ngspice's elapsed time by testbench (`scripts/cpu_table.py`), and its own wall and CPU time. The
+open items, each with its reason, are in `signoff/pending`, and CI prints them.
 
 ## Documents
 

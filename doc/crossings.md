@@ -34,31 +34,35 @@ all codes is given beside them because a die fused at another corner may use any
 | ss_bcs | 0 to 7 | 4 | 238 mV | 158 mV | 188 mV | 2 mV | 252.0 mV | 36.0 mV | 89 ns | 0.527 ns | resolves both ways |
 | ff_wcs | 0 to 7 | 4 | 144 mV | 418 mV | 86 mV | 234 mV | 307.9 mV | 43.9 mV | 113 ns | 0.217 ns | resolves both ways |
 
-Every code passes the search at every crossing, no word line other than the addressed one rises
-(wordline testbench), and the levels settle within 1 mV in under 200 ns after a code change. The
-tightest case is ss_bcs at code 0, where the weakest cell keeps 2 mV of write margin. Code 0 is
-never returned there, because the window is 0 to 7 and its middle is code 4.
+Every code passed the search at every crossing in those runs, no word line other than the addressed
+one rises (wordline testbench), and the levels settle within 1 mV in under 200 ns after a code
+change. The tightest case is ss_bcs at code 0, where the weakest cell keeps 2 mV of write margin.
+Since the search's flip testbench drives precharge and write enable through kit buffers, that cell
+does not flip within 10 ns there, and the window at ss_bcs is 1 to 7, still with code 4 (snm and wm
+testbenches of `make crossings` at commit 03dbe67). Every other crossing keeps the window 0 to 7.
 
 ## Control, column and replica
 
-These runs were made at commit 362dce8 (the access control and self-timing of this issue merged
-with the re-balanced cell and the extracted bank). The replica testbench reads at the searched code
-and at both ends of the window, and writes in normal mode and in STRESS. The column testbench writes
-and reads one column at codes 7 and 0 and counts wrong values. The control testbench carries 5 fF
-more on the latch node act.
+These runs were made at commit 03dbe67 (`make crossings`, schematic with the extracted bank), after
+the write pulse was sized from the weakest cell, the word line was made to fall with the replicas
+and the precharge delay was cut to two slow stages. The replica testbench reads at the searched code
+and at both ends of the window, and writes in normal mode and in STRESS. Its flip ratio divides the
+normal write pulse by the search's flip time of the weakest cell at the lowest code of the window.
+The column testbench writes and reads one column at codes 7 and 0 and counts wrong values. The
+control testbench carries 5 fF more on the latch node act.
 
 | Corner | Split, smallest | Split, largest | Stress pulse ratio | Flip ratio | Set margin | Column errors, codes 7 and 0 | Write flip, code 0 |
 |---|---|---|---|---|---|---|---|
-| ss_hv_hot | 165.7 mV | 262.3 mV | 0.520 | 27.2 | 260 ps | 0 and 0 | 0.188 ns |
-| ff_lv_hot | 147.5 mV | 237.1 mV | 0.539 | 22.9 | 238 ps | 0 and 0 | 0.188 ns |
-| fs_lv_hot | 145.8 mV | 249.5 mV | 0.532 | 25.0 | 307 ps | 0 and 0 | 0.208 ns |
-| sf_hv_cold | 155.4 mV | 241.9 mV | 0.507 | 25.4 | 192 ps | 0 and 0 | 0.168 ns |
-| ss_hv_cold | 152.3 mV | 251.9 mV | 0.501 | 27.4 | 232 ps | 0 and 0 | 0.189 ns |
-| ss_bcs | 117.1 mV | 205.6 mV | 0.479 | 25.3 | 377 ps | 0 and 0 | 0.467 ns |
-| ff_wcs | 185.8 mV | 291.0 mV | 0.539 | 24.1 | 176 ps | 0 and 0 | 0.133 ns |
+| ss_hv_hot | 173.2 mV | 281.4 mV | 0.558 | 10.9 | 269 ps | 0 and 0 | 0.188 ns |
+| ff_lv_hot | 155.8 mV | 239.6 mV | 0.564 | 9.09 | 247 ps | 0 and 0 | 0.188 ns |
+| fs_lv_hot | 152.9 mV | 259.2 mV | 0.558 | 12.0 | 318 ps | 0 and 0 | 0.208 ns |
+| sf_hv_cold | 160.2 mV | 246.8 mV | 0.545 | 6.15 | 198 ps | 0 and 0 | 0.168 ns |
+| ss_hv_cold | 163.1 mV | 265.7 mV | 0.534 | 7.85 | 240 ps | 0 and 0 | 0.189 ns |
+| ss_bcs | 131.2 mV | 212.9 mV | 0.519 | 5.73 | 391 ps | 0 and 0 | 0.467 ns |
+| ff_wcs | 195.6 mV | 299.8 mV | 0.567 | 9.39 | 181 ps | 0 and 0 | 0.133 ns |
 
 Every block works at every crossing and meets the limits of its rows there (split 100 to 400 mV,
 stress pulse ratio at most 0.6, flip ratio at least 1.6, set margin at least 50 ps). No case had to
 be mended, so no crossing is kept as a row of a configuration of its own. The tightest case is
-again ss_bcs, where the smallest split is 117 mV against the 100 mV that six sense-amplifier offset
+again ss_bcs, where the smallest split is 131 mV against the 100 mV that six sense-amplifier offset
 sigmas need.

@@ -27,7 +27,7 @@ one.
 | Supply VDD | 1.08 | 1.32 | V |
 | Junction temperature | -40 | 105 | C |
 | Clock frequency | | 50 | MHz |
-| CLK high time | 8.0 | | ns |
+| CLK high time | 6.0 | | ns |
 | Wait after power-up or a change of TRIM, CE low | 10 | | cycles (200 ns at 50 MHz) |
 | Input edges | | 0.1 | ns, from a standard cell |
 | Load on each Q | | one standard-cell input and 10 fF | |
@@ -39,11 +39,14 @@ At the rising edge with CE high the macro starts a self-timed access. The addres
 replica word line rise to VWL.
 
 In a read, a sense replica (eight cells on the replica word line) tells when the bitlines have split
-by 100 to 400 mV. Sense enable then fires, the latch sense amplifiers resolve, Q changes and the word
-line falls. Q holds its value until the next read. A write leaves Q unchanged.
+by 100 to 400 mV. Sense enable then fires, the latch sense amplifiers resolve and Q changes. The
+word line is ended by the same gate that fires sense enable, and it falls about 0.7 ns after sense
+enable at ss. Q holds its value until the next read. A write leaves Q unchanged.
 
 In a write, the write drivers pull one bitline of each column low while the word line is high. The
-write replica ends the pulse once the weakest cell has had at least 1.6 times its flip time.
+write replica ends the pulse once the weakest cell that the trim search accepts has had at least
+1.6 times its flip time. Precharge returns once the word line is low. In a write at ss the word
+line is below 0.07 V when precharge starts.
 
 ```
               ______________________                    ______
@@ -61,9 +64,85 @@ Q       _______________X___________________________________________  (read)
               t_access
 ```
 
-CLK must stay high for at least 8 ns, because the input latches open again when CLK falls. The
-longest write pulse, at ss and code 0, ends about 6 ns after the rising edge. With CE
-low the macro is idle, and you can keep CLK running or hold it low.
+CLK must stay high for at least 6 ns, because the input latches open again when CLK falls. The
+slowest write, at ss and code 0, ends its word line 4.6 ns after the rising edge, and the sense
+replica is restored 4.9 ns after it. A read latched any earlier would fire sense enable at the end
+of the write. With CE low the macro is idle, and you can keep CLK running or hold it low.
+
+The edge times in this section come from copies of the checkerboard testbench's deck, cut to four
+writes and four reads at code 4 and to one write and one read at code 0, run by hand with ngspice
+at ss on commit 2d32638 (schematic with the extracted word-line bank).
+
+## Timing
+
+CE, WE, A and D pass through latches that close at the rising edge of CLK, so each input must be
+stable from its setup time before that edge until its hold time after it. The times are taken at
+the macro's pins, from CLK crossing half of VDD to the input crossing half of VDD, and each is the
+worse of a rising and a falling input. A negative setup time means that the input may still
+change after the edge, as long as it has settled that long after it.
+
+| Corner | CE setup | CE hold | WE setup | WE hold | A setup | A hold | D setup | D hold |
+|---|---|---|---|---|---|---|---|---|
+| tt | -29 | 138 | -33 | 146 | -33 | 141 | -33 | 141 |
+| ss | -36 | 212 | -52 | 235 | -52 | 233 | -52 | 233 |
+| ff | -21 | 96 | -27 | 107 | -27 | 108 | -27 | 108 |
+| sf | -38 | 152 | -48 | 179 | -48 | 177 | -48 | 177 |
+| fs | -25 | 118 | -30 | 131 | -30 | 129 | -30 | 129 |
+
+All times are in ps. The hold times are long because the latches close two and three inverter
+delays after the CLK pin, and the hold of an input is taken with that input arriving at its setup
+time, because a latch that took its data late needs it for longer. You must keep every input
+steady for the whole window. A WE that rises within its hold time after the edge of a read can turn
+the read into a write. Inputs that change at the same instant shift each other's setup by a few ps,
+because their latches share the clock, so a controller that changes many inputs at once should
+keep some margin beyond the table.
+
+An input is sampled correctly when the macro does what its level asks:
+
+| Input | Sampled correctly |
+|---|---|
+| CE | The access starts at its normal time when CE is high, and nothing fires when it is low |
+| WE | In a write, the write enable fires for the whole pulse and sense enable stays low. In a read, sense enable fires and the write enable stays low |
+| A, D | The latch output keeps its level from the rise of the word-line enable until CLK falls |
+
+An output that fires must pass 90 % of VDD, at most 10 % later than in an access with settled
+inputs, and the write enable must last at least 90 % of its settled width. An output that must stay
+off must stay below 10 % of VDD.
+
+The inputs testbench (`benches/inputs.py`) finds the times on the access control with the replica
+stand-ins and loads of the control's block testbench, the gate loads of the row decoder and the
+column write drivers on the latch outputs, and a kit buffer (sg13g2_buf_1) driving CLK and every
+input. `make inputs` measures them: it bisects each edge's offset in seven steps of at most 3.6 ps and takes the
+worse edge, adds 5 ps and rounds up to 1 ps. The 5 ps cover the pins' crossings, which are
+interpolated between time points up to about 45 ps apart and wander by about 2 ps, and the few ps
+by which edges of neighbouring inputs at the same instant move a setup.
+
+The table above is `benches/input_timing.toml`, and CI checks it at every corner (bench `inputs`).
+A first run places each input's stated window at its source and reads back the delay of its buffer
+against CLK's, so that the second run puts the windows at the pins within 5 ps of their targets (runs
+at tt and sf, commit 8e2f553). Each input is held for exactly its stated window, as a pulse and as a notch, and must be
+sampled correctly (row inputs_wrong_at_stated). CE and WE are checked with the other inputs steady,
+and A and D in a read with two address and two data inputs changing together. With the setup alone,
+or the hold alone, 30 % shorter the input must be sampled wrongly, so that the figures are not
+loose (row inputs_right_when_shorter). A figure is shortened by 30 % of its size and by at least
+10 ps, which covers the bisection step, the 5 ps and the rounding. A negative figure therefore
+becomes more negative (-40 ps becomes -52 ps). Where the measured figures tell which edge of CE or
+WE is the worse one, only that edge is shortened, and in CI both edges are shortened.
+
+The figures come from the bisection of `make inputs` at commit 13321b9, on the schematic. Each
+corner's bisection took about two CPU-minutes, and the check in CI about half a minute. A first
+bisection at commit 7932c1f, before the control's word-line enable and precharge stages changed,
+gave the same figures at tt, ff and fs, a CE hold 3 ps longer at ss, and at sf holds 3 to 7 ps
+shorter, by which the hold of WE and of A and D came to lie up to 1.5 ps beyond the table of that
+time. The CI run of commit 976cd8c still read 0 on both rows with that older table, and the CI run
+of commit 1bce616 read 0 on both rows with this one.
+
+The trim-search controller's flow constrains its outputs to the macro (mem_ce, mem_we, mem_a and
+mem_d) by this table. Their maximum output delay is the largest setup time of any input and corner
+(-0.021 ns), and their minimum output delay is minus the largest hold time (-0.235 ns), so the
+flow's hold check sees the macro's hold. With these delays the flow (`bash flow/run.sh`, commit
+7932c1f) routed the controller with no violation and a worst slack of 0.305 ns at the slow corner
+and 0.114 ns at the fast corner, with the 5 % derate.
 
 ## Trim
 
@@ -79,7 +158,7 @@ one makes writes easier.
 ![VWL against the code](vwl_levels.png)
 
 The plots of this datasheet are drawn by `make plots` (scripts/plots.py) from the logs of the model
-testbench in the CI run of commit 67fbd7e (schematic with the extracted bank; the access plot
+testbench in the CI run of commit 8507783 (schematic with the extracted bank; the access plot
 shows the model beside the transistors). The layout picture is drawn from the GDS by `make plot`.
 
 ### How the code is found
@@ -135,28 +214,29 @@ search returns at the corner, and at the code that sort (1.08 V, 25 C) returns f
 process and fuses. The margins are the search's, from the block testbenches with the kit's mismatch
 switched off and the sigmas taken from the sensitivities (schematic, extracted word-line bank,
 `scripts/margin_table.py` on `signoff sim signoff/sram16x16.toml snm --corner X --samples 0` at
-commit f07bbbc).
+commit b76cc43, and the sort codes from the search at 1.08 V and 25 C run by hand at commit 00dddf4).
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Searched code | Sort code |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 112 | 154 | 196 | 227 | 209 | 191 | 174 | 156 | 4: 209 mV | 4: 209 mV |
 | ss | 2 | 41 | 80 | 119 | 158 | 198 | 238 | 279 | 4: 158 mV | 4: 158 mV |
 | ff | 219 | 200 | 182 | 163 | 144 | 125 | 106 | 86 | 4: 144 mV | 4: 144 mV |
-| sf | -10 | 28 | 66 | 105 | 143 | 182 | 222 | 261 | 4: 143 mV | 4: 143 mV |
+| sf | -10 | 28 | 66 | 105 | 143 | 182 | 222 | 261 | 5: 182 mV | 4: 143 mV |
 | fs | 222 | 204 | 185 | 166 | 147 | 128 | 108 | 89 | 4: 147 mV | 4: 147 mV |
-| Worst corner | -10 | 28 | 66 | 105 | 143 | 125 | 106 | 86 | 143 mV | 143 mV |
+| Worst corner | -10 | 28 | 66 | 105 | 143 | 125 | 106 | 86 | 144 mV | 143 mV |
 
 A word line at VDD (code 7), which is what a macro without the trim would use, leaves 86 mV at ff.
-The trim returns code 4 at every corner and at sort, and leaves 143 mV at the worst corner (sf), so
-it adds 57 mV over a full-VDD word line. A word line fixed at code 4 would give the same 143 mV at
-these five corners. The trim earns its place where the process moves beyond them, because the
+Sort returns code 4 on every process, and the fused code leaves 143 mV at the worst corner (sf), so
+it adds 57 mV over a full-VDD word line. The corner's own search returns code 5 at sf, where the
+weakest cell does not flip at code 1, and code 4 elsewhere. A word line fixed at code 4 would give the
+same 143 mV at these five corners. The trim earns its place where the process moves beyond them, because the
 search then moves the code with the die.
 
 ![Margins against the code](cell_margins.png)
 
 ## Results
 
-Every figure comes from the fresh-clone CI run of commit dbd6359 (`signoff run
+Every figure comes from the fresh-clone CI run of commit 8507783 (`signoff run
 signoff/sram16x16.toml`), on the transistor schematic with the word-line bank as extracted from its
 layout, unless the source says model or flow. The worst corner is named, and the other corners are
 in brackets where the row has several.
@@ -164,16 +244,16 @@ in brackets where the row has several.
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Checkerboard written and read back at 50 MHz | 512 bits | 512 bits | every corner | extracted bank |
-| Read access time, CLK to Q | at most 4.0 ns | 1.94 ns (sf 1.52 ns) | ss | extracted bank |
-| Read access time, stretch | at most 3.0 ns | 1.94 ns | ss | extracted bank |
+| Read access time, CLK to Q | at most 4.0 ns | 1.96 ns (sf 1.53 ns) | ss | extracted bank |
+| Read access time, stretch | at most 3.0 ns | 1.96 ns | ss | extracted bank |
 | Read SNM, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic |
-| Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 137.1 mV (ss 152.9 mV) | sf | schematic |
+| Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 152.9 mV (sf 176.6 mV) | ss | schematic |
 | Word-line level span over the codes | at least 150 mV | 280.0 mV | tt | extracted bank |
 | Smallest step between codes (monotonic) | at least 1 mV | 40.0 mV | tt | extracted bank |
-| Average supply current, alternating read and write at 50 MHz | at most 400 uA | 222.4 uA | tt | extracted bank |
+| Average supply current, alternating read and write at 50 MHz | at most 400 uA | 221.0 uA | tt | extracted bank |
 | Array standby leakage per bit, stretch | at most 1.5 nA | 3.69 nA, missed | ff | schematic |
-| Codes in the trim search's window | at least 1 | 7 (tt, ff, fs 8) | ss, sf | model |
-| Model against transistors on read access time | at most 15 % | 4.21 % (tt 0.56, ff 0.96, sf 2.87, fs 0.54 %) | ss | model and extracted bank |
+| Codes in the trim search's window | at least 1 | 6 (ss 7, tt, ff, fs 8) | sf | model |
+| Model against transistors on read access time | at most 15 % | 4.17 % (tt 0.91, ff 0.96, sf 2.63, fs 0.55 %) | ss | model and extracted bank |
 | Controller testbench failures | 0 | 0 | none | controller and model in Icarus |
 | Unknown controller outputs after reset | 0 | 0 | none | controller in Icarus |
 | Router and DRC violations of the controller | 0 | 0 | none | OpenROAD flow |
@@ -191,7 +271,9 @@ The model's read sigma is about 1.5 times that of 30 transistor samples and its 
 1.1 times, so its margins are pessimistic. The transistor macro was also run in STRESS at the edge
 of the window, with a word of cells displaced three sigma towards a failed write. At ss it failed
 at code 0 and passed at code 1, as the model does, and at fs, where the model fails no code, it
-passed at codes 0 and 7 (doc/window_edge.md).
+passed at codes 0 and 7 (doc/window_edge.md). At sf it read 16 of 32 bits right at code 1, which
+the search now fails, and all 32 at code 2 (`signoff sim benches/edge.toml edge --corner sf` at
+commit bec0284).
 
 ## Layout
 

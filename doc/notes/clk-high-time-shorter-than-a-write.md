@@ -13,3 +13,11 @@ A read ends long before 4 ns, but a write is timed by the write replica, whose d
 long on purpose so that STRESS can shorten it. The README and the datasheet now ask for at least
 8 ns of CLK high time, which the 10 ns high phase at 50 MHz and 50 % duty meets. Every testbench
 of the whole macro runs at 50 % duty.
+
+The write pulse is now ended straight from the write replica and sized against the trim search's
+weakest cell, so the slowest write (ss, code 0) ends its word line 4.6 ns after the rising edge,
+and the sense replica, which every access discharges, is restored 4.9 ns after it. A read flag
+latched before that would fire sense enable at the end of the write. The README and the datasheet
+now ask for at least 6 ns of CLK high time (copy of the checkerboard deck with one write and one
+read, run by hand with ngspice at ss and code 0 on commit 2d32638, schematic with the extracted
+bank).

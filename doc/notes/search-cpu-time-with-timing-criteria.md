@@ -28,9 +28,40 @@ the extracted bank):
   iteration from the nodesets never found it, and the pulses came out the same to the last printed
   digit with about 100 fewer iterations (ss).
 
-The one-cell write flips still stop on their time step at sf (code 1) at the kit's tolerance, and
-are run a second time at the looser one. A shunt on every node did not cure it: with 1 Tohm the
-run still stopped at sf, and with 100 Gohm it stopped at ss as well.
+The one-cell write flips then still stopped on their time step at sf (code 1) at the kit's
+tolerance, and were run a second time at the looser one. A shunt on every node did not cure it:
+with 1 Tohm the run still stopped at sf, and with 100 Gohm it stopped at ss as well. The cause and
+the fix are in the note on the write flip near the metastable point.
 
 Before and after, the search returned the same code and window at all five corners, and no margin
 moved by more than 0.2 mV.
+
+## Cheap decision
+
+Every mismatch sample of snm and wm, and every whole-macro testbench, repeated the whole search
+although its result cannot change between samples. The search's figures showed where its timing
+criteria can bind. A weakest cell whose write margin was 28 mV never flipped (sf, code 1), one
+with 36 mV flipped in 0.24 of its STRESS pulse (ss at sort, code 0), and from 60 mV up no flip
+took more than 0.16 of the pulse and no split fell below 136 mV. The testbenches that need only
+the code now take it from `search.decided`, which runs the write loop and the read split only when
+a passing code's write margin lies below 60 mV and its weakest cell flips. The flips themselves
+cost under a second for all codes, so the decision keeps them at every code, with the same deck
+and figures as the full search.
+
+| Run (`--samples 0`) | main, a37c5b8 | search branch |
+|---|---|---|
+| wm at sf | 16.6, 20.5, 22.0 s | 8.9, 12.2, 9.1 s |
+| snm at ff | 16.2, 18.9, 13.5 s | 9.2, 12.6, 8.5 s |
+
+The table gives the user CPU seconds of whole `signoff sim signoff/sram16x16.toml BENCH --corner X
+--samples 0` runs (schematic with the extracted bank), run three times in turn on main and on
+the search branch (commit 00dddf4 first, then 59023ce, which differs only in a printed message). About 2 s of each is signoff's netlisting and the bank's extraction. Other
+simulations shared the machine, so identical runs differed by up to two fifths.
+
+At main the wm run at sf spent its search's CPU time on the levels (2.7 s), the read and write
+sweeps (1.1 and 1.3 s), the flips (1.7 s to the stop and 1.1 s again at reltol 1e-3), the write
+loop (7.6 s) and the read split (2.2 s), with 0.6 s for the wm deck itself (the second run above,
+with a print of each deck's CPU time added). On the search branch it runs the levels, the two
+sweeps, the flips (0.9 s) and the wm deck. The write loop and the split
+still run at ss, where code 1 passes with 41 mV, and at ss and sf at the sort condition. snm runs
+at ff and fs and wm runs at sf, 90 of the 120 mismatch samples, now skip them.

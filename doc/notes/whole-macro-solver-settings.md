@@ -136,3 +136,35 @@ The control testbench's run now takes steps of up to 100 ps instead of 10 ps (ev
 30 offsets at tt within the bisection's 0.13 mV). The one-cell write run of the model testbench at
 ss stopped on its time step at reltol 1e-4 and at 1e-3 once the search's levels run changed, and now
 gets a third try at reltol 3e-4, which ran through.
+
+## Trapezoidal ringing in the kit's input buffers
+
+The startup run at ss stopped on its time step at 342.6 ns, 2.6 ns after a rising edge of CLK,
+with ngspice naming the inner node of the kit's CLK buffer (xb_clk.net1). A copy of its deck cut at
+360 ns, run by hand with that node saved (commit 112f90e, schematic with the extracted bank), shows
+what happens there. From 340.5 ns on, while the buffer's input sat flat at VDD, net1 alternated from
+one time point to the next between +503 and -376 uV, decaying to +-155 uV and no further. This is
+the undamped point-to-point ringing of the trapezoidal rule on a node whose time constant (a few
+picoseconds, the on NMOS into the next stage's gate) lies far below the step. The node rings across
+0 V, so the drain voltage of its on NMOS changes sign at every point, and the run stopped where
+Newton found no solution at one of them.
+
+`xmu` below 0.5 mixes backward Euler into the trapezoidal rule and damps the ringing. It moved the
+stops but did not end them:
+
+| Deck (commit) | xmu | Outcome |
+|---|---|---|
+| startup at ss, 1 Tohm (112f90e) | 0.5 | stopped at 342.6 ns (xb_clk.net1) |
+| startup at ss, 1 Tohm (112f90e) | 0.49 | ran through, 125 CPU-seconds, measures within 26 mV of the 100 Gohm run |
+| 8-cycle checkerboard at ss, 1 Tohm (112f90e) | 0.49 | 8,349 iterations against 8,446 at 0.5, 64 of 64 bits |
+| checkerboard at tt, 1 Tohm (3e5c5ba, `make`) | 0.49 | stopped at 521.7 ns (xb_clk.net1), where net1 still rang at +-20 uV |
+| the same deck cut at 540 ns | 0.45 | stopped at 361.7 ns (xb_clk.net1) |
+| the same deck cut at 540 ns | 0.40 | ran through to 540 ns |
+
+The checkerboard at tt had run through at xmu 0.5 in every CI run, so a setting that ends every
+stop has not been found. The gear runs of the earlier study stopped at the same node, and so did
+runs with gmin 1e-11, so the damping alone is not the cure. xmu 0.4 was not tried on the full runs
+at every corner, which a tolerance needs before it is adopted (finding R6). The whole-macro
+testbenches keep xmu 0.5 and the retry with the other shunt and with gear, and a repeated run now
+keeps the stopped run's deck and log beside its own (NAME_retry1.sp), so that CI's logs show each
+one.
