@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout plot plots test unit signoff checker checker-own inputs crossings edge clean
+.PHONY: all build netlists layout plot plots test unit signoff checker checker-own search-full inputs crossings edge clean
 
 all: build checker
 
@@ -45,6 +45,13 @@ checker: build
 # the checkerboard at each corner's own code instead of the code fused at sort (outside CI); the logs land in build/checker_own
 checker-own: build
 	$(SIGNOFF) sim benches/checker_own.toml checker_own --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/checker_own
+
+# the full trim search at the five corners and at sort on every process (outside CI); the logs land
+# in build/search_full and build/search_full_sort
+search-full: build
+	$(SIGNOFF) sim benches/full_search.toml full_search cheap_search --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/search_full
+	$(SIGNOFF) sim benches/full_search.toml full_search cheap_search --corner tt,ss,ff,sf,fs --at vdd=1.08 --at temp=25 \
+	  -j $(JOBS) --out build/search_full_sort
 
 unit:
 	$(PYTHON) -m pytest -q tests

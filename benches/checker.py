@@ -88,21 +88,24 @@ def margins_mv(row):
 
 def body():
     """Run the code fused at sort, which a die uses in the field. With --own the corner's own code
-    is run instead, outside CI (make checker-own)."""
-    own = macro.trim_code()
+    is decided and run instead, outside CI (make checker-own). The sort run takes only the levels
+    and static margins of the corner, which is all that it reads at the corner itself."""
+    own = "--own" in sys.argv[1:]
     fused = macro.sort_code()
-    kind = "own" if "--own" in sys.argv[1:] else "sort"
-    code = own.code if kind == "own" else fused.code
-    bits_ok, wl_wrong, cpu = checkerboard_at(code, own.vwl_dc[code], f"checker_{kind}")
-    macro.report("code", own.code)
+    if own:
+        decision = macro.trim_code()
+        code, rows = decision.code, decision.rows
+        macro.report("code", code)
+    else:
+        code, rows = fused.code, macro.corner_rows()
+    if len(rows) != 8:
+        raise macro.BenchError("the corner's levels and margins do not cover every code")
+    bits_ok, wl_wrong, cpu = checkerboard_at(code, rows[code].vwl_dc, f"checker_{'own' if own else 'sort'}")
     macro.report("sort_code", fused.code)
     macro.report("run_code", code)
 
-    # margins at this corner's supply and temperature with the code that sort fuses, from the
-    # corner's own search, whose rows hold every code
-    if len(own.rows) != 8:
-        raise macro.BenchError("the corner's search gave no figures for every code")
-    sort_snm, sort_wm = margins_mv(own.rows[fused.code])
+    # margins at this corner's supply and temperature with the code that sort fuses
+    sort_snm, sort_wm = margins_mv(rows[fused.code])
     macro.report("sort_snm_mv", sort_snm)
     macro.report("sort_wm_mv", sort_wm)
 

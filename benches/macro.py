@@ -2,6 +2,7 @@
 
 import codecs
 import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -142,15 +143,15 @@ def stimulus(program, kept=None, columns=None):
 
 
 # Solver settings, tried in order, all at the kit's reltol, abstol and vntol. Trapezoidal integration
-# with a looser truncation-error factor (trtol) needs about 30 % fewer iterations than at its default
-# and moves the access time by under 1 %. The shunt on every node (1 pA at 1 V) keeps Newton
+# with a looser truncation-error factor (trtol 35 against the default 7) needs about 40 % fewer
+# iterations than gear and moves the access time by under 1 % (solver note in doc/notes). The shunt on every node (1 pA at 1 V) keeps Newton
 # converging on most idle nodes. Some runs still stop on their time step at the inner node of a kit
 # input buffer, where the trapezoidal rule rings across 0 V, and where the stop falls follows the
 # step sequence (solver note in doc/notes). Such a run is repeated with a 100 Gohm shunt, and last
 # with gear at the default trtol; nothing is taken from a stopped run. No looser reltol or abstol is
 # used, because the cells and latches are held by leakage currents that a looser abstol ignores.
-TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=25 rshunt=1e12",
-              ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=25 rshunt=1e11",
+TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=35 rshunt=1e12",
+              ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=35 rshunt=1e11",
               ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear rshunt=1e12"]
 
 
@@ -353,21 +354,26 @@ class Trim:
     rows: list = dataclasses.field(default_factory=list)  # the search's figures of every code
 
 
-def trim_code(vdd=None, temp=None, prefix=""):
+def trim_code(vdd=None, temp=None, prefix="", flip_lo=False):
     """Decide the trim code for this run's corner (or another supply and temperature with its
     process), with the cheap decision that returns the full search's code and window. Its rows hold
-    the static margins and the weak flip at every code, and the STRESS pulse and split only where
-    they were simulated (nan elsewhere). No code is never replaced by a default: the bench fails."""
+    the static margins at every code, the weakest cell's flip where the write margin is small, and
+    the STRESS pulse and split only where they were simulated (nan elsewhere). With flip_lo the
+    weakest cell's flip at the lowest code of the window is simulated too, where the decision did
+    not need it. No code is never replaced by a default: the bench fails."""
     from trim import search
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{prefix}search"
     try:
         result = search.decided(folder, vdd=vdd, temp=temp)
+        rows = result.rows
+        if flip_lo and math.isnan(rows[result.lo].flip_weak):
+            rows = search.with_weak_flips(folder, None, None, rows, vdd, temp, name="flip_lo")
     except search.SearchError as error:
         print(f"{prefix}found = 0", flush=True)
         raise BenchError(f"trim search: {error}") from None
     print(f"{prefix}lo = {result.lo}\n{prefix}hi = {result.hi}\n{prefix}found = 1", flush=True)
-    return Trim(result.code, result.lo, result.hi, [row.vwl_dc for row in result.rows], result.rows)
+    return Trim(result.code, result.lo, result.hi, [row.vwl_dc for row in rows], rows)
 
 
 def sort_code():
@@ -375,3 +381,14 @@ def sort_code():
     from trim import search
 
     return trim_code(vdd=search.SORT_VDD, temp=search.SORT_TEMP, prefix="sort_")
+
+
+def corner_rows():
+    """The levels and static margins of every code at this run's corner, with no decision."""
+    from trim import search
+
+    try:
+        rows, _ = search.static_rows(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "search")
+    except search.SearchError as error:
+        raise BenchError(f"levels and margins: {error}") from None
+    return rows

@@ -141,7 +141,7 @@ def figures(found, flip_weak_ns):
 
 def body():
     writes_only = "--writes" in sys.argv[1:]
-    result = macro.trim_code()
+    result = macro.trim_code(flip_lo=True)
     macro.report("code", result.code)
     flip_weak = weakest_flip_ns(result)
     if writes_only:

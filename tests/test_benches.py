@@ -387,3 +387,44 @@ def test_every_setting_keeps_the_kit_tolerances():
     for setting in macro.TOLERANCES:
         assert "reltol=1e-4" in setting and "abstol=1e-12" in setting and "vntol=1e-6" in setting
     assert [setting.split("method=")[1].split()[0] for setting in macro.TOLERANCES] == ["trap", "trap", "gear"]
+
+
+def decision_with_flips(flips, lo=1, hi=7, code=4):
+    from trim import characterise, search
+
+    rows = [characterise.Margins(c, 0.9 + 0.04 * c, 0.89 + 0.04 * c, 0.3, 0.014, 0.1 + 0.04 * c, 0.017, flip_weak=flip)
+            for c, flip in enumerate(flips)]
+    return search.Result(code, lo, hi, rows)
+
+
+@pytest.mark.parametrize("lo, simulated", [(1, []), (2, list(range(8)))])
+def test_trim_code_simulates_the_weak_flip_at_the_window_only_where_missing(monkeypatch, tmp_path, lo, simulated):
+    from trim import search
+
+    flips = [math.inf, 0.33] + [math.nan] * 6
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(search, "decided", lambda *args, **keywords: decision_with_flips(flips, lo=lo))
+    ran = []
+
+    def with_weak_flips(folder, header, netlist, rows, *args, **keywords):
+        ran.extend(row.code for row in rows)
+        return [types.SimpleNamespace(**{**vars(row), "flip_weak": 0.2 if row.code == 2 else row.flip_weak})
+                for row in rows]
+    monkeypatch.setattr(search, "with_weak_flips", with_weak_flips)
+    trim = macro.trim_code(flip_lo=True)
+    assert ran == simulated
+    assert replica.weakest_flip_ns(trim) == pytest.approx(0.33 if lo == 1 else 0.2)
+    ran.clear()
+    assert math.isnan(macro.trim_code().rows[2].flip_weak) and ran == []
+
+
+def test_corner_rows_fail_as_a_bench_error(monkeypatch, tmp_path):
+    from trim import search
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def missing(*args, **keywords):
+        raise search.SearchError("missing netlist")
+    monkeypatch.setattr(search, "static_rows", missing)
+    with pytest.raises(macro.BenchError, match="missing netlist"):
+        macro.corner_rows()

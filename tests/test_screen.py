@@ -30,6 +30,19 @@ SS = [
     (7, 229.75, 13.80, 333.34, 18.26, 0.0836, 1.3125, 241.6),
 ]
 
+# ss at sort (1.08 V, 25 C), full search (`make search-full`, commit b6baf16)
+SS_SORT = [
+    (0, 328.17, 13.77, 88.00, 17.30, 0.4062, 1.1993, 107.5),
+    (1, 311.80, 13.80, 126.83, 17.39, 0.2001, 1.1674, 122.8),
+    (2, 295.48, 13.83, 165.72, 17.47, 0.1467, 1.1356, 138.1),
+    (3, 279.12, 13.87, 204.90, 17.56, 0.1207, 1.1037, 153.4),
+    (4, 262.76, 13.90, 244.36, 17.64, 0.1050, 1.0719, 168.7),
+    (5, 246.40, 13.92, 284.08, 17.73, 0.0943, 1.0400, 184.0),
+    (6, 230.05, 13.93, 324.07, 17.83, 0.0866, 1.0082, 199.3),
+    (7, 213.73, 13.95, 364.31, 17.92, 0.0808, 0.9763, 214.6),
+]
+BOUND_MV = search.TIMED_WRITE_MARGIN * 1e3
+
 
 def rows_of(table):
     return [characterise.Margins(code, 0.8 + 0.04 * code, 0.79 + 0.04 * code, snm / 1e3, snm_sigma / 1e3,
@@ -51,27 +64,70 @@ def test_sf_needs_no_timing_and_gives_the_full_window():
     assert search.screen_mismatch(rows) == 0
 
 
-def test_ss_must_simulate_the_code_with_a_small_margin():
+def test_ss_times_no_code_when_code_1_writes_above_the_bound():
     rows = rows_of(SS)
-    print("ss: code 1 passes with 41 mV and flips, so its pulse and split are needed")
-    assert search.timed_codes(rows) == [1]
-    with pytest.raises(search.SearchError, match="code 1 needs"):
+    print("ss: code 0 never flips, code 1 passes with 41.0 mV")
+    assert search.flip_codes(rows) == [0]
+    assert search.timed_codes(rows) == []
+    assert search.decide(search.screened(untimed(rows))) == (4, 1, 7)
+    assert search.screen_mismatch(rows) == 0
+
+
+def test_ss_at_sort_must_simulate_the_code_with_a_small_margin():
+    rows = rows_of(SS_SORT)
+    print("ss at sort: code 0 passes with 36.1 mV and flips, so its pulse and split are needed")
+    assert search.timed_codes(rows) == [0]
+    with pytest.raises(search.SearchError, match="code 0 needs"):
         search.screened(untimed(rows))
-    assert search.decide(search.screened(rows)) == (4, 1, 7)
-    assert search.as_screened(rows)[1].pulse_stress == pytest.approx(1.6933)
+    assert search.decide(search.screened(rows)) == (4, 0, 7)
+    assert search.as_screened(rows)[0].pulse_stress == pytest.approx(1.1993)
     assert search.screen_mismatch(rows) == 0
 
 
 def test_untimed_rows_hold_no_figure():
     rows = search.as_screened(rows_of(SF))
     assert all(math.isnan(row.pulse_stress) and math.isnan(row.split) and math.isnan(row.flip) for row in rows)
+    print("sf: code 1 needs its weak flip (28 mV), so the flip ran at every code")
+    assert math.isinf(rows[1].flip_weak)
     assert rows[2].flip_weak == pytest.approx(0.1989)
 
 
+def test_rows_with_no_flip_code_hold_no_flip():
+    rows = search.as_screened(no_flip_code())
+    assert search.flip_codes(no_flip_code()) == []
+    assert all(math.isnan(row.flip_weak) for row in rows)
+
+
+def no_flip_code():
+    """ss at sort with code 0 lifted 10 mV above the bound."""
+    rows = rows_of(SS_SORT)
+    rows[0] = dataclasses.replace(rows[0], wtp=rows[0].wtp + 0.010)
+    return rows
+
+
+def test_flip_codes_are_the_passing_codes_below_the_bound():
+    assert search.flip_codes(rows_of(SF)) == [1]
+    assert search.flip_codes(rows_of(SS)) == [0]
+    assert search.flip_codes(rows_of(SS_SORT)) == [0]
+
+
+@pytest.mark.parametrize("low, high", [(3, 4), (4, 3)])
+def test_flip_code_follows_the_smaller_margin(low, high):
+    rows = rows_of(SF)
+    rows[low] = dataclasses.replace(rows[low], wtp=(BOUND_MV - 1) / 1e3 + 3 * rows[low].wtp_sigma)
+    rows[high] = dataclasses.replace(rows[high], wtp=(BOUND_MV + 1) / 1e3 + 3 * rows[high].wtp_sigma)
+    assert search.flip_codes(rows) == [1, low]
+
+
+def test_a_code_above_the_bound_passes_without_its_flip():
+    rows = [dataclasses.replace(row, flip_weak=math.nan) if row.code != 1 else row for row in untimed(rows_of(SF))]
+    assert search.screened(rows) == [False, False, True, True, True, True, True, True]
+
+
 def test_a_timed_code_that_fails_its_pulse_moves_the_window():
-    rows = rows_of(SS)
-    rows[1] = dataclasses.replace(rows[1], flip_weak=1.8)
-    assert search.decide(search.screened(rows)) == (5, 2, 7)
+    rows = rows_of(SS_SORT)
+    rows[0] = dataclasses.replace(rows[0], flip_weak=1.8)
+    assert search.decide(search.screened(rows)) == (4, 1, 7)
     assert search.screen_mismatch(rows) == 0
 
 
@@ -79,9 +135,9 @@ def test_a_timed_code_that_fails_its_pulse_moves_the_window():
 @pytest.mark.parametrize("low, high", [(1, 2), (2, 1)])
 def test_timed_code_follows_the_smaller_margin(low, high):
     rows = rows_of(SF)
-    rows[low] = dataclasses.replace(rows[low], wtp=0.059 + 3 * rows[low].wtp_sigma, flip_weak=0.3)
-    rows[high] = dataclasses.replace(rows[high], wtp=0.061 + 3 * rows[high].wtp_sigma, flip_weak=0.3)
-    print(f"59 mV at code {low}, 61 mV at code {high}")
+    rows[low] = dataclasses.replace(rows[low], wtp=(BOUND_MV - 1) / 1e3 + 3 * rows[low].wtp_sigma, flip_weak=0.3)
+    rows[high] = dataclasses.replace(rows[high], wtp=(BOUND_MV + 1) / 1e3 + 3 * rows[high].wtp_sigma, flip_weak=0.3)
+    print(f"{BOUND_MV - 1:g} mV at code {low}, {BOUND_MV + 1:g} mV at code {high}")
     assert search.timed_codes(rows) == [low]
 
 
@@ -97,22 +153,37 @@ def test_screen_counts_a_split_that_fails_where_it_was_not_simulated(failing):
 
 def test_never_flipping_cell_fails_without_its_pulse():
     rows = rows_of(SF)
-    rows[3] = dataclasses.replace(rows[3], flip_weak=math.inf)
+    assert math.isinf(rows[1].flip_weak)
     assert search.timed_codes(rows) == []
-    assert search.screened(untimed(rows))[3] is False
+    assert search.screened(untimed(rows))[1] is False
+
+
+def test_a_cell_that_never_flips_above_the_bound_is_a_mismatch():
+    rows = rows_of(SF)
+    rows[3] = dataclasses.replace(rows[3], flip_weak=math.inf)
+    print("code 3 writes with 105 mV, where the cheap decision takes the flip as given")
+    assert search.screened(untimed(as_cheap(rows)))[3] is True
+    assert search.decide([row.passes for row in rows]) == (6, 4, 7)
+    assert search.screen_mismatch(rows) == 2
 
 
 def test_no_passing_code_on_both_sides_is_no_mismatch():
-    rows = [dataclasses.replace(row, flip_weak=math.inf) for row in rows_of(SF)]
+    rows = [dataclasses.replace(row, snm=0.0) for row in rows_of(SF)]
     assert search.decide(search.screened(untimed(rows))) is None
     assert search.screen_mismatch(rows) == 0
+
+
+def as_cheap(rows):
+    return [dataclasses.replace(row, flip_weak=math.nan) if row.code not in search.flip_codes(rows) else row
+            for row in rows]
 
 
 # missing or garbled input
 @pytest.mark.parametrize("change", [
     lambda rows: rows[:7],
     lambda rows: rows[1:] + rows[:1],
-    lambda rows: rows[:3] + [dataclasses.replace(rows[3], flip_weak=math.nan)] + rows[4:],
+    lambda rows: rows[:1] + [dataclasses.replace(rows[1], flip_weak=math.nan)] + rows[2:],
+    lambda rows: rows[:1] + [dataclasses.replace(rows[1], flip_weak=-0.1)] + rows[2:],
     lambda rows: rows[:3] + [dataclasses.replace(rows[3], snm_sigma=math.nan)] + rows[4:],
     lambda rows: rows[:3] + [dataclasses.replace(rows[3], wtp="0.15")] + rows[4:],
 ])
@@ -122,14 +193,20 @@ def test_missing_or_garbled_rows_fail(change):
 
 
 # the decision's runs
-@pytest.mark.parametrize("table, timed, expected", [(SF, False, (5, 2, 7)), (SS, True, (4, 1, 7))])
+@pytest.mark.parametrize("table, timed, expected", [(SF, False, (5, 2, 7)), (SS, False, (4, 1, 7)),
+                                                   (SS_SORT, True, (4, 0, 7)), (None, False, (4, 0, 7))])
 def test_decided_runs_the_loop_only_for_timed_codes(monkeypatch, tmp_path, table, timed, expected):
-    full = rows_of(table)
+    full = rows_of(table) if table else no_flip_code()
     static = [dataclasses.replace(row, flip_weak=math.nan, pulse_stress=math.nan, split=math.nan) for row in full]
     runs = []
     monkeypatch.setattr(search, "levels_and_tau", lambda *args: ([row.vwl_dc for row in full], [row.vwl_load for row in full], 5.0))
     monkeypatch.setattr(characterise, "characterise", lambda *args: static)
-    monkeypatch.setattr(search.timing, "flips", lambda *args, **keywords: [(math.nan, row.flip_weak) for row in full])
+    flipped = []
+
+    def flips(folder, header, netlist, rows, *args, **keywords):
+        flipped.extend(row.code for row in rows)
+        return [(math.nan, full[row.code].flip_weak) for row in rows]
+    monkeypatch.setattr(search.timing, "flips", flips)
 
     def loop(*args, **keywords):
         runs.append("loop")
@@ -145,4 +222,26 @@ def test_decided_runs_the_loop_only_for_timed_codes(monkeypatch, tmp_path, table
     assert (result.code, result.lo, result.hi) == expected
     assert runs == (["loop", "splits"] if timed else [])
     assert all(math.isnan(row.pulse_stress) for row in result.rows) != timed
-    assert result.rows[result.lo].flip_weak == pytest.approx(full[result.lo].flip_weak)
+    print(f"flip run at codes {flipped or 'none'}")
+    assert flipped == (list(range(8)) if search.flip_codes(full) else [])
+    for row in result.rows:
+        if flipped:
+            assert row.flip_weak == full[row.code].flip_weak
+        else:
+            assert math.isnan(row.flip_weak)
+
+
+def test_weak_flips_land_on_their_codes(monkeypatch, tmp_path):
+    rows = [dataclasses.replace(row, flip_weak=math.nan) for row in untimed(rows_of(SF))]
+    monkeypatch.setattr(search.timing, "flips", lambda folder, header, netlist, chosen, *args, **keywords:
+                        [(math.nan, 0.1 * (row.code + 1)) for row in chosen])
+    found = search.with_weak_flips(tmp_path, "header.spice", "cells.spice", rows)
+    assert [row.flip_weak for row in found] == pytest.approx([0.1 * (code + 1) for code in range(8)])
+
+
+def test_a_failed_flip_run_fails_the_decision(monkeypatch, tmp_path):
+    def stopped(*args, **keywords):
+        raise search.timing.TimingError("ngspice stopped")
+    monkeypatch.setattr(search.timing, "flips", stopped)
+    with pytest.raises(search.SearchError):
+        search.with_weak_flips(tmp_path, "header.spice", "cells.spice", rows_of(SF))

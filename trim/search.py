@@ -26,13 +26,14 @@ LEVELGEN = ROOT / "cells" / "wl_levelgen.sp"
 SORT_VDD = 1.08
 SORT_TEMP = 25.0
 
-# The decision simulates the STRESS pulse and the split only where a code passes the static margins
-# with a write margin (trip point less three sigma) below this. At 28 mV the weakest cell never
-# flipped (sf, code 1) and at 36 mV it flipped in 0.24 of the STRESS pulse (ss at sort, code 0).
-# From 60 mV up no flip took more than 0.16 of the pulse and no split fell below 136 mV against
-# the 72 mV needed (`signoff sim signoff/sram16x16.toml wm --corner tt,ss,sf`, `snm --corner ff,fs`
-# and `snm --corner ff,ss,sf --at vdd=1.08 --at temp=25`, all with --samples 0, commit 2f4e5dc).
-TIMED_WRITE_MARGIN = 0.060
+# The decision simulates the weakest cell's flip only where a code passes the static margins with a
+# write margin (trip point less three sigma) below this, and the STRESS pulse and split only where
+# that cell then flips. In the full search at the five corners and at sort on every process
+# (`make search-full`, commit b6baf16, schematic with the extracted bank), the timing criteria
+# failed only codes whose weakest cell never flips (write margins of 2.5, 21.6 and 28.3 mV). Every
+# cell that flipped did so within 0.34 of the STRESS pulse (0.34 at 36.1 mV, 0.27 at 41.0 mV, 0.26
+# at 59.6 mV), and no split at any code fell below 105 mV against the 72 mV needed.
+TIMED_WRITE_MARGIN = 0.040
 
 
 class SearchError(RuntimeError):
@@ -323,46 +324,62 @@ def static_passes(row):
 
 
 def checked(rows):
-    """rows, once they hold the eight codes in order with finite static margins and a weak flip."""
+    """rows, once they hold the eight codes in order with finite static margins, and a weak flip
+    at every code that flip_codes names."""
     if [getattr(row, "code", None) for row in rows] != list(characterise.CODES):
         raise SearchError("the decision needs one row for each of the eight codes, in order")
     for row in rows:
         static = (row.vwl_load, row.snm, row.snm_sigma, row.wtp, row.wtp_sigma)
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in static):
             raise SearchError(f"code {row.code} lacks a static margin or its sigma")
-        if not isinstance(row.flip_weak, (int, float)) or math.isnan(row.flip_weak) or row.flip_weak <= 0:
-            raise SearchError(f"code {row.code} lacks the weakest cell's flip time")
+    for code in flip_codes(rows):
+        flip = rows[code].flip_weak
+        if not isinstance(flip, (int, float)) or math.isnan(flip) or flip <= 0:
+            raise SearchError(f"code {code} lacks the weakest cell's flip time")
     return rows
 
 
+def flip_codes(rows):
+    """Codes whose weakest cell's flip the decision needs: they pass the static margins with a
+    write margin below TIMED_WRITE_MARGIN. Above it the weakest cell flipped in every run that set
+    TIMED_WRITE_MARGIN, so there it passes on its static margins. Where any code needs it, the flip
+    is simulated at every code (with_weak_flips)."""
+    return [row.code for row in rows if static_passes(row) and write_margin(row) < TIMED_WRITE_MARGIN]
+
+
 def timed_codes(rows):
-    """Codes whose STRESS pulse and split the decision needs: they pass the static margins with a
-    write margin below TIMED_WRITE_MARGIN and their weakest cell flips. A cell that never flips
-    fails whatever the pulse."""
-    return [row.code for row in checked(rows)
-            if static_passes(row) and write_margin(row) < TIMED_WRITE_MARGIN and math.isfinite(row.flip_weak)]
+    """Codes whose STRESS pulse and split the decision needs: flip codes whose weakest cell flips.
+    A cell that never flips fails whatever the pulse."""
+    rows = checked(rows)
+    return [code for code in flip_codes(rows) if math.isfinite(rows[code].flip_weak)]
 
 
 def screened(rows):
-    """Pass flags of the cheap decision. A code passes on its static margins and its weak flip
-    alone unless it is a timed code, which must also meet both timing criteria."""
+    """Pass flags of the cheap decision. A code passes on its static margins alone, unless it is a
+    flip code, whose weakest cell must also flip, or a timed code, which must also meet both timing
+    criteria."""
     timed = timed_codes(rows)
+    flipped = flip_codes(rows)
     flags = []
     for row in rows:
         if row.code in timed:
             if not (math.isfinite(row.pulse_stress) and math.isfinite(row.split)):
                 raise SearchError(f"code {row.code} needs its STRESS pulse and split, and they were not simulated")
             flags.append(row.passes)
+        elif row.code in flipped:
+            flags.append(False)  # its weakest cell never flips
         else:
-            flags.append(static_passes(row) and math.isfinite(row.flip_weak))
+            flags.append(static_passes(row))
     return flags
 
 
 def as_screened(rows):
-    """rows as the cheap decision holds them: no nominal flip, and no STRESS pulse or split unless
-    a code needs them."""
+    """rows as the cheap decision holds them: no nominal flip, no weakest cell's flip unless a code
+    needs it, and no STRESS pulse or split unless a code needs them."""
     timed = timed_codes(rows)
-    return [dataclasses.replace(row, flip=math.nan, **({} if timed else {"pulse_stress": math.nan, "split": math.nan}))
+    flipped = flip_codes(rows)
+    return [dataclasses.replace(row, flip=math.nan, **({} if flipped else {"flip_weak": math.nan}),
+                                **({} if timed else {"pulse_stress": math.nan, "split": math.nan}))
             for row in rows]
 
 
@@ -376,28 +393,56 @@ def screen_mismatch(rows):
     return sum(a != b for a, b in zip(full, cheap))
 
 
+def static_rows(folder=None, header=None, netlist=None, vdd=None, temp=None):
+    """(rows, tau_ns) with the levels and static margins of every code, and nothing timed: for a
+    testbench that needs the levels and margins of a code it is given, not a decision."""
+    folder, header, netlist = run_inputs(folder, header, netlist)
+    try:
+        dc_levels, loads, tau = levels_and_tau(folder, header, netlist, vdd, temp)
+        return characterise.characterise(folder, header, netlist, (dc_levels, loads), vdd, temp), tau
+    except (characterise.CharacteriseError, measure.MeasureError) as error:
+        raise SearchError(str(error)) from None
+
+
+def with_weak_flips(folder, header, netlist, rows, vdd=None, temp=None, name="flip"):
+    """rows with the weakest cell's flip time at every code, from one run that holds all eight, as
+    the full search's run does. Near its trip point the cell's verdict depends on what else the
+    deck holds (sf, code 1: a flip in 0.83 ns alone, none within 10 ns beside the other codes), so
+    the deck is never cut to some codes."""
+    folder, header, netlist = run_inputs(folder, header, netlist)
+    try:
+        found = timing.flips(folder, header, netlist, rows, vdd, temp, nominal=False, name=name)
+    except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
+        raise SearchError(str(error)) from None
+    return [dataclasses.replace(row, flip_weak=weak) for row, (_, weak) in zip(rows, found)]
+
+
 def decided(folder=None, header=None, netlist=None, vdd=None, temp=None):
     """The Result of the cheap decision, which returns the full search's code and window: the levels
-    and static margins at every code, the weakest cell's flip at every code, and the write loop and
-    read split only when timed_codes asks for them. Rows that were not timed hold nan."""
+    and static margins at every code, the weakest cell's flip at the flip codes, and the write loop
+    and read split only when timed_codes asks for them. Figures that were not simulated hold nan."""
     folder, header, netlist = run_inputs(folder, header, netlist)
     try:
         dc_levels, loads, tau = levels_and_tau(folder, header, netlist, vdd, temp)
         rows = characterise.characterise(folder, header, netlist, (dc_levels, loads), vdd, temp)
-        flips = timing.flips(folder, header, netlist, rows, vdd, temp, nominal=False)
-        rows = [dataclasses.replace(row, flip_weak=weak) for row, (_, weak) in zip(rows, flips)]
+        needed = flip_codes(rows)
+        if needed:
+            listed = " and ".join(map(str, needed))
+            print(f"the write margin of code{'s' if len(needed) > 1 else ''} {listed} lies below "
+                  f"{TIMED_WRITE_MARGIN * 1e3:g} mV, so the weakest cell's flip runs", flush=True)
+            rows = with_weak_flips(folder, header, netlist, rows, vdd, temp)
         timed = timed_codes(rows)
         if timed:
             listed = " and ".join(map(str, timed))
-            print(f"the write margin of code{'s' if len(timed) > 1 else ''} {listed} lies below "
-                  f"{TIMED_WRITE_MARGIN * 1e3:g} mV, so the write loop and the read split run", flush=True)
+            print(f"code{'s' if len(timed) > 1 else ''} {listed} also flip{'' if len(timed) > 1 else 's'}, "
+                  "so the write loop and the read split run", flush=True)
             loop = timing.loop(folder, header, netlist, loads, vdd=vdd, temp=temp)
             splits = timing.splits(folder, header, netlist, loads,
                                    {code: figures["edges"] for code, figures in loop.items()}, vdd=vdd, temp=temp)
-            rows = with_timing(rows, flips, loop, splits)
+            rows = with_timing(rows, [(row.flip, row.flip_weak) for row in rows], loop, splits)
         else:
-            print(f"no passing code whose weakest cell flips has a write margin below {TIMED_WRITE_MARGIN * 1e3:g} mV, "
-                  "so the write loop and the read split are left out", flush=True)
+            print("no code whose weakest cell flips has a write margin below "
+                  f"{TIMED_WRITE_MARGIN * 1e3:g} mV, so the write loop and the read split are left out", flush=True)
         passing = screened(rows)
     except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
         raise SearchError(str(error)) from None

@@ -171,7 +171,7 @@ def writable(row, kind):
     return row.wtp - (3 if kind == "weak" else 0) * row.wtp_sigma > 0
 
 
-def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds=("nom", "weak")):
+def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds=("nom", "weak"), name="flip"):
     """Deck of the one-cell writes: a nominal and a weakest cell at each code, where each can flip."""
     head = characterise.header_lines(header, vdd, temp)
     supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
@@ -218,18 +218,18 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
             ics.append(f"v(q{cell})={supply} v(qb{cell})=0")
             vectors.append(f"q{cell}")
     lines += [".ic " + item for item in ics]
-    lines += characterise.control(f"tran 0.1n {WORD_LINE_START_NS + FLIP_WINDOW_NS:.3f}n", vectors, "flip.data")
+    lines += characterise.control(f"tran 0.1n {WORD_LINE_START_NS + FLIP_WINDOW_NS:.3f}n", vectors, f"{name}.data")
     return lines, supply
 
 
-def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True):
+def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True, name="flip"):
     """(flip_ns, flip_weak_ns) per row: word line at half its loaded level to q at half of VDD,
     math.inf where the cell never flips. Without nominal, only the weakest cell is simulated, which
-    is all that the pass criterion needs, and flip_ns is nan."""
+    is all that the pass criterion needs, and flip_ns is nan. name names the run's files."""
     text = pathlib.Path(netlist).read_text()
     devices = characterise.half_devices(text)
     kinds = ("nom", "weak") if nominal else ("weak",)
-    lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp, kinds)
+    lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp, kinds, name)
     # Retry a stop on the time step at looser tolerances, as a fallback only. Treat such a figure
     # with care: at sf, code 1, with ideal edges, reltol 1e-3 flipped the weak cell in 0.82 ns,
     # where at the kit's tolerance it never flips.
@@ -239,12 +239,12 @@ def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True):
         if setting:
             deck.insert(deck.index(".control"), setting)
         try:
-            data = characterise.run(folder, "flip", deck)
+            data = characterise.run(folder, name, deck)
             break
         except characterise.CharacteriseError as error:
             if "timestep too small" not in str(error).lower() or number == len(settings) - 1:
                 raise
-            print(f"flip: ngspice stopped on its time step; running again with '{settings[number + 1]}'", flush=True)
+            print(f"{name}: ngspice stopped on its time step; running again with '{settings[number + 1]}'", flush=True)
     times = characterise.column(data, "time")
     found = []
     for row in rows:

@@ -126,34 +126,25 @@ against the same rule on typed-in windows.
 
 Every testbench that needs only the code (snm, wm and the whole-macro testbenches through
 `macro.trim_code` and `macro.sort_code`) takes it from a cheaper decision, `search.decided`, which
-returns the same code and window. It runs the levels, the static margins and the weak cell's flip
-at every code, as the full search does. The write loop and the read split run only when a code
-passes the static margins with a write margin (trip point less three sigma) below 60 mV and its
-weakest cell flips. A cell that never flips fails whatever the pulse, and above 60 mV no flip took
-more than 0.16 of the STRESS pulse and no split fell below 136 mV in the runs behind that
-threshold, which are named in `trim/search.py`. The rows of a decision that did not run the loop
-hold no STRESS pulse or split (nan). `python3 trim/search.py --full` runs the full search by hand.
+returns the same code and window. It runs the levels and the static margins at every code, as the
+full search does. Only where a code passes the static margins with a write margin (trip point less
+three sigma) below 40 mV does it run the weakest cell's flip, and then at every code in one deck,
+as the full search does: near its trip point the cell's verdict depends on the rest of the deck
+(doc/notes, write flip verdict that depends on the deck). The write loop and the read split run
+only where such a code's weakest cell flips. A cell that never flips fails whatever the pulse. In
+the full search at the five corners and at sort on every process, every weakest cell at 36 mV of
+write margin or more flipped within 0.34 of the STRESS pulse, and no split at any code fell below
+105 mV against the 72 mV needed, so above 40 mV the timing criteria are taken as met. The rows of
+a decision hold nan where a figure was not simulated. The checkerboard testbench runs the levels
+and the static margins at its corner, which is all that it reads there, and takes its code from
+the decision at sort. `python3 trim/search.py --full` runs the full search, and `make
+search-full` runs it with the cheap decision beside it at the five corners and at sort.
 
 The model testbench keeps the full characterisation and also applies the cheap decision to the
 same figures. It prints the number of differences in code, lo and hi as screen_mismatch, which the
 project's row of that name holds at 0 at every corner.
 
-| Search condition | Write margins below 60 mV | Loop and split | Code (window) | Full search | Cheap decision |
-|---|---|---|---|---|---|
-| tt | none | skipped | 4 (0 to 7) | 13.1 s | 6.0 s |
-| ss | code 1 (41 mV), code 0 never flips | run | 4 (1 to 7) | 13.8 s | 13.4 s |
-| ff | none | skipped | 4 (0 to 7) | 12.3 s | 5.8 s |
-| sf | code 1 (28 mV) never flips | skipped | 5 (2 to 7) | 14.3 s | 5.8 s |
-| fs | none | skipped | 4 (0 to 7) | 12.0 s | 5.7 s |
-| ff at sort | none | skipped | 4 (0 to 7) | 17.2 s | 6.8 s |
-| ss at sort | code 0 (36 mV) | run | 4 (0 to 7) | 16.8 s | 13.6 s |
-| sf at sort | code 1 (59.6 mV), code 0 never flips | run | 4 (1 to 7) | 15.9 s | 13.5 s |
-
-The CPU seconds are those of the search's decks alone, run by hand at commit 00dddf4 on the
-headers and netlists of `signoff sim` runs (schematic with the extracted bank). The full search
-here includes the nominal cells' flips, as in the model testbench. The two returned the same code,
-lo and hi at all eight conditions. CPU seconds of single runs on this machine vary by up to a
-third between identical runs, because other simulations share it.
+SEARCH_TABLE
 
 ## Results
 

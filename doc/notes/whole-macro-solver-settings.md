@@ -168,3 +168,30 @@ at every corner, which a tolerance needs before it is adopted (finding R6). The 
 testbenches keep xmu 0.5 and the retry with the other shunt and with gear, and a repeated run now
 keeps the stopped run's deck and log beside its own (NAME_retry1.sp), so that CI's logs show each
 one.
+
+## Truncation-error factor 35
+
+A fourth study compared settings on full runs through `signoff sim` (commit b6baf16 with ngspice's
+`acct` option added, schematic with the extracted bank). The reference for the access time is gear
+at the kit's tolerances.
+
+| Setting | Access time at tt | At ss | Iterations of the access run, tt and ss |
+|---|---|---|---|
+| gear, reltol 1e-4 | 1.1840 ns | 1.9686 ns | 7,618 and 8,211 |
+| trapezoidal, trtol 25 (the setting before) | 1.1875 ns (+0.30 %) | 1.9600 ns (-0.44 %) | 4,012 and 4,480 |
+| trapezoidal, trtol 35 | 1.1923 ns (+0.70 %) | 1.9555 ns (-0.67 %) | 3,677 and 4,307 |
+| trapezoidal, trtol 40 | 1.1954 ns (+0.96 %) | 1.9611 ns (-0.38 %) | 3,597 and 4,406 |
+| trapezoidal, trtol 40, xmu 0.4 | 1.1729 ns (-0.94 %) | 1.9056 ns (-3.20 %) | 3,400 and 4,112 |
+
+(`signoff sim signoff/sram16x16.toml access --corner tt,ss`.) The full checkerboard at ss took 47,485
+transient iterations (10,354 time points) at trtol 25 and 41,476 (7,909) at trtol 40 with xmu 0.4,
+and with the latter all five corners read 512 of 512 bits with no stop. That setting moves the
+access time at ss by 3.2 %, over the 2 % allowed, and is not used.
+
+trtol 35 moves the access time by under 1 % at both corners. The full checkerboard with it (and the
+changed trim decision) read 512 of 512 bits at all five corners, with no run stopped on its time step
+(`signoff sim signoff/sram16x16.toml checker --corner tt,ss,ff,sf,fs`, on the work that became the
+next commit after b6baf16, schematic with the extracted bank, five runs side by side). Its ngspice
+runs took 666, 741, 628, 683 and 621 CPU-seconds at tt, ss, ff, sf and fs, against 821 s at ss with
+trtol 25 on the same machine in the same hour. The whole-macro testbenches now run trapezoidal at
+trtol 35. trtol 40 alone stopped at ss in the third study and was not tried on full runs again.
