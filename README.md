@@ -144,7 +144,23 @@ The model testbench keeps the full characterisation and also applies the cheap d
 same figures. It prints the number of differences in code, lo and hi as screen_mismatch, which the
 project's row of that name holds at 0 at every corner.
 
-SEARCH_TABLE
+| Search condition | Passing codes below 40 mV of write margin | Flip deck | Loop and split | Cheap decision | Full search | CPU, full | CPU, cheap |
+|---|---|---|---|---|---|---|---|
+| tt | none | skipped | skipped | 4 (0 to 7) | 4 (0 to 7) | 12.2 s | 5.1 s |
+| ss | code 0 (2.5 mV), never flips | run | skipped | 4 (1 to 7) | 4 (1 to 7) | 12.3 s | 6.0 s |
+| ff | none | skipped | skipped | 4 (0 to 7) | 4 (0 to 7) | 11.0 s | 5.0 s |
+| sf | code 1 (28.3 mV), never flips | run | skipped | 5 (2 to 7) | 5 (2 to 7) | 11.8 s | 5.8 s |
+| fs | none | skipped | skipped | 4 (0 to 7) | 4 (0 to 7) | 11.6 s | 4.7 s |
+| tt at sort | none | skipped | skipped | 4 (0 to 7) | 4 (0 to 7) | 11.4 s | 5.0 s |
+| ss at sort | code 0 (36.1 mV), flips in 0.41 ns | run | run | 4 (0 to 7) | 4 (0 to 7) | 12.0 s | 12.0 s |
+| ff at sort | none | skipped | skipped | 4 (0 to 7) | 4 (0 to 7) | 11.5 s | 4.7 s |
+| sf at sort | code 0 (21.6 mV), never flips | run | skipped | 4 (1 to 7) | 4 (1 to 7) | 12.3 s | 5.7 s |
+| fs at sort | none | skipped | skipped | 4 (0 to 7) | 4 (0 to 7) | 11.8 s | 4.9 s |
+
+The table comes from `make search-full` at commit 5c2f793 (schematic with the extracted bank, ten
+runs of each search side by side on 8 cores). The CPU seconds are the `search_cpu_s` that each
+search prints, the time of its decks alone; the full search includes the nominal cells' flips, as
+in the model testbench. The two returned the same code, lo and hi at all ten conditions.
 
 ## Results
 

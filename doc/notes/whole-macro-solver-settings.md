@@ -190,8 +190,8 @@ access time at ss by 3.2 %, over the 2 % allowed, and is not used.
 
 trtol 35 moves the access time by under 1 % at both corners. The full checkerboard with it (and the
 changed trim decision) read 512 of 512 bits at all five corners, with no run stopped on its time step
-(`signoff sim signoff/sram16x16.toml checker --corner tt,ss,ff,sf,fs`, on the work that became the
-next commit after b6baf16, schematic with the extracted bank, five runs side by side). Its ngspice
+(`signoff sim signoff/sram16x16.toml checker --corner tt,ss,ff,sf,fs`, on the work of commit 5c2f793
+before its flip deck went back to all codes, schematic with the extracted bank, five runs side by side). Its ngspice
 runs took 666, 741, 628, 683 and 621 CPU-seconds at tt, ss, ff, sf and fs, against 821 s at ss with
 trtol 25 on the same machine in the same hour. The whole-macro testbenches now run trapezoidal at
 trtol 35. trtol 40 alone stopped at ss in the third study and was not tried on full runs again.
