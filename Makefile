@@ -35,7 +35,7 @@ plots:
 	$(PYTHON) scripts/plots.py $(PLOTS_RUN) $(PLOTS_OPTIONS)
 
 # the checkerboard at tt, with its progress; CHECKER_MINUTES is about its CPU time in the last CI runs
-CHECKER_MINUTES ?= 14
+CHECKER_MINUTES ?= 11
 
 checker: build
 	$(PYTHON) scripts/follow_sim.py --minutes $(CHECKER_MINUTES) \
