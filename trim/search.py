@@ -29,7 +29,7 @@ SORT_TEMP = 25.0
 # The decision simulates the weakest cell's flip only where a code passes the static margins with a
 # write margin (trip point less three sigma) below this, and the STRESS pulse and split only where
 # that cell then flips. In the full search at the five corners and at sort on every process
-# (`make search-full`, commit b6baf16, schematic with the extracted bank), the timing criteria
+# (`make search-full`, commit 5c2f793, schematic with the extracted bank), the timing criteria
 # failed only codes whose weakest cell never flips (write margins of 2.5, 21.6 and 28.3 mV). Every
 # cell that flipped did so within 0.34 of the STRESS pulse (0.34 at 36.1 mV, 0.27 at 41.0 mV, 0.26
 # at 59.6 mV), and no split at any code fell below 105 mV against the 72 mV needed.

@@ -7,7 +7,7 @@ that is code 1, 28.3 mV above its trip point. Alone in the flip deck, its weakes
 7 and code 4 (`signoff sim signoff/sram16x16.toml replica --corner sf`, schematic with the extracted
 bank, on the cut decision). In the full search the same cell, in a deck that also holds the
 weakest cells of the other seven codes, does not flip within 10 ns, and the window is 2 to 7 with
-code 5 (`make search-full` at commit b6baf16).
+code 5 (`make search-full` at commit 5c2f793).
 
 Cause: at 28 mV the cell sits next to its metastable point (doc/notes on the write flip near the
 metastable point), and whether the solver carries it across depends on the time steps, which
