@@ -81,11 +81,11 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - One search under 30 s of CPU, CI under 150 CPU-minutes.
      - The wall and CPU time printed by ``.ci/run``. The fresh-clone CI run of commit 816edf9 took
        1,475 s of wall time and 157.4 CPU-minutes on 8 cores, over the 150 CPU-minutes of the plan
-       (Budgets, Simulation time). The runs of commits 8507783, 976cd8c and 1bce616 took 145.2,
-       128.4 and 121.1 CPU-minutes, inside the 150. One search's decks take about 14 CPU-seconds at
-       ff on a quiet machine (snm testbench at commit ba6054b, schematic), inside the 30 s of the
-       plan, and the cheap decision of the snm and wm samples 6 to 14 s (search runs at commit
-       00dddf4).
+       (Budgets, Simulation time). The runs of commits 8507783, 976cd8c and 1bce616 (not kept; their work is in commit b6baf16) took 145.2,
+       128.4 and 121.1 CPU-minutes, inside the 150, and the run of commit 2f677da 106.4. One full
+       search's decks take 11 to 12 CPU-seconds, and the cheap decision 5 to 6 s, 12 s at ss at sort
+       (``make search-full`` at commit 5c2f793, schematic with the extracted bank), inside the 30 s
+       of the plan.
    * - DR7
      - The checkerboard run, with ten settle cycles and 64 accesses, nears signoff's time-out.
      - Breaks sign-off
@@ -177,10 +177,11 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        CPU-minutes, with the checkerboard at 807 to 1,140 CPU-seconds a corner, 4 % more than the
        same decks took in the run before; the run of commit 816edf9, with the same simulations, took
        1,475 s and 157.4 CPU-minutes, over the 150. With the changes of finding R8 the fresh-clone
-       runs of commits 8507783, 976cd8c and 1bce616 took 145.2, 128.4 and 121.1 CPU-minutes and 19
+       runs of commits 8507783, 976cd8c and 1bce616 (not kept; their work is in commit b6baf16) took 145.2, 128.4 and 121.1 CPU-minutes and 19
        to 22 minutes of wall time, with no run above 991 CPU-seconds, so the 150 CPU-minutes, the 40
-       minutes and the 25 CPU-minutes of one run of this finding are met. The tighter budget of R8
-       is not.
+       minutes and the 25 CPU-minutes of one run of this finding are met. The run of commit 2f677da
+       took 986 s and 106.4 CPU-minutes; the tighter budget of R8 is met but for its 100
+       CPU-minutes.
    * - R5
      - The first cut never fails a read at any corner (149 mV of SNM less three sigma at fs and
        code 7), so every window is bounded by writes. The search returns code 5 at ss and sf, and the worst
@@ -193,7 +194,7 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        The pull-up stays short so that the search's write fold keeps its minimum inside the sweep
        at ff.
      - The margin table in the README, from ``signoff sim signoff/sram16x16.toml snm --corner X
-       --samples 0`` at commit b76cc43 at each corner (schematic), and the rows read_snm,
+       --samples 0`` at commit b76cc43 (not kept; its work is in commit b6baf16) at each corner (schematic), and the rows read_snm,
        write_margin, sort_read_snm and sort_write_margin.
    * - R6
      - In the 64-cycle checkerboard at reltol 1e-3, abstol 1e-10 A and vntol 10 uV the idle cells of
@@ -218,33 +219,38 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - Nothing lands on a 2-core machine
      - A write pulse sized from the weakest cell's flip time and a word line that falls from the
        replicas two gates ahead of the pulse latch, a two-stage precharge delay in place of ten
-       inverters, one checkerboard a corner at the code fused at sort, and a trim decision that
-       simulates the write loop and the read split only where a write margin under 60 mV lets them
-       decide (held to the full search by the row screen_mismatch at every corner).
+       inverters, one checkerboard a corner at the code fused at sort, a trim decision that
+       simulates the weakest cell's flip only where a write margin lies below 40 mV and the write
+       loop and the read split only where that cell then flips (held to the full search by the row
+       screen_mismatch at every corner), a checkerboard run that takes only the levels and static
+       margins at its corner, and trapezoidal integration at trtol 35 in the whole-macro testbenches.
      - The CPU and wall time of the fresh-clone CI run and the time of each testbench in the README
-       (``scripts/cpu_table.py``). The fresh-clone run of commit 1bce616 took 1,124 s and
-       121.1 CPU-minutes, and those of commits 976cd8c and 8507783, with the same simulations,
-       128.4 and 145.2 CPU-minutes; unchanged decks took up to 59 % longer in the slowest run. The
-       30 minutes of wall time are met, and so are the 15 CPU-minutes of one run in the last run
-       (checkerboard at ss, 831 s; 908 and 991 s in the others). The 120 and 100 CPU-minutes of
-       *sram16x16 architecture* (Simulation budget) are not. Not met.
+       (``scripts/cpu_table.py``). The fresh-clone run of commit 2f677da, made after pytest,
+       matplotlib and their dependencies had been removed from the machine, took 986 s and 106.4
+       CPU-minutes, with no run above 762 s (checkerboard at ss) and none stopped on its time step.
+       The 30 minutes of wall time, the 15 CPU-minutes of one run and the 120 CPU-minutes of
+       *sram16x16 architecture* (Simulation budget) are met; its 100 CPU-minutes before the drawn
+       blocks are not, after three attempts (signoff/pending). Not met. The runs of the work in
+       commit b6baf16 took 121.1 to 145.2 CPU-minutes (commits 1bce616, 976cd8c, 8507783 and
+       af52432, not kept; their work is in commit b6baf16).
    * - R9
      - At ss, code 0, the bitlines have split by 120 mV when sense enable crosses half of VDD, but the
        latch nodes by only 39 mV, and the offset testbench cannot see it.
      - The sense margin is about a third of what the rows claim
-     - Not built yet. The split is still judged at the bitlines.
+     - Not built yet. The split is still judged at the bitlines. This is the first part of the
+       next piece of work, which follows the CI budget.
      - None yet. The pending file lists it.
    * - R10
      - At sort the STRESS timing criterion changes no window, because halving the pulse moves the
        screen by under 4 mV of trip point against the 31 mV that -40 C moves it.
      - The screen screens nothing
-     - Not built yet.
+     - Not built yet. It is the second part of the next piece of work, with B1.
      - None yet. The pending file lists it.
    * - R11
      - The model scales its largest draw to exactly three sigma, so its agreement with the closed
        form cannot fail.
      - Hides a failure
-     - Not built yet.
+     - Not built yet. It is the third part of the next piece of work, with B2.
      - None yet. The pending file lists it.
    * - R12
      - At ss and 25 C, WE rising 27 or 55 ps after the CLK pin crosses half of VDD turns a read into a
@@ -260,13 +266,13 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - A screen row bounded at 0 mV would already be met by the inert screen (-0.8 mV).
      - The screen row would pass with the screen still inert
      - Not built yet. The bound is to be the smallest trip point that a normal write at -40 C flips
-       within the normal pulse.
+       within the normal pulse. It comes with R10 in the next piece of work.
      - None yet. The pending file lists it with R10.
    * - B2
      - The model's flip time is linear in z, while the transistors' has a cliff near 26 mV of trip
        point, and the sense check is one flag per code for every die.
      - The model over dies passes dies that fail
-     - Not built yet.
+     - Not built yet. It comes with R11 in the next piece of work.
      - None yet. The pending file lists it with R11.
    * - B3
      - The ss checkerboard took 1,101 CPU-seconds, over the 15 minutes of one run, and a corner whose
@@ -274,10 +280,11 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - Breaks CI
      - One checkerboard a corner at the code fused at sort. The corner's own code runs in
        ``make checker-own``, outside CI.
-     - The checkerboard's CPU time a cycle in the README: 12.1, 14.9, 13.6 and 12.6 s at ss in
-       the CI runs of commits b76cc43, 8507783, 976cd8c and 1bce616, against 17.2 s at commit 816edf9. Only the
+     - The checkerboard's CPU time a cycle in the README: 11.6 s at ss in the CI run of commit
+       2f677da, and 12.1, 14.9, 13.6 and 12.6 s in the CI runs of commits b76cc43, 8507783, 976cd8c
+       and 1bce616 (not kept; their work is in commit b6baf16), against 17.2 s at commit 816edf9. Only the
        fused code runs in CI. At sf, the one corner whose own code (5) differs from it, ``make
-       checker-own`` read 512 of 512 bits at code 5 (commit 8507783).
+       checker-own`` read 512 of 512 bits at code 5 (commit 8507783 (not kept; its work is in commit b6baf16)).
    * - B4
      - replica_flip_ratio timed a nominal cell (0.13 ns at ss), while the weakest cell at ss, code 1
        needs 0.32 ns.
@@ -285,9 +292,9 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - The normal pulse is sized from the trim search's flip time of the weakest cell (z = 3) at the
        lowest code of the window, and replica_flip_ratio divides the normal pulse at the searched
        code by that flip time.
-     - replica_flip_ratio at ss and sf: 6.38 and 7.72 in the CI run of commit 8507783, with the
+     - replica_flip_ratio at ss and sf: 6.42 and 7.86 in the CI run of commit 2f677da, with the
        weakest cell's flip at code 1 (ss, 0.33 ns) and code 2 (sf, 0.20 ns), and normal pulses
-       of 2.10 ns (ss) and 1.53 ns (sf).
+       of 2.11 ns (ss) and 1.56 ns (sf).
    * - B5
      - The two planned work orders each held several re-timings of every whole-macro row besides the
        drawing of blocks, and neither fitted one session.

@@ -81,7 +81,7 @@ the latches open again when CLK falls. The slowest write (ss, code 0) ends its w
 after the rising edge, and the sense replica, which any access discharges, is restored 4.9 ns after
 it. A read flag latched before then would fire sense enable at the end of the write. These edge
 times come from copies of the checkerboard testbench's deck, cut to four writes and four reads at
-code 4 and to one write and one read at code 0, run by hand with ngspice at ss on commit 2d32638
+code 4 and to one write and one read at code 0, run by hand with ngspice at ss on commit 2d32638 (not kept; its work is in commit b6baf16)
 (schematic with the extracted bank).
 
 TRIM and STRESS may change only while CE is low. After power-up, or after a change of TRIM, you
@@ -164,114 +164,105 @@ in the model testbench. The two returned the same code, lo and hi at all ten con
 
 ## Results
 
-The last fresh-clone `.ci/run`, of commit af52432, whose code differs from commit 1bce616 only in one
-helper of the trim search, passed with SIGNOFF PASS on both configurations in 1,311 s of wall time
-and 143.4 CPU-minutes, with the checkerboard's run at ss at 1,004 s. The tables below come from the
-run of commit 1bce616, the fastest of the runs.
+The fresh-clone `.ci/run` of commit 2f677da (8 cores, empty HOME) passed, and both configurations
+ended SIGNOFF PASS: sram16x16 with every row of the specification and of the project met (the
+stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its rows and its
+planted fault. Before it, pytest, matplotlib and the packages that they had brought were removed
+from the machine (`python3 -m pip uninstall`), so CI installed them from `requirements.txt`.
 
-The fresh-clone `.ci/run` of commit 1bce616 (8 cores, empty HOME) passed, and both
-configurations ended SIGNOFF PASS: sram16x16 with every row of the specification and of the
-project met (the stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its
-rows and its planted fault. Before it, matplotlib, pytest and the packages that they had brought
-were removed from the machine (`python3 -m pip uninstall`), so CI installed them from
-`requirements.txt`.
+The run took 986 s of wall time and 106.4 CPU-minutes (105.4 of user and 1.0 of system time), and
+no testbench run took more than 762 s (the checkerboard at ss). The 30 minutes of wall time, the
+15 CPU-minutes of one run and the 120 CPU-minutes of *sram16x16 architecture* (Simulation budget)
+are met. The 100 CPU-minutes that the same section asks for before the drawn blocks are not: the
+run is 6.4 CPU-minutes over, and signoff/pending lists it with the three attempts made. No run
+stopped on its time step.
 
-The run took 1,124 s of wall time and 121.1 CPU-minutes (120.0 of user and 1.1 of system time),
-and no testbench run took more than 831 s (the checkerboard at ss). The wall time is inside the 30
-minutes of *sram16x16 architecture* (Simulation budget) and the longest run inside its 15
-CPU-minutes, but the CPU time is over the 120 CPU-minutes of that section and over the 100 that it
-asks for before the drawn blocks. Not met. The same simulations took 143.4 CPU-minutes in the run of
-commit af52432, 128.4 CPU-minutes in the CI
-run of commit 976cd8c (1,174 s, the checkerboard's run at ss 908 s) and 145.2 in that of commit
-8507783 (1,328 s), and those of commit b76cc43, which differ in one gate width of the control,
-116.2 CPU-minutes for the sram16x16 configuration alone (1,065 s; it stopped there on the
-replica_split_max row, which has been mended since). Unchanged decks such as leak and sa_offset
-took up to 59 % longer in the slowest of these runs, so the machine's speed moves these figures by
-about a fifth either way.
+Against the runs of the work in commit b6baf16 (121.1 to 145.2 CPU-minutes, on this machine on
+other days) three changes made the difference. The whole-macro testbenches run trapezoidal at trtol
+35 instead of 25, which moves the access time by under 1 % against gear (solver note in doc/notes)
+and cut the checkerboard's iterations by about a tenth. The trim decision simulates the weakest
+cell's flip only where a write margin lies below 40 mV, and the write loop and the read split only
+where that cell then flips, so the mismatch samples at ss no longer repeat them. And the
+checkerboard run takes only the levels and static margins at its corner.
 
 | Checker run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| CPU of the ngspice run, commit 1bce616 | 743 s | 805 s | 684 s | 776 s | 719 s |
-| CPU a cycle, commit 1bce616 | 11.6 s | 12.6 s | 10.7 s | 12.1 s | 11.2 s |
-| CPU a cycle, commit 976cd8c | 12.3 s | 13.6 s | 11.6 s | 13.0 s | 12.0 s |
-| CPU a cycle, commit 8507783 | 13.5 s | 14.9 s | 12.5 s | 14.6 s | 13.2 s |
-| CPU a cycle, commit b76cc43 | 11.1 s | 12.1 s | 10.3 s | 11.9 s | 10.8 s |
+| CPU of the ngspice run, commit 2f677da | 658 s | 743 s | 629 s | 687 s | 624 s |
+| CPU a cycle, commit 2f677da | 10.3 s | 11.6 s | 9.8 s | 10.7 s | 9.7 s |
+| CPU a cycle, commit 1bce616 (not kept; its work is in commit b6baf16) | 11.6 s | 12.6 s | 10.7 s | 12.1 s | 11.2 s |
 | CPU a cycle, commit 816edf9 (before the pulse change) | 13.8 s | 17.2 s | 13.0 s | 15.6 s | 13.2 s |
 
 The CPU a cycle is the checker's `cpu_per_cycle_s`, the CPU time of its ngspice run (power-up
 included) over its 64 cycles. On an 8-cycle copy at ss run by hand the pulse change cut the Newton
 iterations by 21 % (8,446 to 6,657) and the time points by 8 % (doc/notes, checkerboard CPU a cycle).
 
-The time of each testbench in the CI run of commit 1bce616, summed over corners and samples, comes
+The time of each testbench in the CI run of commit 2f677da, summed over corners and samples, comes
 from `scripts/cpu_table.py`, which .ci/run prints. It is the time from the start of each tool that
 signoff runs to the last write of its log, searches included. Each run takes one thread, so it is
 about the run's CPU time.
 
 | Testbench | Runs | Seconds | Largest run |
 |---|---|---|---|
-| checker | 5 | 3,816 | 831 s (ss) |
-| wm | 60 | 640 | 15 s (ss, a sample) |
-| model | 5 | 611 | 133 s (ss) |
-| snm | 60 | 407 | 8 s (ff, a sample) |
-| startup | 3 | 333 | 128 s (ss) |
-| replica | 5 | 263 | 59 s (ss) |
-| access | 2 | 189 | 98 s (ss) |
-| inputs | 5 | 149 | 32 s (sf) |
-| power | 1 | 138 | 138 s (tt) |
-| fault stress_cells_never_join (model) | 1 | 131 | 131 s (tt) |
-| replica_writes | 5 | 121 | 29 s (sf, at 1.08 V and 25 C) |
-| flow | 1 | 103 | 103 s |
-| fault set_from_latch_output (ctrl) | 5 | 98 | 23 s (ff) |
-| sa_offset | 30 | 60 | 2 s (tt, a sample) |
-| ctrl | 5 | 51 | 12 s (sf) |
+| checker | 5 | 3,407 | 762 s (ss) |
+| model | 5 | 607 | 133 s (ss) |
+| wm | 60 | 405 | 7 s (ss, a sample) |
+| snm | 60 | 345 | 8 s (ff, a sample) |
+| startup | 3 | 291 | 107 s (ss) |
+| replica | 5 | 245 | 52 s (ss) |
+| access | 2 | 154 | 82 s (ss) |
+| inputs | 5 | 138 | 29 s (sf) |
+| power | 1 | 125 | 125 s (tt) |
+| fault stress_cells_never_join (model) | 1 | 119 | 119 s (tt) |
+| replica_writes | 5 | 113 | 28 s (ss, at 1.08 V and 25 C) |
+| flow | 1 | 105 | 105 s |
+| fault set_from_latch_output (ctrl) | 5 | 85 | 19 s (ff) |
+| sa_offset | 30 | 58 | 2 s (tt, a sample) |
+| ctrl | 5 | 46 | 10 s (ss) |
 | levels | 1 | 21 | 21 s (tt) |
-| leak | 1 | 14 | 14 s (ff) |
-| logic, reset and the March fault | 3 | 5 | 2 s |
-| wl_bank: levels on the extracted bank | 3 | 67 | 24 s (ss) |
-| all | 201 | 7,216 (120.3 min) | |
+| leak | 1 | 16 | 16 s (ff) |
+| logic, reset and the March fault | 3 | 3 | 1 s |
+| wl_bank: levels on the extracted bank | 3 | 61 | 23 s (ss) |
+| all | 201 | 6,345 (105.8 min) | |
 
-Against the CI run of commit 816edf9 the checkerboard's CPU a cycle fell by 11 to 31 %, the
-mismatch samples of snm and wm no longer repeat the write loop and the read split except at ss, and
-no run stopped on its time step. The new inputs testbench adds about 2.5 CPU-minutes. What remains
-is the checkerboard (about half), the model testbench and the 120 mismatch samples, each of which
-still runs the levels, the static margins and the flips of the trim decision.
+The checkerboard is now 54 % of the total. What else remains is the model testbench, which keeps
+the full search and the transistor access run at every corner, and the 120 mismatch samples, each
+of which still runs the levels and the static margins of the trim decision (6 to 7 s a sample).
 
-Every figure below comes from the CI run of commit 1bce616 (`signoff run signoff/sram16x16.toml`),
-which gave the same figures as those of commits 976cd8c and 8507783, on the schematic with the word-
-line bank as extracted from its layout. signoff labels these rows "met on the schematic", because
-the other blocks have no layout. Figures of the model are marked so. The datasheet
-(doc/datasheet.md) gives the same rows for a user of the macro.
+Every figure below comes from the CI run of commit 2f677da (`signoff run signoff/sram16x16.toml`),
+on the schematic with the word-line bank as extracted from its layout. signoff labels these rows
+"met on the schematic", because the other blocks have no layout. Figures of the model are marked
+so. The datasheet (doc/datasheet.md) gives the same rows for a user of the macro.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | transistors |
 | checkerboard | at least 512 bits | 512 bits at every corner | all | transistors |
-| access_time | at most 4.0 ns | 1.960 ns (sf 1.526 ns) | ss | transistors |
+| access_time | at most 4.0 ns | 1.955 ns (sf 1.524 ns) | ss | transistors |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | transistors |
 | write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 152.9 mV (sf 176.6 mV) | ss | transistors |
 | trim_span | at least 150 mV | 280.0 mV | tt | transistors |
 | trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | transistors |
 | supply_current | at most 400 uA | 221.0 uA | tt | transistors |
 | trim_search (codes in the window) | at least 1 | 6 codes at sf, 7 at ss, 8 at tt, ff and fs | sf | model |
-| model_agreement | at most 15 % | 4.17 % (tt 0.91, ff 0.96, sf 2.63, fs 0.55 %) | ss | model against transistors |
+| model_agreement | at most 15 % | 4.27 % (tt 0.51, ff 1.33, sf 2.83, fs 1.16 %) | ss | model against transistors |
 | logic_bench | 0 failures | 0 | none | controller and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | none | controller in Icarus |
 | flow_violations | 0 | 0 | none | OpenROAD flow |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.305 ns and 0.114 ns (hold) | none | OpenROAD flow, 5 % derate, outputs constrained by the macro's setup and hold |
 | standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | transistors |
-| access_time_stretch (stretch) | at most 3.0 ns | 1.960 ns | ss | transistors |
+| access_time_stretch (stretch) | at most 3.0 ns | 1.955 ns | ss | transistors |
 
 The project adds rows of its own, from the same run.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
 | sa_offset, sigma of 30 samples | at most 12 mV | 7.95 mV | tt |
-| replica_split | at least 100 mV | 126.2 mV (tt 154, ff 203, sf 137, fs 207 mV) | ss |
-| replica_split_max | at most 400 mV | 343.0 mV (tt 252, ss 198, ff 320, sf 184 mV) | fs |
-| replica_pulse_ratio | at most 0.6 | 0.511 (ss 0.486) | sf |
-| replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.552 (tt 0.534, ss 0.507, sf 0.512, fs 0.552) | ff |
-| replica_flip_ratio, on the weakest cell at the window's lowest code | at least 1.6 | 6.38 (sf 7.72) | ss |
-| ctrl_set_margin | at least 50 ps | 178 ps (tt 248, ss 399, sf 314, fs 221 ps) | ff |
+| replica_split | at least 100 mV | 125.5 mV (tt 159, ff 204, sf 140, fs 219 mV) | ss |
+| replica_split_max | at most 400 mV | 342.8 mV (tt 250, ss 197, ff 323, sf 185 mV) | fs |
+| replica_pulse_ratio | at most 0.6 | 0.503 (ss 0.484) | sf |
+| replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.553 (tt 0.520, ss 0.509, sf 0.504, fs 0.551) | ff |
+| replica_flip_ratio, on the weakest cell at the window's lowest code | at least 1.6 | 6.42 (sf 7.86) | ss |
+| ctrl_set_margin | at least 50 ps | 178 ps (tt 248, ss 398, sf 314, fs 221 ps) | ff |
 | ctrl_single_pulse | 0 pulses | 0 at every corner | all |
 | inputs_wrong_at_stated | 0 edges | 0 at every corner | all |
 | inputs_right_when_shorter | 0 figures | 0 at every corner | all |
@@ -282,16 +273,15 @@ The project adds rows of its own, from the same run.
 | model_pulse_ratio, on the model | at most 0.6 | 0.536 | tt |
 | screen_mismatch, cheap decision against the full search | 0 codes | 0 at every corner | all |
 
-The four planted faults were each caught by their row: the access-pulse latch set from its own
-output (ctrl_single_pulse, 2 stray pulses at every corner), the stress cells that never join
-(model_pulse_ratio, 0.991), the March element that runs up (logic_bench, 12 failures), and in the
-wl_bank configuration the missing Via1 on a tap (LVS). The checkerboard ran the code fused at sort,
-which is 4 on every process. The corner's own code is 4 as well, except at sf, where it is 5. `make
-checker-own` runs the checkerboard at the own code at every corner. At sf it read 512 of 512 bits
-at code 5 with no wrong word line, in 824 CPU-seconds (`signoff sim benches/checker_own.toml
-checker_own --corner sf` at commit 8507783, schematic with the extracted bank). At the other
-corners the own code is the fused one, which the CI run covers. No run of CI stopped on its time
-step.
+The three planted faults of sram16x16 were each caught by their row: the access-pulse latch set
+from its own output (ctrl_single_pulse, 2 stray pulses at every corner), the stress cells that
+never join (model_pulse_ratio, 0.991), and the March element that runs up (logic_bench, 12
+failures); in the wl_bank configuration the missing Via1 on a tap was caught by LVS. The
+checkerboard ran the code fused at sort, which is 4 on every process. The corner's own code is 4 as
+well, except at sf, where it is 5. `make checker-own` runs the checkerboard at the own code at
+every corner. At sf it read 512 of 512 bits at code 5 with no wrong word line, in 824 CPU-seconds
+(`signoff sim benches/checker_own.toml checker_own --corner sf` at commit 8507783 (not kept; its work is in commit b6baf16); not repeated since). At the other corners the own code is the fused one,
+which the CI run covers.
 
 ### Bitcell margins after trim
 
@@ -311,7 +301,7 @@ at ss and sf, and the smaller of the two at tt.
 
 Worst corner after trim: 144 mV at ff, code 4. Best fixed code: 4, worst corner 143 mV at sf.
 
-Generated by `scripts/margin_table.py` from `signoff sim signoff/sram16x16.toml snm --corner tt,ss,ff,sf,fs --samples 0` at commit b76cc43, one run a corner (schematic with the extracted bank).
+Generated by `scripts/margin_table.py` from `make search-full` at commit 5c2f793, full search, one run a corner (schematic with the extracted bank).
 
 The window counts the search's timing conditions too. They take code 0 out of it at ss, and codes 0
 and 1 at sf, where the weakest cell (z = 3) does not flip within 10 ns at code 1 (28 mV of write
@@ -320,7 +310,7 @@ the ideal 50 ps edges it had before, the deck stopped on its time step at sf, an
 reltol 1e-3 flipped the cell in 0.82 ns, which kept code 1 in the window (solver note on the write
 flip in doc/notes). The edge testbench confirms the new edge on the transistors: at sf, code 1 read 16 of 32
 bits of a weakest-biased word right, and code 2 all 32 (`signoff sim benches/edge.toml edge
---corner sf` at commit bec0284, schematic). The search therefore returns code 5 at sf and code 4
+--corner sf` at commit bec0284 (not kept; its work is in commit b6baf16), schematic). The search therefore returns code 5 at sf and code 4
 at the other corners, and the worst margin after trim is 144 mV (read at ff). A word line fixed at
 code 4 would give 143 mV (write at sf), so with this cell the trim buys about 1 mV at the corners
 themselves. For the first cut (commit 2e1ecaa, the same command and script) the worst margin after
@@ -354,14 +344,14 @@ the kit's mismatch on.
 
 | Corner | Window | Code | Model access | Transistor access | Error | SNM sigma, model / samples | Trip-point sigma, model / samples | Offset sigma | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 to 7 | 4 | 1.198 ns | 1.187 ns | 0.91 % | 14.2 / 9.2 mV | 17.4 / 16.1 mV | 7.8 mV | 149 s |
-| ss | 1 to 7 | 4 | 2.039 ns | 1.957 ns | 4.17 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 147 s |
-| ff | 0 to 7 | 4 | 0.843 ns | 0.851 ns | 0.96 % | 14.7 / 9.5 mV | 17.4 / 17.0 mV | 7.2 mV | 128 s |
-| sf | 2 to 7 | 5 | 1.567 ns | 1.527 ns | 2.63 % | 14.1 / 9.5 mV | 17.6 / 16.4 mV | 7.9 mV | 138 s |
-| fs | 0 to 7 | 4 | 1.024 ns | 1.030 ns | 0.55 % | 14.7 / 9.4 mV | 17.2 / 16.4 mV | 7.5 mV | 140 s |
+| tt | 0 to 7 | 4 | 1.198 ns | 1.192 ns | 0.51 % | 14.3 / 9.2 mV | 17.4 / 16.1 mV | 7.8 mV | 118 s |
+| ss | 1 to 7 | 4 | 2.039 ns | 1.956 ns | 4.27 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 132 s |
+| ff | 0 to 7 | 4 | 0.843 ns | 0.854 ns | 1.33 % | 14.7 / 9.5 mV | 17.4 / 17.0 mV | 7.2 mV | 113 s |
+| sf | 2 to 7 | 5 | 1.567 ns | 1.524 ns | 2.83 % | 14.1 / 9.5 mV | 17.7 / 16.4 mV | 7.9 mV | 126 s |
+| fs | 0 to 7 | 4 | 1.024 ns | 1.036 ns | 1.16 % | 14.7 / 9.5 mV | 17.3 / 16.4 mV | 7.5 mV | 112 s |
 
-The figures come from the model testbench in the CI run of commit 8507783, schematic with the
-extracted bank, with the time of each whole run (`scripts/cpu_table.py`). The search's SNM sigma is
+The figures come from the model testbench in the CI run of commit 2f677da, schematic with the
+extracted bank, with the CPU time of each run's simulations as the testbench prints it (model_cpu_s). The search's SNM sigma is
 about 1.5 times that of the samples, because it adds the shifts of both lobes while a sample takes
 the smaller lobe. At ss code 0 fails because the weakest cell, whose trip point lies 2 mV above
 zero, does not flip within 10 ns. At sf code 0 fails on its trip point, which lies below zero, and
@@ -461,8 +451,8 @@ The project needs these tools on the PATH:
 `make` first says what it runs and about how long it takes, then prints the trim searches' decks
 and each of the checkerboard's 64 cycles as it completes, with the minutes since the start. It
 ends with the figures, the verdict on the two checkerboard rows and the folder of the logs
-(build/checker/spec/checker/tt). The checkerboard run at tt takes 12 to 15 minutes of one core (708 to 867 CPU-seconds in the CI
-runs of commits b76cc43 to 1bce616).
+(build/checker/spec/checker/tt). The checkerboard run at tt takes about 11 minutes of one core (658
+CPU-seconds of ngspice and about 10 s of trim search in the CI run of commit 2f677da).
 
 `.ci/run` checks the tools, installs the Python packages and runs `make test`. Then it prints
 ngspice's elapsed time by testbench (`scripts/cpu_table.py`), and its own wall and CPU time. The

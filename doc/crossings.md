@@ -39,11 +39,11 @@ one rises (wordline testbench), and the levels settle within 1 mV in under 200 n
 change. The tightest case is ss_bcs at code 0, where the weakest cell keeps 2 mV of write margin.
 Since the search's flip testbench drives precharge and write enable through kit buffers, that cell
 does not flip within 10 ns there, and the window at ss_bcs is 1 to 7, still with code 4 (snm and wm
-testbenches of `make crossings` at commit 03dbe67). Every other crossing keeps the window 0 to 7.
+testbenches of `make crossings` at commit 03dbe67 (not kept; its work is in commit b6baf16)). Every other crossing keeps the window 0 to 7.
 
 ## Control, column and replica
 
-These runs were made at commit 03dbe67 (`make crossings`, schematic with the extracted bank), after
+These runs were made at commit 03dbe67 (not kept; its work is in commit b6baf16) (`make crossings`, schematic with the extracted bank), after
 the write pulse was sized from the weakest cell, the word line was made to fall with the replicas
 and the precharge delay was cut to two slow stages. The replica testbench reads at the searched code
 and at both ends of the window, and writes in normal mode and in STRESS. Its flip ratio divides the

@@ -71,7 +71,7 @@ of the write. With CE low the macro is idle, and you can keep CLK running or hol
 
 The edge times in this section come from copies of the checkerboard testbench's deck, cut to four
 writes and four reads at code 4 and to one write and one read at code 0, run by hand with ngspice
-at ss on commit 2d32638 (schematic with the extracted word-line bank).
+at ss on commit 2d32638 (not kept; its work is in commit b6baf16) (schematic with the extracted word-line bank).
 
 ## Timing
 
@@ -120,7 +120,7 @@ by which edges of neighbouring inputs at the same instant move a setup.
 The table above is `benches/input_timing.toml`, and CI checks it at every corner (bench `inputs`).
 A first run places each input's stated window at its source and reads back the delay of its buffer
 against CLK's, so that the second run puts the windows at the pins within 5 ps of their targets (runs
-at tt and sf, commit 8e2f553). Each input is held for exactly its stated window, as a pulse and as a notch, and must be
+at tt and sf, commit 8e2f553 (not kept; its work is in commit b6baf16)). Each input is held for exactly its stated window, as a pulse and as a notch, and must be
 sampled correctly (row inputs_wrong_at_stated). CE and WE are checked with the other inputs steady,
 and A and D in a read with two address and two data inputs changing together. With the setup alone,
 or the hold alone, 30 % shorter the input must be sampled wrongly, so that the figures are not
@@ -129,19 +129,19 @@ loose (row inputs_right_when_shorter). A figure is shortened by 30 % of its size
 becomes more negative (-40 ps becomes -52 ps). Where the measured figures tell which edge of CE or
 WE is the worse one, only that edge is shortened, and in CI both edges are shortened.
 
-The figures come from the bisection of `make inputs` at commit 13321b9, on the schematic. Each
+The figures come from the bisection of `make inputs` at commit 13321b9 (not kept; its work is in commit b6baf16), on the schematic. Each
 corner's bisection took about two CPU-minutes, and the check in CI about half a minute. A first
-bisection at commit 7932c1f, before the control's word-line enable and precharge stages changed,
+bisection at commit 7932c1f (not kept; its work is in commit b6baf16), before the control's word-line enable and precharge stages changed,
 gave the same figures at tt, ff and fs, a CE hold 3 ps longer at ss, and at sf holds 3 to 7 ps
 shorter, by which the hold of WE and of A and D came to lie up to 1.5 ps beyond the table of that
-time. The CI run of commit 976cd8c still read 0 on both rows with that older table, and the CI run
-of commit 1bce616 read 0 on both rows with this one.
+time. The CI run of commit 976cd8c (not kept; its work is in commit b6baf16) still read 0 on both rows with that older table, and the
+fresh-clone CI run of commit 2f677da read 0 on both rows at every corner with this one.
 
 The trim-search controller's flow constrains its outputs to the macro (mem_ce, mem_we, mem_a and
 mem_d) by this table. Their maximum output delay is the largest setup time of any input and corner
 (-0.021 ns), and their minimum output delay is minus the largest hold time (-0.235 ns), so the
-flow's hold check sees the macro's hold. With these delays the flow (`bash flow/run.sh`, commit
-7932c1f) routed the controller with no violation and a worst slack of 0.305 ns at the slow corner
+flow's hold check sees the macro's hold. With these delays the flow (`bash flow/run.sh` in the CI
+run of commit 2f677da) routed the controller with no violation and a worst slack of 0.305 ns at the slow corner
 and 0.114 ns at the fast corner, with the 5 % derate.
 
 ## Trim
@@ -158,7 +158,7 @@ one makes writes easier.
 ![VWL against the code](vwl_levels.png)
 
 The plots of this datasheet are drawn by `make plots` (scripts/plots.py) from the logs of the model
-testbench in the CI run of commit 8507783 (schematic with the extracted bank; the access plot
+testbench in the CI run of commit 2f677da (schematic with the extracted bank; the access plot
 shows the model beside the transistors). The layout picture is drawn from the GDS by `make plot`.
 
 ### How the code is found
@@ -213,8 +213,8 @@ and fs, and the smaller of the two at tt. It is taken at each fixed code, at the
 search returns at the corner, and at the code that sort (1.08 V, 25 C) returns for the corner's
 process and fuses. The margins are the search's, from the block testbenches with the kit's mismatch
 switched off and the sigmas taken from the sensitivities (schematic, extracted word-line bank,
-`scripts/margin_table.py` on `signoff sim signoff/sram16x16.toml snm --corner X --samples 0` at
-commit b76cc43, and the sort codes from the search at 1.08 V and 25 C run by hand at commit 00dddf4).
+`scripts/margin_table.py` on the full search of `make search-full` at commit 5c2f793 at each
+corner, and the sort codes from the full search at 1.08 V and 25 C in the same run).
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Searched code | Sort code |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -236,7 +236,7 @@ search then moves the code with the die.
 
 ## Results
 
-Every figure comes from the fresh-clone CI run of commit 8507783 (`signoff run
+Every figure comes from the fresh-clone CI run of commit 2f677da (`signoff run
 signoff/sram16x16.toml`), on the transistor schematic with the word-line bank as extracted from its
 layout, unless the source says model or flow. The worst corner is named, and the other corners are
 in brackets where the row has several.
@@ -244,7 +244,7 @@ in brackets where the row has several.
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Checkerboard written and read back at 50 MHz | 512 bits | 512 bits | every corner | extracted bank |
-| Read access time, CLK to Q | at most 4.0 ns | 1.96 ns (sf 1.53 ns) | ss | extracted bank |
+| Read access time, CLK to Q | at most 4.0 ns | 1.96 ns (sf 1.52 ns) | ss | extracted bank |
 | Read access time, stretch | at most 3.0 ns | 1.96 ns | ss | extracted bank |
 | Read SNM, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic |
 | Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 152.9 mV (sf 176.6 mV) | ss | schematic |
@@ -253,7 +253,7 @@ in brackets where the row has several.
 | Average supply current, alternating read and write at 50 MHz | at most 400 uA | 221.0 uA | tt | extracted bank |
 | Array standby leakage per bit, stretch | at most 1.5 nA | 3.69 nA, missed | ff | schematic |
 | Codes in the trim search's window | at least 1 | 6 (ss 7, tt, ff, fs 8) | sf | model |
-| Model against transistors on read access time | at most 15 % | 4.17 % (tt 0.91, ff 0.96, sf 2.63, fs 0.55 %) | ss | model and extracted bank |
+| Model against transistors on read access time | at most 15 % | 4.27 % (tt 0.51, ff 1.33, sf 2.83, fs 1.16 %) | ss | model and extracted bank |
 | Controller testbench failures | 0 | 0 | none | controller and model in Icarus |
 | Unknown controller outputs after reset | 0 | 0 | none | controller in Icarus |
 | Router and DRC violations of the controller | 0 | 0 | none | OpenROAD flow |
@@ -262,7 +262,7 @@ in brackets where the row has several.
 The leakage row is a stretch goal and is missed. The leakage comes from the sg13_lv devices of the
 cell at 105 C, and a longer NMOS leaked more, not less (see doc/notes).
 
-The model's access time follows the transistors within 4.2 % at every corner (model testbench of
+The model's access time follows the transistors within 4.3 % at every corner (model testbench of
 the same run, transistors on an array reduced to the timed column and the two words read).
 
 ![Access time against the corner](access_time.png)
@@ -273,7 +273,7 @@ of the window, with a word of cells displaced three sigma towards a failed write
 at code 0 and passed at code 1, as the model does, and at fs, where the model fails no code, it
 passed at codes 0 and 7 (doc/window_edge.md). At sf it read 16 of 32 bits right at code 1, which
 the search now fails, and all 32 at code 2 (`signoff sim benches/edge.toml edge --corner sf` at
-commit bec0284).
+commit bec0284 (not kept; its work is in commit b6baf16)).
 
 ## Layout
 

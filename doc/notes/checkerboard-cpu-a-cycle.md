@@ -6,7 +6,7 @@ ways: the word-line enable now ends straight from the replicas, precharge is hel
 stages in place of ten inverters, and the write replica's capacitor is 6.5 by 6.5 um instead of
 9 by 9 um, so the normal write pulse at ss and code 4 is 2.1 ns instead of 3.0 ns. The full
 checkerboard at ss then read 512 of 512 bits in 776 CPU-seconds, 12.1 s a cycle, or 30 % less
-(`signoff sim signoff/sram16x16.toml checker --corner ss` at commit db6482f, schematic with the
+(`signoff sim signoff/sram16x16.toml checker --corner ss` at commit db6482f (not kept; its work is in commit b6baf16), schematic with the
 extracted bank, on a machine shared with other runs). The aim is not met.
 
 The runs below used a copy of the checkerboard testbench's deck cut to four writes and four reads
@@ -17,7 +17,7 @@ extracted bank). Time points are counted from the rising edge of each cycle.
 |---|---|---|---|---|
 | commit a37c5b8 | 8,446 | 1,571 | 379 | 127 |
 | commit a37c5b8 with the 6.5 um capacitor only | 7,458 | | | |
-| commit 2d32638 | 6,657 | 1,444 | 315 | 120 |
+| commit 2d32638 (not kept; its work is in commit b6baf16) | 6,657 | 1,444 | 315 | 120 |
 
 The iterations fell by 21 % but the accepted time points by only 5 %, and the smaller capacitor
 alone saved 12 % of the iterations. So the slow fall of the replica bitline, which the ratioed

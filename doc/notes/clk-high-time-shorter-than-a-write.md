@@ -19,5 +19,5 @@ weakest cell, so the slowest write (ss, code 0) ends its word line 4.6 ns after 
 and the sense replica, which every access discharges, is restored 4.9 ns after it. A read flag
 latched before that would fire sense enable at the end of the write. The README and the datasheet
 now ask for at least 6 ns of CLK high time (copy of the checkerboard deck with one write and one
-read, run by hand with ngspice at ss and code 0 on commit 2d32638, schematic with the extracted
+read, run by hand with ngspice at ss and code 0 on commit 2d32638 (not kept; its work is in commit b6baf16), schematic with the extracted
 bank).

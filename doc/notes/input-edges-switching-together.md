@@ -2,7 +2,7 @@
 
 The inputs testbench first checked the stated windows of A and D in the same cycle as the WE pulse,
 so that WE, two address and two data inputs changed at the same instant. At sf (`signoff sim
-signoff/sram16x16.toml inputs --corner sf`, commit 8620915, schematic) six edges were sampled
+signoff/sram16x16.toml inputs --corner sf`, commit 8620915 (not kept; its work is in commit b6baf16), schematic) six edges were sampled
 wrongly, all with their level arriving after the edge. WE rose 48.8 ps after the CLK pin, 3 ps
 earlier than its stated setup of -52 ps allows, and the write enable came 140 ps late. A0 and D0
 rose 51.3 ps after the CLK pin, at their stated setup of -51 ps, and their latches kept 0. The
@@ -13,7 +13,7 @@ transfer gates couples each input edge into them. Five edges at once move the la
 enough to shift a setup by several ps at sf.
 
 The window run then gave A and D a read of their own, with CE and WE steady, as in the search. At
-sf (commit d77589c) A0 and D0 rising 52.5 ps after the CLK pin still kept 0, while A1 and D1 fell at
+sf (commit d77589c (not kept; its work is in commit b6baf16)) A0 and D0 rising 52.5 ps after the CLK pin still kept 0, while A1 and D1 fell at
 the same instant, although the search had found the rising edge right at -53.8 ps with the falling
 one far from it. The stated figures therefore carry a guard of 5 ps over the measured ones instead
 of 2 ps, while the holds are still measured with their lead 2 ps after the measured setup, which is

@@ -10,7 +10,7 @@ falling input then pulls it back.
 
 The holds are therefore measured with the input arriving at its measured setup plus 2 ps, as a
 pulse or a notch. At tt the CE hold is then 132 ps and the WE hold 140 ps (`signoff sim
-signoff/sram16x16.toml inputs --corner tt`, commit 7932c1f, schematic), against 102 and 121 ps with
+signoff/sram16x16.toml inputs --corner tt`, commit 7932c1f (not kept; its work is in commit b6baf16), schematic), against 102 and 121 ps with
 each edge alone in a version of the testbench that was not committed. The testbench's last run
 holds every input for exactly its stated window.
 

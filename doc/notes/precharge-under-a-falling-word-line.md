@@ -14,4 +14,4 @@ from the replica word line and its ports stay as they are.
 
 The figures come from a copy of the checkerboard testbench's deck cut to four writes and four
 reads, run by hand with ngspice at ss and code 4 (schematic with the extracted word-line bank),
-first with the shorter stages and then at commit 2d32638.
+first with the shorter stages and then at commit 2d32638 (not kept; its work is in commit b6baf16).

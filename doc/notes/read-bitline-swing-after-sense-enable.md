@@ -12,5 +12,5 @@ of the word line. Nothing in the control can end the word line sooner. A read th
 the rail needs a faster release of the row in the decoder or the bank.
 
 The figures come from a copy of the checkerboard testbench's deck cut to four writes and four
-reads, run by hand with ngspice at ss and code 4, at commit 2d32638 (schematic with the extracted
+reads, run by hand with ngspice at ss and code 4, at commit 2d32638 (not kept; its work is in commit b6baf16) (schematic with the extracted
 word-line bank).

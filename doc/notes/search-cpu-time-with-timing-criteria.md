@@ -55,7 +55,7 @@ and figures as the full search.
 
 The table gives the user CPU seconds of whole `signoff sim signoff/sram16x16.toml BENCH --corner X
 --samples 0` runs (schematic with the extracted bank), run three times in turn on main and on
-the search branch (commit 00dddf4 first, then 59023ce, which differs only in a printed message). About 2 s of each is signoff's netlisting and the bank's extraction. Other
+the search branch (commit 00dddf4 (not kept; its work is in commit b6baf16) first, then commit 59023ce, which differs only in a printed message and was not kept either). About 2 s of each is signoff's netlisting and the bank's extraction. Other
 simulations shared the machine, so identical runs differed by up to two fifths.
 
 At main the wm run at sf spent its search's CPU time on the levels (2.7 s), the read and write
@@ -65,3 +65,11 @@ with a print of each deck's CPU time added). On the search branch it runs the le
 sweeps, the flips (0.9 s) and the wm deck. The write loop and the split
 still run at ss, where code 1 passes with 41 mV, and at ss and sf at the sort condition. snm runs
 at ff and fs and wm runs at sf, 90 of the 120 mismatch samples, now skip them.
+
+Later the bound came down to 40 mV, and the flip deck runs only where a code lies below it (at ss,
+sf and at sort on ss and sf), at every code when it runs (note on the write flip verdict that
+depends on the deck). The full search at the five corners and at sort on every process found every
+flipping cell within 0.34 of its STRESS pulse from 36 mV up and no split below 105 mV (`make
+search-full` at commit 5c2f793). The mismatch samples at ss no longer run the loop and the split,
+and those at ff, fs and tt no flip deck: a decision now takes 5 to 6 CPU-seconds, and 12 s at ss at
+sort, where code 0 passes with 36 mV and is still timed.

@@ -18,7 +18,7 @@ The replica testbench with every column's periphery then gives 211 to 348 mV at 
 ## Word-line enable gate on sae_n
 
 The word-line enable gate (XW1) now ends a read's word line from sae_n, which adds about 4 um of
-gate to that node. In the CI run of commit b76cc43 the largest split at fs, code 7, rose to
+gate to that node. In the CI run of commit b76cc43 (not kept; its work is in commit b6baf16) the largest split at fs, code 7, rose to
 400.1 mV and missed the replica_split_max row, while the smallest split at ss was 144 mV. A wider
 sense-enable driver PMOS (24 um) loads sae_n further and gave 487 mV at fs. The NMOS of the gate
 that drives sae_n (XSS) sets when sense enable fires, and the split follows it steeply

@@ -141,7 +141,7 @@ gets a third try at reltol 3e-4, which ran through.
 
 The startup run at ss stopped on its time step at 342.6 ns, 2.6 ns after a rising edge of CLK,
 with ngspice naming the inner node of the kit's CLK buffer (xb_clk.net1). A copy of its deck cut at
-360 ns, run by hand with that node saved (commit 112f90e, schematic with the extracted bank), shows
+360 ns, run by hand with that node saved (commit 112f90e (not kept; its work is in commit b6baf16), schematic with the extracted bank), shows
 what happens there. From 340.5 ns on, while the buffer's input sat flat at VDD, net1 alternated from
 one time point to the next between +503 and -376 uV, decaying to +-155 uV and no further. This is
 the undamped point-to-point ringing of the trapezoidal rule on a node whose time constant (a few
@@ -157,7 +157,7 @@ stops but did not end them:
 | startup at ss, 1 Tohm (112f90e) | 0.5 | stopped at 342.6 ns (xb_clk.net1) |
 | startup at ss, 1 Tohm (112f90e) | 0.49 | ran through, 125 CPU-seconds, measures within 26 mV of the 100 Gohm run |
 | 8-cycle checkerboard at ss, 1 Tohm (112f90e) | 0.49 | 8,349 iterations against 8,446 at 0.5, 64 of 64 bits |
-| checkerboard at tt, 1 Tohm (3e5c5ba, `make`) | 0.49 | stopped at 521.7 ns (xb_clk.net1), where net1 still rang at +-20 uV |
+| checkerboard at tt, 1 Tohm (3e5c5ba, `make`; not kept, its work is in commit b6baf16) | 0.49 | stopped at 521.7 ns (xb_clk.net1), where net1 still rang at +-20 uV |
 | the same deck cut at 540 ns | 0.45 | stopped at 361.7 ns (xb_clk.net1) |
 | the same deck cut at 540 ns | 0.40 | ran through to 540 ns |
 

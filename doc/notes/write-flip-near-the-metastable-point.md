@@ -20,19 +20,19 @@ Each cell of the flip testbench now takes its precharge and write enable from tw
 its own, as the macro's testbenches drive their pins, which gives 128 ps edges and lifts blb to
 1.15 V. No flip deck stopped at the kit's tolerance since, in any run listed below. At sf code 1
 now fails, the window is 2 to 7 and the search returns code 5 (`signoff sim
-signoff/sram16x16.toml wm --corner sf --samples 0` at commit 2f4e5dc, schematic with the extracted
-bank, and `signoff sim signoff/sram16x16.toml model --corner sf` at commit 00dddf4, where the
+signoff/sram16x16.toml wm --corner sf --samples 0` at commit 2f4e5dc (not kept; its work is in commit b6baf16), schematic with the extracted
+bank, and `signoff sim signoff/sram16x16.toml model --corner sf` at commit 00dddf4 (not kept; its work is in commit b6baf16), where the
 controller on the model gave the same window). The weak flip times at the other codes grew by
 about 0.01 ns (code 2 at sf went from 0.190 to 0.199 ns).
 
 The macro's transistors agree. The edge testbench at sf (`signoff sim benches/edge.toml edge
---corner sf` at commit bec0284, 132 s of CPU, schematic with the extracted bank) wrote a word of
+--corner sf` at commit bec0284 (not kept; its work is in commit b6baf16), 132 s of CPU, schematic with the extracted bank) wrote a word of
 sixteen weakest cells in STRESS. At code 1 none of them flipped and 16 of 32 bits read right, and
 at code 2 all 32 read right.
 
 The flip testbench ran at its first setting in the full search at tt, ss, ff, sf and fs and at the
 sort condition (1.08 V, 25 C) on ff, ss and sf, with the nominal cells in the deck too, as the
-model testbench runs it (run by hand at commit 00dddf4 on the headers and netlists of those
+model testbench runs it (run by hand at commit 00dddf4 (not kept; its work is in commit b6baf16) on the headers and netlists of those
 `signoff sim` runs). The retry at
 reltol 1e-3 and 3e-4 stays as a fallback, and its figures must be checked before they are used.
 
