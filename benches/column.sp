@@ -38,7 +38,7 @@ XCWBL bl 0 cparasitic c=8f
 XCWBLB blb 0 cparasitic c=8f
 
 * column periphery
-XIO bl blb pre_n wen d vdd 0 col_io
+XIO bl blb pre_n wen d stress vdd 0 col_io
 XSA bl blb sae q vdd 0 sense_amp
 XREP rwl stress pre_n rbl_done sense_done vdd 0 replica
 

@@ -62,7 +62,7 @@ XSD8 vss sd8 sbl vss vdd vss sram_half
 
 * Hold the sense amplifier's enable low, so that its open isolation devices load sbl as they
 * load a data bitline before sense enable.
-XSIO sbl sblb pre_n vss vss vdd vss col_io
+XSIO sbl sblb pre_n vss vss vss vdd vss col_io
 XSSA sbl sblb vss sq vdd vss sense_amp
 
 * bitline wire of a data column

@@ -19,22 +19,22 @@ XARRAY wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 vdd vss sram_array
 
 * column periphery
-XIO0 bl0 blb0 pre_n wen dq0 vdd vss col_io
-XIO1 bl1 blb1 pre_n wen dq1 vdd vss col_io
-XIO2 bl2 blb2 pre_n wen dq2 vdd vss col_io
-XIO3 bl3 blb3 pre_n wen dq3 vdd vss col_io
-XIO4 bl4 blb4 pre_n wen dq4 vdd vss col_io
-XIO5 bl5 blb5 pre_n wen dq5 vdd vss col_io
-XIO6 bl6 blb6 pre_n wen dq6 vdd vss col_io
-XIO7 bl7 blb7 pre_n wen dq7 vdd vss col_io
-XIO8 bl8 blb8 pre_n wen dq8 vdd vss col_io
-XIO9 bl9 blb9 pre_n wen dq9 vdd vss col_io
-XIO10 bl10 blb10 pre_n wen dq10 vdd vss col_io
-XIO11 bl11 blb11 pre_n wen dq11 vdd vss col_io
-XIO12 bl12 blb12 pre_n wen dq12 vdd vss col_io
-XIO13 bl13 blb13 pre_n wen dq13 vdd vss col_io
-XIO14 bl14 blb14 pre_n wen dq14 vdd vss col_io
-XIO15 bl15 blb15 pre_n wen dq15 vdd vss col_io
+XIO0 bl0 blb0 pre_n wen dq0 stress vdd vss col_io
+XIO1 bl1 blb1 pre_n wen dq1 stress vdd vss col_io
+XIO2 bl2 blb2 pre_n wen dq2 stress vdd vss col_io
+XIO3 bl3 blb3 pre_n wen dq3 stress vdd vss col_io
+XIO4 bl4 blb4 pre_n wen dq4 stress vdd vss col_io
+XIO5 bl5 blb5 pre_n wen dq5 stress vdd vss col_io
+XIO6 bl6 blb6 pre_n wen dq6 stress vdd vss col_io
+XIO7 bl7 blb7 pre_n wen dq7 stress vdd vss col_io
+XIO8 bl8 blb8 pre_n wen dq8 stress vdd vss col_io
+XIO9 bl9 blb9 pre_n wen dq9 stress vdd vss col_io
+XIO10 bl10 blb10 pre_n wen dq10 stress vdd vss col_io
+XIO11 bl11 blb11 pre_n wen dq11 stress vdd vss col_io
+XIO12 bl12 blb12 pre_n wen dq12 stress vdd vss col_io
+XIO13 bl13 blb13 pre_n wen dq13 stress vdd vss col_io
+XIO14 bl14 blb14 pre_n wen dq14 stress vdd vss col_io
+XIO15 bl15 blb15 pre_n wen dq15 stress vdd vss col_io
 
 XSA0 bl0 blb0 sae q0 vdd vss sense_amp
 XSA1 bl1 blb1 sae q1 vdd vss sense_amp
@@ -59,6 +59,7 @@ XREP rwl stress pre_n rbl_done sense_done vdd vss replica
 * control wires across the 16 columns
 XWPRE pre_n vss cparasitic c=8f $ 40 um across the columns
 XWWEN wen vss cparasitic c=8f $ 40 um across the columns
+XWSTRESS stress vss cparasitic c=8f $ 40 um across the columns
 XWSAE sae vss cparasitic c=8f $ 40 um across the columns
 XWWLEN wlen vss cparasitic c=4f $ 20 um to the predecoder and the bank
 XWRBL rbl_done vss cparasitic c=4f $ 20 um from the replica to the control

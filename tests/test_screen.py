@@ -7,47 +7,59 @@ import pytest
 
 from trim import characterise, search
 
-# (code, snm, snm sigma, trip point, its sigma in mV, weak flip and STRESS pulse in ns, split in mV)
-# as the full search printed them at sf and ss (`make search-full`, commit 5c2f793)
+# (code, snm, snm sigma, trip point, its sigma in mV, weak flip in a normal write and in STRESS and
+# STRESS pulse in ns, split in mV) as the full search printed them at sf and ss (`make search-full`,
+# this branch, schematic with the extracted bank)
 SF = [
-    (0, 351.73, 13.89, 41.64, 17.07, math.inf, 0.9622, 114.5),
-    (1, 335.44, 13.94, 79.79, 17.18, math.inf, 0.9338, 124.2),
-    (2, 319.05, 14.00, 118.25, 17.30, 0.1989, 0.9055, 133.9),
-    (3, 302.62, 14.05, 157.00, 17.41, 0.1378, 0.8771, 143.6),
-    (4, 286.18, 14.10, 196.03, 17.53, 0.1115, 0.8487, 153.3),
-    (5, 269.75, 14.11, 235.33, 17.65, 0.0965, 0.8203, 163.0),
-    (6, 253.35, 14.11, 274.91, 17.78, 0.0867, 0.7920, 172.7),
-    (7, 236.99, 14.12, 314.76, 17.91, 0.0800, 0.7636, 182.4),
+    (0, 351.73, 13.89, 41.64, 17.07, math.inf, math.inf, 0.9622, 114.5),
+    (1, 335.44, 13.94, 79.79, 17.18, 0.9739, math.inf, 0.9338, 124.2),
+    (2, 319.05, 14.00, 118.25, 17.30, 0.1993, 1.1682, 0.9055, 133.9),
+    (3, 302.62, 14.05, 157.00, 17.41, 0.1381, 0.3325, 0.8771, 143.6),
+    (4, 286.18, 14.10, 196.03, 17.53, 0.1123, 0.2489, 0.8487, 153.3),
+    (5, 269.75, 14.11, 235.33, 17.65, 0.0977, 0.2066, 0.8203, 163.0),
+    (6, 253.35, 14.11, 274.91, 17.78, 0.0880, 0.1787, 0.7920, 172.7),
+    (7, 236.99, 14.12, 314.76, 17.91, 0.0812, 0.1585, 0.7636, 182.4),
 ]
 SS = [
-    (0, 345.47, 13.70, 54.62, 17.38, math.inf, 1.2774, 105.0),
-    (1, 328.89, 13.72, 93.47, 17.50, 0.3287, 1.2340, 119.5),
-    (2, 312.32, 13.74, 132.61, 17.62, 0.1820, 1.1906, 134.0),
-    (3, 295.75, 13.76, 172.11, 17.74, 0.1371, 1.1471, 148.4),
-    (4, 279.20, 13.78, 211.93, 17.86, 0.1144, 1.1037, 162.9),
-    (5, 262.68, 13.78, 252.08, 18.00, 0.1003, 1.0603, 177.4),
-    (6, 246.20, 13.79, 292.55, 18.13, 0.0906, 1.0168, 191.9),
-    (7, 229.75, 13.80, 333.34, 18.26, 0.0836, 0.9734, 206.4),
+    (0, 345.47, 13.70, 54.62, 17.38, math.inf, math.inf, 1.2774, 105.0),
+    (1, 328.89, 13.72, 93.47, 17.50, 0.3309, math.inf, 1.2340, 119.5),
+    (2, 312.32, 13.74, 132.61, 17.62, 0.1816, 0.4643, 1.1906, 134.0),
+    (3, 295.75, 13.76, 172.11, 17.74, 0.1363, 0.3344, 1.1471, 148.4),
+    (4, 279.20, 13.78, 211.93, 17.86, 0.1137, 0.2778, 1.1037, 162.9),
+    (5, 262.68, 13.78, 252.08, 18.00, 0.0997, 0.2429, 1.0603, 177.4),
+    (6, 246.20, 13.79, 292.55, 18.13, 0.0903, 0.2175, 1.0168, 191.9),
+    (7, 229.75, 13.80, 333.34, 18.26, 0.0835, 0.1979, 0.9734, 206.4),
 ]
 
-# ss at sort (1.08 V, 25 C), full search (`make search-full`, commit 5c2f793)
+# ss and tt at sort (1.08 V, 25 C), the same runs
 SS_SORT = [
-    (0, 328.17, 13.77, 88.00, 17.30, 0.4062, 1.1993, 107.5),
-    (1, 311.80, 13.80, 126.83, 17.39, 0.2001, 1.1674, 122.8),
-    (2, 295.48, 13.83, 165.72, 17.47, 0.1467, 1.1356, 138.1),
-    (3, 279.12, 13.87, 204.90, 17.56, 0.1207, 1.1037, 153.4),
-    (4, 262.76, 13.90, 244.36, 17.64, 0.1050, 1.0719, 168.7),
-    (5, 246.40, 13.92, 284.08, 17.73, 0.0943, 1.0400, 184.0),
-    (6, 230.05, 13.93, 324.07, 17.83, 0.0866, 1.0082, 199.3),
-    (7, 213.73, 13.95, 364.31, 17.92, 0.0808, 0.9763, 214.6),
+    (0, 328.17, 13.77, 88.00, 17.30, 0.4169, math.inf, 1.1993, 107.5),
+    (1, 311.80, 13.80, 126.83, 17.39, 0.2023, 0.6148, 1.1674, 122.8),
+    (2, 295.48, 13.83, 165.72, 17.47, 0.1475, 0.4038, 1.1356, 138.1),
+    (3, 279.12, 13.87, 204.90, 17.56, 0.1213, 0.3285, 1.1037, 153.4),
+    (4, 262.76, 13.90, 244.36, 17.64, 0.1057, 0.2848, 1.0719, 168.7),
+    (5, 246.40, 13.92, 284.08, 17.73, 0.0952, 0.2539, 1.0400, 184.0),
+    (6, 230.05, 13.93, 324.07, 17.83, 0.0874, 0.2305, 1.0082, 199.3),
+    (7, 213.73, 13.95, 364.31, 17.92, 0.0816, 0.2113, 0.9763, 214.6),
+]
+TT_SORT = [
+    (0, 305.28, 13.85, 117.87, 17.22, 0.1992, math.inf, 0.8579, 108.6),
+    (1, 289.42, 13.89, 155.95, 17.30, 0.1386, 0.3404, 0.8409, 121.3),
+    (2, 273.47, 13.94, 194.30, 17.38, 0.1128, 0.2494, 0.8240, 134.0),
+    (3, 257.44, 13.98, 232.91, 17.47, 0.0980, 0.2045, 0.8070, 146.7),
+    (4, 241.39, 14.02, 271.77, 17.55, 0.0881, 0.1752, 0.7901, 159.4),
+    (5, 225.33, 14.05, 310.85, 17.63, 0.0811, 0.1543, 0.7731, 172.1),
+    (6, 209.26, 14.07, 350.17, 17.72, 0.0759, 0.1385, 0.7562, 184.8),
+    (7, 193.20, 14.09, 389.72, 17.80, 0.0710, 0.1263, 0.7392, 197.5),
 ]
 BOUND_MV = search.TIMED_WRITE_MARGIN * 1e3
 
 
 def rows_of(table):
     return [characterise.Margins(code, 0.8 + 0.04 * code, 0.79 + 0.04 * code, snm / 1e3, snm_sigma / 1e3,
-                                 wtp / 1e3, wtp_sigma / 1e3, flip_weak=flip, pulse_stress=stress, split=split / 1e3)
-            for code, snm, snm_sigma, wtp, wtp_sigma, flip, stress, split in table]
+                                 wtp / 1e3, wtp_sigma / 1e3, flip_weak=flip, flip_stress=flip_stress, pulse_stress=stress,
+                                 split=split / 1e3)
+            for code, snm, snm_sigma, wtp, wtp_sigma, flip, flip_stress, stress, split in table]
 
 
 def untimed(rows):
@@ -55,60 +67,73 @@ def untimed(rows):
 
 
 # known answers
-def test_sf_needs_no_timing_and_gives_the_full_window():
+def test_sf_times_the_code_whose_weakest_cell_flips_late():
     rows = rows_of(SF)
-    print("sf: code 1 never flips, code 2 passes with 66 mV")
-    assert search.timed_codes(rows) == []
-    assert search.decide(search.screened(untimed(rows))) == (5, 2, 7)
-    assert search.decide([row.passes for row in rows]) == (5, 2, 7)
+    print("sf: code 1 never flips in STRESS, code 2 flips in 1.17 ns against a 0.91 ns pulse")
+    assert search.flip_codes(rows) == [1, 2]
+    assert search.timed_codes(rows) == [2]
+    with pytest.raises(search.SearchError, match="code 2 needs"):
+        search.screened(untimed(rows))
+    assert search.decide(search.screened(rows)) == (5, 3, 7)
+    assert search.decide([row.passes for row in rows]) == (5, 3, 7)
     assert search.screen_mismatch(rows) == 0
 
 
-def test_ss_times_no_code_when_code_1_writes_above_the_bound():
+def test_ss_times_code_2():
     rows = rows_of(SS)
-    print("ss: code 0 never flips, code 1 passes with 41.0 mV")
+    print("ss: codes 0 and 1 never flip in STRESS, code 2 flips with 79.8 mV")
+    assert search.flip_codes(rows) == [0, 1, 2]
+    assert search.timed_codes(rows) == [2]
+    assert search.decide(search.screened(rows)) == (5, 2, 7)
+    assert search.screen_mismatch(rows) == 0
+
+
+def test_ss_at_sort_must_simulate_the_code_with_a_small_margin():
+    rows = rows_of(SS_SORT)
+    print("ss at sort: code 1 passes with 74.7 mV and flips in STRESS, so its pulse and split are needed")
+    assert search.timed_codes(rows) == [1]
+    with pytest.raises(search.SearchError, match="code 1 needs"):
+        search.screened(untimed(rows))
+    assert search.decide(search.screened(rows)) == (4, 1, 7)
+    assert search.as_screened(rows)[1].pulse_stress == pytest.approx(1.1674)
+    assert search.screen_mismatch(rows) == 0
+
+
+def test_tt_at_sort_fails_code_0_without_timing():
+    rows = rows_of(TT_SORT)
+    print("tt at sort: code 0 (66.2 mV) writes in a normal write and never in STRESS")
     assert search.flip_codes(rows) == [0]
     assert search.timed_codes(rows) == []
     assert search.decide(search.screened(untimed(rows))) == (4, 1, 7)
     assert search.screen_mismatch(rows) == 0
 
 
-def test_ss_at_sort_must_simulate_the_code_with_a_small_margin():
-    rows = rows_of(SS_SORT)
-    print("ss at sort: code 0 passes with 36.1 mV and flips, so its pulse and split are needed")
-    assert search.timed_codes(rows) == [0]
-    with pytest.raises(search.SearchError, match="code 0 needs"):
-        search.screened(untimed(rows))
-    assert search.decide(search.screened(rows)) == (4, 0, 7)
-    assert search.as_screened(rows)[0].pulse_stress == pytest.approx(1.1993)
-    assert search.screen_mismatch(rows) == 0
-
-
 def test_untimed_rows_hold_no_figure():
-    rows = search.as_screened(rows_of(SF))
+    rows = search.as_screened(rows_of(TT_SORT))
     assert all(math.isnan(row.pulse_stress) and math.isnan(row.split) and math.isnan(row.flip) for row in rows)
-    print("sf: code 1 needs its weak flip (28 mV), so the flip ran at every code")
-    assert math.isinf(rows[1].flip_weak)
-    assert rows[2].flip_weak == pytest.approx(0.1989)
+    print("tt at sort: code 0 needs its STRESS flip (66 mV), so the flips ran at every code")
+    assert math.isinf(rows[0].flip_stress)
+    assert rows[1].flip_stress == pytest.approx(0.3404) and rows[1].flip_weak == pytest.approx(0.1386)
 
 
 def test_rows_with_no_flip_code_hold_no_flip():
     rows = search.as_screened(no_flip_code())
     assert search.flip_codes(no_flip_code()) == []
-    assert all(math.isnan(row.flip_weak) for row in rows)
+    assert all(math.isnan(row.flip_weak) and math.isnan(row.flip_stress) for row in rows)
 
 
 def no_flip_code():
-    """ss at sort with code 0 lifted 10 mV above the bound."""
-    rows = rows_of(SS_SORT)
-    rows[0] = dataclasses.replace(rows[0], wtp=rows[0].wtp + 0.010)
+    """tt at sort with code 0 lifted 25 mV, above the bound."""
+    rows = rows_of(TT_SORT)
+    rows[0] = dataclasses.replace(rows[0], wtp=rows[0].wtp + 0.025)
     return rows
 
 
 def test_flip_codes_are_the_passing_codes_below_the_bound():
-    assert search.flip_codes(rows_of(SF)) == [1]
-    assert search.flip_codes(rows_of(SS)) == [0]
-    assert search.flip_codes(rows_of(SS_SORT)) == [0]
+    assert search.flip_codes(rows_of(SF)) == [1, 2]
+    assert search.flip_codes(rows_of(SS)) == [0, 1, 2]
+    assert search.flip_codes(rows_of(SS_SORT)) == [0, 1]
+    assert search.flip_codes(rows_of(TT_SORT)) == [0]
 
 
 @pytest.mark.parametrize("low, high", [(3, 4), (4, 3)])
@@ -116,53 +141,62 @@ def test_flip_code_follows_the_smaller_margin(low, high):
     rows = rows_of(SF)
     rows[low] = dataclasses.replace(rows[low], wtp=(BOUND_MV - 1) / 1e3 + 3 * rows[low].wtp_sigma)
     rows[high] = dataclasses.replace(rows[high], wtp=(BOUND_MV + 1) / 1e3 + 3 * rows[high].wtp_sigma)
-    assert search.flip_codes(rows) == [1, low]
+    assert search.flip_codes(rows) == [1, 2, low]
 
 
 def test_a_code_above_the_bound_passes_without_its_flip():
-    rows = [dataclasses.replace(row, flip_weak=math.nan) if row.code != 1 else row for row in untimed(rows_of(SF))]
-    assert search.screened(rows) == [False, False, True, True, True, True, True, True]
+    rows = [dataclasses.replace(row, flip_weak=math.nan, flip_stress=math.nan) if row.code != 0 else row
+            for row in untimed(rows_of(TT_SORT))]
+    assert search.screened(rows) == [False, True, True, True, True, True, True, True]
 
 
 def test_a_timed_code_that_fails_its_pulse_moves_the_window():
     rows = rows_of(SS_SORT)
-    rows[0] = dataclasses.replace(rows[0], flip_weak=1.8)
-    assert search.decide(search.screened(rows)) == (4, 1, 7)
+    rows[1] = dataclasses.replace(rows[1], flip_stress=1.8)
+    assert search.decide(search.screened(rows)) == (5, 2, 7)
     assert search.screen_mismatch(rows) == 0
+
+
+def test_a_normal_flip_does_not_pass_a_stress_write():
+    rows = rows_of(SS_SORT)
+    print("ss at sort, code 0: a normal write flips in 0.42 ns, STRESS never")
+    assert not rows[0].writes and rows[0].flip_weak < rows[0].pulse_stress
+    rows[0] = dataclasses.replace(rows[0], flip_stress=0.5)
+    assert rows[0].writes
 
 
 # unequal values in both orders
 @pytest.mark.parametrize("low, high", [(1, 2), (2, 1)])
 def test_timed_code_follows_the_smaller_margin(low, high):
     rows = rows_of(SF)
-    rows[low] = dataclasses.replace(rows[low], wtp=(BOUND_MV - 1) / 1e3 + 3 * rows[low].wtp_sigma, flip_weak=0.3)
-    rows[high] = dataclasses.replace(rows[high], wtp=(BOUND_MV + 1) / 1e3 + 3 * rows[high].wtp_sigma, flip_weak=0.3)
+    rows[low] = dataclasses.replace(rows[low], wtp=(BOUND_MV - 1) / 1e3 + 3 * rows[low].wtp_sigma, flip_stress=0.3)
+    rows[high] = dataclasses.replace(rows[high], wtp=(BOUND_MV + 1) / 1e3 + 3 * rows[high].wtp_sigma, flip_stress=0.3)
     print(f"{BOUND_MV - 1:g} mV at code {low}, {BOUND_MV + 1:g} mV at code {high}")
     assert search.timed_codes(rows) == [low]
 
 
-@pytest.mark.parametrize("failing", [2, 6])
-def test_screen_counts_a_split_that_fails_where_it_was_not_simulated(failing):
+@pytest.mark.parametrize("failing, full", [(3, (6, 4, 7)), (6, (4, 3, 5))])
+def test_screen_counts_a_split_that_fails_where_it_was_not_simulated(failing, full):
     rows = rows_of(SF)
     rows[failing] = dataclasses.replace(rows[failing], split=0.070)
-    full = search.decide([row.passes for row in rows])
-    print(f"a split of 70 mV at code {failing}: full search {full}")
-    assert full == ((3, 2, 5) if failing == 6 else (5, 3, 7))
-    assert search.screen_mismatch(rows) == (2 if failing == 6 else 1)
+    found = search.decide([row.passes for row in rows])
+    print(f"a split of 70 mV at code {failing}: full search {found}")
+    assert found == full
+    assert search.screen_mismatch(rows) == 2
 
 
 def test_never_flipping_cell_fails_without_its_pulse():
     rows = rows_of(SF)
-    assert math.isinf(rows[1].flip_weak)
-    assert search.timed_codes(rows) == []
-    assert search.screened(untimed(rows))[1] is False
+    assert math.isinf(rows[1].flip_stress)
+    assert search.timed_codes(rows) == [2]
+    assert search.screened(rows)[1] is False
 
 
 def test_a_cell_that_never_flips_above_the_bound_is_a_mismatch():
     rows = rows_of(SF)
-    rows[3] = dataclasses.replace(rows[3], flip_weak=math.inf)
-    print("code 3 writes with 105 mV, where the cheap decision takes the flip as given")
-    assert search.screened(untimed(as_cheap(rows)))[3] is True
+    rows[3] = dataclasses.replace(rows[3], flip_stress=math.inf)
+    print("code 3 writes with 105 mV, where the cheap decision takes the STRESS flip as given")
+    assert search.screened(as_cheap(rows))[3] is True
     assert search.decide([row.passes for row in rows]) == (6, 4, 7)
     assert search.screen_mismatch(rows) == 2
 
@@ -174,7 +208,7 @@ def test_no_passing_code_on_both_sides_is_no_mismatch():
 
 
 def as_cheap(rows):
-    return [dataclasses.replace(row, flip_weak=math.nan) if row.code not in search.flip_codes(rows) else row
+    return [dataclasses.replace(row, flip_weak=math.nan, flip_stress=math.nan) if row.code not in search.flip_codes(rows) else row
             for row in rows]
 
 
@@ -182,22 +216,25 @@ def as_cheap(rows):
 @pytest.mark.parametrize("change", [
     lambda rows: rows[:7],
     lambda rows: rows[1:] + rows[:1],
-    lambda rows: rows[:1] + [dataclasses.replace(rows[1], flip_weak=math.nan)] + rows[2:],
-    lambda rows: rows[:1] + [dataclasses.replace(rows[1], flip_weak=-0.1)] + rows[2:],
+    lambda rows: [dataclasses.replace(rows[0], flip_stress=math.nan)] + rows[1:],
+    lambda rows: [dataclasses.replace(rows[0], flip_stress=-0.1)] + rows[1:],
     lambda rows: rows[:3] + [dataclasses.replace(rows[3], snm_sigma=math.nan)] + rows[4:],
     lambda rows: rows[:3] + [dataclasses.replace(rows[3], wtp="0.15")] + rows[4:],
 ])
 def test_missing_or_garbled_rows_fail(change):
+    rows = untimed(rows_of(TT_SORT))
+    assert search.screened(rows)
     with pytest.raises(search.SearchError):
-        search.screened(change(untimed(rows_of(SF))))
+        search.screened(change(rows))
 
 
 # the decision's runs
-@pytest.mark.parametrize("table, timed, expected", [(SF, False, (5, 2, 7)), (SS, False, (4, 1, 7)),
-                                                   (SS_SORT, True, (4, 0, 7)), (None, False, (4, 0, 7))])
+@pytest.mark.parametrize("table, timed, expected", [(SF, True, (5, 3, 7)), (SS, True, (5, 2, 7)), (SS_SORT, True, (4, 1, 7)),
+                                                   (TT_SORT, False, (4, 1, 7)), (None, False, (4, 0, 7))])
 def test_decided_runs_the_loop_only_for_timed_codes(monkeypatch, tmp_path, table, timed, expected):
     full = rows_of(table) if table else no_flip_code()
-    static = [dataclasses.replace(row, flip_weak=math.nan, pulse_stress=math.nan, split=math.nan) for row in full]
+    static = [dataclasses.replace(row, flip_weak=math.nan, flip_stress=math.nan, pulse_stress=math.nan, split=math.nan)
+              for row in full]
     runs = []
     monkeypatch.setattr(search, "levels_and_tau", lambda *args: ([row.vwl_dc for row in full], [row.vwl_load for row in full], 5.0))
     monkeypatch.setattr(characterise, "characterise", lambda *args: static)
@@ -205,7 +242,7 @@ def test_decided_runs_the_loop_only_for_timed_codes(monkeypatch, tmp_path, table
 
     def flips(folder, header, netlist, rows, *args, **keywords):
         flipped.extend(row.code for row in rows)
-        return [(math.nan, full[row.code].flip_weak) for row in rows]
+        return [(math.nan, full[row.code].flip_weak, full[row.code].flip_stress) for row in rows]
     monkeypatch.setattr(search.timing, "flips", flips)
 
     def loop(*args, **keywords):
@@ -226,17 +263,18 @@ def test_decided_runs_the_loop_only_for_timed_codes(monkeypatch, tmp_path, table
     assert flipped == (list(range(8)) if search.flip_codes(full) else [])
     for row in result.rows:
         if flipped:
-            assert row.flip_weak == full[row.code].flip_weak
+            assert row.flip_weak == full[row.code].flip_weak and row.flip_stress == full[row.code].flip_stress
         else:
-            assert math.isnan(row.flip_weak)
+            assert math.isnan(row.flip_weak) and math.isnan(row.flip_stress)
 
 
 def test_weak_flips_land_on_their_codes(monkeypatch, tmp_path):
-    rows = [dataclasses.replace(row, flip_weak=math.nan) for row in untimed(rows_of(SF))]
+    rows = [dataclasses.replace(row, flip_weak=math.nan, flip_stress=math.nan) for row in untimed(rows_of(SF))]
     monkeypatch.setattr(search.timing, "flips", lambda folder, header, netlist, chosen, *args, **keywords:
-                        [(math.nan, 0.1 * (row.code + 1)) for row in chosen])
+                        [(math.nan, 0.1 * (row.code + 1), 0.3 * (row.code + 1)) for row in chosen])
     found = search.with_weak_flips(tmp_path, "header.spice", "cells.spice", rows)
     assert [row.flip_weak for row in found] == pytest.approx([0.1 * (code + 1) for code in range(8)])
+    assert [row.flip_stress for row in found] == pytest.approx([0.3 * (code + 1) for code in range(8)])
 
 
 def test_a_failed_flip_run_fails_the_decision(monkeypatch, tmp_path):

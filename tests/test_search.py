@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import pathlib
@@ -32,9 +33,9 @@ def test_no_passing_code():
         search.decide([True] * 7)
 
 
-def timed(code, snm, snm_sigma, wtp, wtp_sigma, flip_weak=0.2, pulse_stress=0.8, split=0.15):
-    return characterise.Margins(code, 1.0, 0.99, snm, snm_sigma, wtp, wtp_sigma, flip=0.1, flip_weak=flip_weak,
-                                pulse_stress=pulse_stress, split=split)
+def timed(code, snm, snm_sigma, wtp, wtp_sigma, flip_stress=0.4, pulse_stress=0.8, split=0.15):
+    return characterise.Margins(code, 1.0, 0.99, snm, snm_sigma, wtp, wtp_sigma, flip=0.1, flip_weak=0.2,
+                                flip_stress=flip_stress, pulse_stress=pulse_stress, split=split)
 
 
 def rows(passing):
@@ -74,10 +75,12 @@ def test_split_passes_from_six_offset_sigmas_of_the_bound():
 
 
 def test_weakest_cell_must_flip_within_the_stress_pulse():
-    print("weakest flip against the STRESS pulse, both orders")
-    assert timed(0, 0.2, 0.01, 0.2, 0.02, flip_weak=0.5, pulse_stress=0.6).passes
-    assert not timed(0, 0.2, 0.01, 0.2, 0.02, flip_weak=0.6, pulse_stress=0.5).passes
-    assert not timed(0, 0.2, 0.01, 0.2, 0.02, flip_weak=math.inf, pulse_stress=0.5).passes
+    print("weakest cell's STRESS flip against the STRESS pulse, both orders")
+    assert timed(0, 0.2, 0.01, 0.2, 0.02, flip_stress=0.5, pulse_stress=0.6).passes
+    assert not timed(0, 0.2, 0.01, 0.2, 0.02, flip_stress=0.6, pulse_stress=0.5).passes
+    assert not timed(0, 0.2, 0.01, 0.2, 0.02, flip_stress=math.inf, pulse_stress=0.5).passes
+    print("a normal flip within the STRESS pulse does not stand in for the STRESS flip")
+    assert not dataclasses.replace(timed(0, 0.2, 0.01, 0.2, 0.02, pulse_stress=0.5), flip_weak=0.1, flip_stress=math.nan).passes
 
 
 def test_missing_timing_fails_the_code():
@@ -85,24 +88,24 @@ def test_missing_timing_fails_the_code():
 
 
 def test_timing_criteria_set_the_window():
-    print("split too small at codes 0 and 1, weak flip too slow at code 7")
-    found = [timed(code, 0.2, 0.01, 0.2, 0.02, split=0.05 if code < 2 else 0.2, flip_weak=0.9 if code == 7 else 0.2)
+    print("split too small at codes 0 and 1, weak STRESS flip too slow at code 7")
+    found = [timed(code, 0.2, 0.01, 0.2, 0.02, split=0.05 if code < 2 else 0.2, flip_stress=0.9 if code == 7 else 0.4)
              for code in range(8)]
     assert search.decide([row.passes for row in found]) == (4, 2, 6)
 
 
 def test_timing_is_interpolated_over_the_codes():
     found = rows([True] * 8)
-    flips = [(0.1, 0.2 + code / 100) for code in range(8)]
+    flips = [(0.1, 0.2 + code / 100, 0.4 + code / 100) for code in range(8)]
     loop = {7: {"pulse_stress": 0.7}, 0: {"pulse_stress": 1.4}}
     result = search.with_timing(found, flips, loop, {0: 100.0, 7: 240.0})
     assert result[2].pulse_stress == pytest.approx(1.2) and result[5].split == pytest.approx(0.2)
-    assert result[3].flip_weak == pytest.approx(0.23) and result[3].flip == 0.1
+    assert result[3].flip_weak == pytest.approx(0.23) and result[3].flip == 0.1 and result[3].flip_stress == pytest.approx(0.43)
 
 
 def test_a_pulse_beyond_the_flip_window_fails():
     with pytest.raises(search.SearchError):
-        search.with_timing(rows([True] * 8), [(0.1, 0.2)] * 8, {0: {"pulse_stress": 11.0}, 7: {"pulse_stress": 1.0}},
+        search.with_timing(rows([True] * 8), [(0.1, 0.2, 0.4)] * 8, {0: {"pulse_stress": 11.0}, 7: {"pulse_stress": 1.0}},
                            {0: 100.0, 7: 200.0})
 
 

@@ -261,7 +261,7 @@ def flip_data(rows):
     data = {"time": times}
     for row in rows:
         data[f"wl{row.code}"] = [0.0] * 4 + [row.vwl_load] * 26
-        for kind, fall in (("nom", 8), ("weak", 12)):
+        for kind, fall in (("nom", 8), ("weak", 12), ("stress", 20)):
             data[f"q{kind}{row.code}"] = [1.2] * fall + [0.0] * (30 - fall)
     return data
 
@@ -280,14 +280,14 @@ def test_flips_skip_cells_below_zero_trip_point(monkeypatch, tmp_path):
     header, netlist, rows = flip_files(tmp_path, monkeypatch)
     decks = []
 
-    def run(folder, name, lines):
+    def run(folder, name, lines, **keywords):
         decks.append(lines)
         return flip_data(rows)
     monkeypatch.setattr(characterise, "run", run)
     found = timing.flips(tmp_path, header, netlist, rows)
     print(found[:2])
-    assert found[0][1] == math.inf and found[0][0] == pytest.approx(0.4, abs=0.06)
-    assert found[3] == pytest.approx((0.4, 0.8), abs=0.06)
+    assert found[0][1] == math.inf and found[0][2] == math.inf and found[0][0] == pytest.approx(0.4, abs=0.06)
+    assert found[3] == pytest.approx((0.4, 0.8, 1.6), abs=0.06)
     assert not [line for line in decks[0] if line.startswith("Xwweak0 ")]
     assert [line for line in decks[0] if line.startswith("Xwnom0 ")]
 
@@ -296,7 +296,7 @@ def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatc
     header, netlist, rows = flip_files(tmp_path, monkeypatch)
     decks = []
 
-    def run(folder, name, lines):
+    def run(folder, name, lines, **keywords):
         decks.append(list(lines))
         if len(decks) == 1:
             raise characterise.CharacteriseError("ngspice failed on flip.sp: doAnalyses: TRAN:  Timestep too small")
@@ -308,7 +308,7 @@ def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatc
     # where the looser tolerance stops too, reltol 3e-4 is tried, and a third stop fails the search
     decks.clear()
 
-    def run_stops(folder, name, lines):
+    def run_stops(folder, name, lines, **keywords):
         decks.append(list(lines))
         if len(decks) < 3:
             raise characterise.CharacteriseError("ngspice failed on flip.sp: doAnalyses: TRAN:  Timestep too small")
@@ -317,13 +317,13 @@ def test_flips_run_again_at_a_looser_tolerance_after_a_time_step_stop(monkeypatc
     timing.flips(tmp_path, header, netlist, rows)
     assert len(decks) == 3 and ".option reltol=0.0003" in decks[2] and ".option reltol=0.001" not in decks[2]
     decks.clear()
-    monkeypatch.setattr(characterise, "run", lambda *args: (_ for _ in ()).throw(
+    monkeypatch.setattr(characterise, "run", lambda *args, **keywords: (_ for _ in ()).throw(
         characterise.CharacteriseError("ngspice failed on flip.sp: Timestep too small")))
     with pytest.raises(characterise.CharacteriseError):
         timing.flips(tmp_path, header, netlist, rows)
 
     decks.clear()
-    monkeypatch.setattr(characterise, "run", lambda *args: (_ for _ in ()).throw(characterise.CharacteriseError("no such vector")))
+    monkeypatch.setattr(characterise, "run", lambda *args, **keywords: (_ for _ in ()).throw(characterise.CharacteriseError("no such vector")))
     with pytest.raises(characterise.CharacteriseError):
         timing.flips(tmp_path, header, netlist, rows)
 
@@ -332,7 +332,7 @@ def test_flips_of_the_weakest_cell_alone(monkeypatch, tmp_path):
     header, netlist, rows = flip_files(tmp_path, monkeypatch)
     decks = []
 
-    def run(folder, name, lines):
+    def run(folder, name, lines, **keywords):
         decks.append(lines)
         return flip_data(rows)
     monkeypatch.setattr(characterise, "run", run)
@@ -351,7 +351,7 @@ def test_flip_cells_have_buffered_edges_of_their_own(monkeypatch, tmp_path):
     for code in range(1, 8):
         assert f"Xbpreweak{code} pre_nweak{code} pre_in vdd 0 sg13g2_buf_1" in lines
         assert f"Xbwenweak{code} wenweak{code} wen_in vdd 0 sg13g2_buf_1" in lines
-        assert f"Xioweak{code} blweak{code} blbweak{code} pre_nweak{code} wenweak{code} 0 vdd 0 col_io" in lines
+        assert f"Xioweak{code} blweak{code} blbweak{code} pre_nweak{code} wenweak{code} 0 0 vdd 0 col_io" in lines
     assert not [line for line in lines if line.startswith("Xbpreweak0 ")]
     assert [line for line in lines if line.startswith(".include") and "sg13g2_stdcell" in line]
     assert not [line for line in lines if re.match(r"V\w+ (pre_n|wen) ", line)]

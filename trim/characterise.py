@@ -59,9 +59,12 @@ class Margins:
     wtp_shifts: dict = dataclasses.field(default_factory=dict)  # (side, tag): trip point shift of a one-sigma step
     flip: float = math.nan
     flip_weak: float = math.nan
+    flip_stress: float = math.nan  # the weakest cell's flip time in a STRESS write
     pulse: float = math.nan
     pulse_stress: float = math.nan
     split: float = math.nan
+    cliff: float = math.nan  # smallest trip point that a normal write flips within the flip window
+    stress_cliff: float = math.nan  # the same for a STRESS write
 
     @property
     def reads(self):
@@ -69,7 +72,7 @@ class Margins:
 
     @property
     def writes(self):
-        return self.wtp - 3 * self.wtp_sigma > 0 and self.flip_weak <= self.pulse_stress
+        return self.wtp - 3 * self.wtp_sigma > 0 and self.flip_stress <= self.pulse_stress
 
     @property
     def passes(self):
@@ -243,12 +246,12 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(folder, name, lines):
-    """Run one deck; return the data that wrdata wrote as {vector: [values]}."""
+def run(folder, name, lines, singular_ok=False):
+    """Run one deck; return the data that wrdata wrote as {vector: [values]}. singular_ok as in run_log."""
     data = pathlib.Path(folder) / f"{name}.data"
     if data.exists():
         data.unlink()
-    run_log(folder, name, lines)
+    run_log(folder, name, lines, singular_ok)
     return read_data(data)
 
 

@@ -26,14 +26,14 @@ LEVELGEN = ROOT / "cells" / "wl_levelgen.sp"
 SORT_VDD = 1.08
 SORT_TEMP = 25.0
 
-# The decision simulates the weakest cell's flip only where a code passes the static margins with a
+# The decision simulates the weakest cell's flips only where a code passes the static margins with a
 # write margin (trip point less three sigma) below this, and the STRESS pulse and split only where
-# that cell then flips. In the full search at the five corners and at sort on every process
-# (`make search-full`, commit 5c2f793, schematic with the extracted bank), the timing criteria
-# failed only codes whose weakest cell never flips (write margins of 2.5, 21.6 and 28.3 mV). Every
-# cell that flipped did so within 0.34 of the STRESS pulse (0.34 at 36.1 mV, 0.27 at 41.0 mV, 0.26
-# at 59.6 mV), and no split at any code fell below 105 mV against the 72 mV needed.
-TIMED_WRITE_MARGIN = 0.040
+# that cell then flips in STRESS. In the full search at the five corners and at sort on every process
+# (`make search-full`, this branch, schematic with the extracted bank), STRESS failed only codes
+# with write margins of 66.3 mV or less. Every cell above 74 mV flipped within 0.54 of the STRESS
+# pulse (0.53 at 74.7 mV at ss and sort, 0.54 at 96.8 mV at ff and sort, 0.38 at 104.8 mV at sf),
+# and no split at any code fell below 105 mV against the 72 mV needed.
+TIMED_WRITE_MARGIN = 0.090
 
 
 class SearchError(RuntimeError):
@@ -274,8 +274,9 @@ def with_timing(rows, flips, loop, splits):
     if max(stress) >= timing.FLIP_WINDOW_NS:
         raise SearchError(f"a STRESS pulse of {max(stress):g} ns outlasts the window of the write flips")
     split = [value / 1e3 for value in measure.across_codes(splits)]
-    return [dataclasses.replace(row, flip=flip, flip_weak=weak, pulse_stress=stress[row.code], split=split[row.code])
-            for row, (flip, weak) in zip(rows, flips)]
+    return [dataclasses.replace(row, flip=flip, flip_weak=weak, flip_stress=weak_stress, pulse_stress=stress[row.code],
+                                split=split[row.code])
+            for row, (flip, weak, weak_stress) in zip(rows, flips)]
 
 
 def run_inputs(folder, header, netlist):
@@ -324,8 +325,8 @@ def static_passes(row):
 
 
 def checked(rows):
-    """rows, once they hold the eight codes in order with finite static margins, and a weak flip
-    at every code that flip_codes names."""
+    """rows, once they hold the eight codes in order with finite static margins, and the weakest
+    cell's flip in STRESS at every code that flip_codes names."""
     if [getattr(row, "code", None) for row in rows] != list(characterise.CODES):
         raise SearchError("the decision needs one row for each of the eight codes, in order")
     for row in rows:
@@ -333,25 +334,25 @@ def checked(rows):
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in static):
             raise SearchError(f"code {row.code} lacks a static margin or its sigma")
     for code in flip_codes(rows):
-        flip = rows[code].flip_weak
+        flip = rows[code].flip_stress
         if not isinstance(flip, (int, float)) or math.isnan(flip) or flip <= 0:
-            raise SearchError(f"code {code} lacks the weakest cell's flip time")
+            raise SearchError(f"code {code} lacks the weakest cell's flip time in STRESS")
     return rows
 
 
 def flip_codes(rows):
-    """Codes whose weakest cell's flip the decision needs: they pass the static margins with a
-    write margin below TIMED_WRITE_MARGIN. Above it the weakest cell flipped in every run that set
-    TIMED_WRITE_MARGIN, so there it passes on its static margins. Where any code needs it, the flip
-    is simulated at every code (with_weak_flips)."""
+    """Codes whose weakest cell's STRESS flip the decision needs: they pass the static margins with
+    a write margin below TIMED_WRITE_MARGIN. Above it the weakest cell flipped in STRESS in every
+    run that set TIMED_WRITE_MARGIN, so there it passes on its static margins. Where any code needs
+    it, the flip is simulated at every code (with_weak_flips)."""
     return [row.code for row in rows if static_passes(row) and write_margin(row) < TIMED_WRITE_MARGIN]
 
 
 def timed_codes(rows):
-    """Codes whose STRESS pulse and split the decision needs: flip codes whose weakest cell flips.
-    A cell that never flips fails whatever the pulse."""
+    """Codes whose STRESS pulse and split the decision needs: flip codes whose weakest cell flips
+    in STRESS. A cell that never flips fails whatever the pulse."""
     rows = checked(rows)
-    return [code for code in flip_codes(rows) if math.isfinite(rows[code].flip_weak)]
+    return [code for code in flip_codes(rows) if math.isfinite(rows[code].flip_stress)]
 
 
 def screened(rows):
@@ -367,18 +368,18 @@ def screened(rows):
                 raise SearchError(f"code {row.code} needs its STRESS pulse and split, and they were not simulated")
             flags.append(row.passes)
         elif row.code in flipped:
-            flags.append(False)  # its weakest cell never flips
+            flags.append(False)  # its weakest cell never flips in STRESS
         else:
             flags.append(static_passes(row))
     return flags
 
 
 def as_screened(rows):
-    """rows as the cheap decision holds them: no nominal flip, no weakest cell's flip unless a code
-    needs it, and no STRESS pulse or split unless a code needs them."""
+    """rows as the cheap decision holds them: no nominal flip, no weakest cell's flips unless a code
+    needs them, and no STRESS pulse or split unless a code needs them."""
     timed = timed_codes(rows)
     flipped = flip_codes(rows)
-    return [dataclasses.replace(row, flip=math.nan, **({} if flipped else {"flip_weak": math.nan}),
+    return [dataclasses.replace(row, flip=math.nan, **({} if flipped else {"flip_weak": math.nan, "flip_stress": math.nan}),
                                 **({} if timed else {"pulse_stress": math.nan, "split": math.nan}))
             for row in rows]
 
@@ -405,8 +406,8 @@ def static_rows(folder=None, header=None, netlist=None, vdd=None, temp=None):
 
 
 def with_weak_flips(folder, header, netlist, rows, vdd=None, temp=None, name="flip"):
-    """rows with the weakest cell's flip time at every code, from one run that holds all eight, as
-    the full search's run does. Near its trip point the cell's verdict depends on what else the
+    """rows with the weakest cell's flip times in a normal write and in STRESS at every code, from
+    one run that holds all eight, as the full search's run does. Near its trip point the cell's verdict depends on what else the
     deck holds (sf, code 1: a flip in 0.83 ns alone, none within 10 ns beside the other codes), so
     the deck is never cut to some codes."""
     folder, header, netlist = run_inputs(folder, header, netlist)
@@ -414,12 +415,12 @@ def with_weak_flips(folder, header, netlist, rows, vdd=None, temp=None, name="fl
         found = timing.flips(folder, header, netlist, rows, vdd, temp, nominal=False, name=name)
     except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
         raise SearchError(str(error)) from None
-    return [dataclasses.replace(row, flip_weak=weak) for row, (_, weak) in zip(rows, found)]
+    return [dataclasses.replace(row, flip_weak=weak, flip_stress=weak_stress) for row, (_, weak, weak_stress) in zip(rows, found)]
 
 
 def decided(folder=None, header=None, netlist=None, vdd=None, temp=None):
     """The Result of the cheap decision, which returns the full search's code and window: the levels
-    and static margins at every code, the weakest cell's flip at the flip codes, and the write loop
+    and static margins at every code, the weakest cell's flips at the flip codes, and the write loop
     and read split only when timed_codes asks for them. Figures that were not simulated hold nan."""
     folder, header, netlist = run_inputs(folder, header, netlist)
     try:
@@ -429,19 +430,19 @@ def decided(folder=None, header=None, netlist=None, vdd=None, temp=None):
         if needed:
             listed = " and ".join(map(str, needed))
             print(f"the write margin of code{'s' if len(needed) > 1 else ''} {listed} lies below "
-                  f"{TIMED_WRITE_MARGIN * 1e3:g} mV, so the weakest cell's flip runs", flush=True)
+                  f"{TIMED_WRITE_MARGIN * 1e3:g} mV, so the weakest cell's flips run", flush=True)
             rows = with_weak_flips(folder, header, netlist, rows, vdd, temp)
         timed = timed_codes(rows)
         if timed:
             listed = " and ".join(map(str, timed))
-            print(f"code{'s' if len(timed) > 1 else ''} {listed} also flip{'' if len(timed) > 1 else 's'}, "
+            print(f"code{'s' if len(timed) > 1 else ''} {listed} also flip{'' if len(timed) > 1 else 's'} in STRESS, "
                   "so the write loop and the read split run", flush=True)
             loop = timing.loop(folder, header, netlist, loads, vdd=vdd, temp=temp)
             splits = timing.splits(folder, header, netlist, loads,
                                    {code: figures["edges"] for code, figures in loop.items()}, vdd=vdd, temp=temp)
-            rows = with_timing(rows, [(row.flip, row.flip_weak) for row in rows], loop, splits)
+            rows = with_timing(rows, [(row.flip, row.flip_weak, row.flip_stress) for row in rows], loop, splits)
         else:
-            print("no code whose weakest cell flips has a write margin below "
+            print("no code whose weakest cell flips in STRESS has a write margin below "
                   f"{TIMED_WRITE_MARGIN * 1e3:g} mV, so the write loop and the read split are left out", flush=True)
         passing = screened(rows)
     except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
@@ -472,7 +473,8 @@ def report_rows(rows, passing=None):
         print(f"snm{row.code}_sigma_mv = {row.snm_sigma * 1e3:.2f}")
         print(f"wtp{row.code}_mv = {row.wtp * 1e3:.2f}")
         print(f"wtp{row.code}_sigma_mv = {row.wtp_sigma * 1e3:.2f}")
-        for name, value in ((f"flip{row.code}_ns", row.flip), (f"flip_weak{row.code}_ns", row.flip_weak)):
+        for name, value in ((f"flip{row.code}_ns", row.flip), (f"flip_weak{row.code}_ns", row.flip_weak),
+                            (f"flip_stress{row.code}_ns", row.flip_stress)):
             if math.isnan(value):
                 continue
             if math.isinf(value):
@@ -483,6 +485,9 @@ def report_rows(rows, passing=None):
             print(f"pulse_stress{row.code}_ns = {row.pulse_stress:.4f}")
         if math.isfinite(row.split):
             print(f"split{row.code}_mv = {row.split * 1e3:.1f}")
+        for name, value in ((f"cliff{row.code}_mv", row.cliff), (f"stress_cliff{row.code}_mv", row.stress_cliff)):
+            if math.isfinite(value):
+                print(f"{name} = {value * 1e3:.1f}")
         print(f"pass{row.code} = {int(passes)}")
 
 

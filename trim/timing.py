@@ -33,6 +33,11 @@ WORD_LINE_RISE_NS = 0.15
 FLIP_WINDOW_NS = 10.0
 FLIP_RETRY_RELTOLS = (1e-3, 3e-4)  # tried in turn after a stop on the time step at the kit's reltol
 
+# Cap the flip runs' time step. At ngspice's default cap of a fiftieth of the run, 0.2 ns, the weakest
+# cell's flip came out about 10 % fast and its cliff 3 mV low; 0.02 and 0.01 ns agree within 1 mV
+# and 3 % (tt, 1.08 V, 25 C, code 4, this branch, schematic).
+FLIP_MAX_STEP_NS = 0.02
+
 # Access loop cycles: CLK high for CLOCK_HIGH_NS of each CYCLE_NS, inputs change as CLK falls.
 # CLK stays high past the slowest normal write (its word line falls 4.6 ns after the edge at ss,
 # code 0), because the input latches open as CLK falls and a read enable would then fire sense
@@ -71,12 +76,13 @@ class Cycle:
     stress: int
 
 
-def cycles(stages):
-    """The accesses of the loop. For the search, a write of 0 in STRESS. For the timing stages, a
-    read and then a write in normal mode that gives each column the data it holds."""
+def cycles(stages, stress=1):
+    """The accesses of the loop. For the search, a write of 0 in STRESS (in normal mode without
+    stress). For the timing stages, a read and then a write in normal mode that gives each column
+    the data it holds."""
     if stages:
         return [Cycle(0, 1, 0), Cycle(1, 1, 0)]
-    return [Cycle(1, 0, 1)]
+    return [Cycle(1, 0, stress)]
 
 
 @dataclasses.dataclass
@@ -86,14 +92,14 @@ class Access:
     edge: float
 
 
-def schedule(codes, stages):
+def schedule(codes, stages, stress=1):
     """Every access of the loop in order, the codes one after another from the lowest. TRIM changes
     as CLK falls after a code's last access, and the next code starts SETTLE_NS later."""
     found, edge = [], FIRST_EDGE_NS
     for number, code in enumerate(sorted(codes)):
         if number:
             edge += SETTLE_NS
-        for cycle in cycles(stages):
+        for cycle in cycles(stages, stress):
             found.append(Access(code, cycle, edge))
             edge += CYCLE_NS
     return found
@@ -164,15 +170,23 @@ def lumped(name, drain, gate, source, device, count):
             f"l={device.length:.6e} {device.rest}").rstrip()
 
 
-def writable(row, kind):
-    """Whether the cell's static trip point lies above zero. A cell below it keeps its data however
-    long the pulse, and left in the testbench it would hang near its metastable point and stop the
-    run on its time step."""
-    return row.wtp - (3 if kind == "weak" else 0) * row.wtp_sigma > 0
+KINDS = ("nom", "weak", "stress")  # flip cells: nominal and weakest cell in a normal write, weakest in STRESS
 
 
-def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds=("nom", "weak"), name="flip"):
-    """Deck of the one-cell writes: a nominal and a weakest cell at each code, where each can flip."""
+def writable(row, kind, offset=0.0):
+    """Whether the cell's static trip point, less any offset in its bitline, lies above zero. A cell
+    below it keeps its data however long the pulse, and left in the testbench it would hang near
+    its metastable point and stop the run on its time step."""
+    return row.wtp - (0 if kind == "nom" else 3) * row.wtp_sigma - offset > 0
+
+
+def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds=("nom", "weak"), name="flip", offsets=None,
+              window_ns=FLIP_WINDOW_NS):
+    """Deck of the one-cell writes at each code, where each cell can flip: a nominal cell ("nom")
+    and the weakest cell ("weak") written in normal mode, and the weakest cell written in STRESS
+    ("stress"). offsets {(kind, code): V} puts a source in series with the written half's bitline,
+    which lowers that cell's trip point by exactly its value and leaves its currents as they are."""
+    offsets = offsets or {}
     head = characterise.header_lines(header, vdd, temp)
     supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
     access = access_device(devices)
@@ -194,7 +208,8 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
         lines.append(f"Vwl{row.code} wl{row.code} 0 pwl(0 0 {WORD_LINE_START_NS}n 0 {rise}n {row.vwl_load:.6f})")
         vectors.append(f"wl{row.code}")
         for kind in kinds:
-            if not writable(row, kind):
+            offset = offsets.get((kind, row.code), 0.0)
+            if not writable(row, kind, offset):
                 continue
             cell = f"{kind}{row.code}"
             own, other = ("trim_half_nom",) * 2 if kind == "nom" else (f"trim_weak{row.code}_{side}" for side in characterise.SIDES)
@@ -206,7 +221,10 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
                       f"Xbwen{cell} wen{cell} wen_in vdd 0 sg13g2_buf_1"]
 
             # write 0: bl is pulled low and q falls; 15 idle cells hold a checkerboard
-            lines += [f"Xw{cell} qb{cell} q{cell} bl{cell} wl{row.code} vdd 0 {own}",
+            written = f"blx{cell}" if (kind, row.code) in offsets else f"bl{cell}"
+            if written != f"bl{cell}":
+                lines.append(f"Voff{cell} {written} bl{cell} {offset:.6f}")
+            lines += [f"Xw{cell} qb{cell} q{cell} {written} wl{row.code} vdd 0 {own}",
                       f"Xh{cell} q{cell} qb{cell} blb{cell} wl{row.code} vdd 0 {other}",
                       lumped(f"XMbl0{cell}", f"bl{cell}", "0", "0", access, ROWS // 2),
                       lumped(f"XMbl1{cell}", f"bl{cell}", "0", "vdd", access, ROWS // 2 - 1),
@@ -214,22 +232,27 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
                       lumped(f"XMblb1{cell}", f"blb{cell}", "0", "vdd", access, ROWS // 2),
                       f"XCbl{cell} bl{cell} 0 cparasitic c={wire}",
                       f"XCblb{cell} blb{cell} 0 cparasitic c={wire}",
-                      f"Xio{cell} bl{cell} blb{cell} pre_n{cell} wen{cell} 0 vdd 0 col_io"]
+                      f"Xio{cell} bl{cell} blb{cell} pre_n{cell} wen{cell} 0 {'vdd' if kind == 'stress' else '0'} vdd 0 col_io"]
             ics.append(f"v(q{cell})={supply} v(qb{cell})=0")
             vectors.append(f"q{cell}")
     lines += [".ic " + item for item in ics]
-    lines += characterise.control(f"tran 0.1n {WORD_LINE_START_NS + FLIP_WINDOW_NS:.3f}n", vectors, f"{name}.data")
+    lines += characterise.control(f"tran 0.1n {WORD_LINE_START_NS + window_ns:.3f}n 0 {FLIP_MAX_STEP_NS:g}n", vectors,
+                                  f"{name}.data")
     return lines, supply
 
 
-def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True, name="flip"):
-    """(flip_ns, flip_weak_ns) per row: word line at half its loaded level to q at half of VDD,
-    math.inf where the cell never flips. Without nominal, only the weakest cell is simulated, which
-    is all that the pass criterion needs, and flip_ns is nan. name names the run's files."""
+def flip_times(folder, header, netlist, rows, vdd=None, temp=None, kinds=("nom", "weak"), name="flip", offsets=None,
+               window_ns=FLIP_WINDOW_NS):
+    """{(kind, code): flip time in ns} of flip_deck's cells: word line at half its loaded level to
+    q at half of VDD, math.inf where the cell never flips within window_ns. name names the run's files."""
+    offsets = offsets or {}
     text = pathlib.Path(netlist).read_text()
     devices = characterise.half_devices(text)
-    kinds = ("nom", "weak") if nominal else ("weak",)
-    lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp, kinds, name)
+    unknown = [kind for kind in kinds if kind not in KINDS]
+    if unknown:
+        raise TimingError(f"no flip cell of kind {unknown[0]}")
+    lines, supply = flip_deck(header, netlist, rows, devices, characterise.kit_sigmas(), vdd, temp, kinds, name, offsets,
+                              window_ns)
     # Retry a stop on the time step at looser tolerances, as a fallback only. Treat such a figure
     # with care: at sf, code 1, with ideal edges, reltol 1e-3 flipped the weak cell in 0.82 ns,
     # where at the kit's tolerance it never flips.
@@ -239,33 +262,46 @@ def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True, name
         if setting:
             deck.insert(deck.index(".control"), setting)
         try:
-            data = characterise.run(folder, name, deck)
+            # The write stacks' off devices leave the initial solution singular at -40 C (sf,
+            # sort supply), which gmin stepping gets past.
+            data = characterise.run(folder, name, deck, singular_ok=True)
             break
         except characterise.CharacteriseError as error:
             if "timestep too small" not in str(error).lower() or number == len(settings) - 1:
                 raise
             print(f"{name}: ngspice stopped on its time step; running again with '{settings[number + 1]}'", flush=True)
     times = characterise.column(data, "time")
-    found = []
+    found = {}
     for row in rows:
         word_line = characterise.column(data, f"wl{row.code}")
-        pair = [math.nan if kind not in kinds else
-                measure.flip_time(times, word_line, characterise.column(data, f"q{kind}{row.code}"),
-                                  row.vwl_load / 2, supply / 2) * 1e9 if writable(row, kind) else math.inf
-                for kind in ("nom", "weak")]
-        found.append(tuple(pair))
+        for kind in kinds:
+            if not writable(row, kind, offsets.get((kind, row.code), 0.0)):
+                found[(kind, row.code)] = math.inf
+                continue
+            found[(kind, row.code)] = measure.flip_time(times, word_line, characterise.column(data, f"q{kind}{row.code}"),
+                                                        row.vwl_load / 2, supply / 2) * 1e9
     return found
 
 
-def loop_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
+def flips(folder, header, netlist, rows, vdd=None, temp=None, nominal=True, name="flip", stress=True):
+    """(flip_ns, flip_weak_ns, flip_stress_ns) per row: the nominal and the weakest cell in a normal
+    write and the weakest cell in STRESS. Without nominal the nominal cell, which no criterion
+    uses, is left out, and without stress the STRESS write; what is left out is nan."""
+    kinds = tuple(kind for kind, wanted in zip(KINDS, (nominal, True, stress)) if wanted)
+    found = flip_times(folder, header, netlist, rows, vdd, temp, kinds, name)
+    return [tuple(found.get((kind, row.code), math.nan) for kind in KINDS) for row in rows]
+
+
+def loop_deck(header, netlist, codes, load_levels, vdd=None, temp=None, stress=1):
     """Deck and measure names of the search's write loop: the control without its address and data
-    latches, the row decoder, the word-line bank and the replica, with the codes one after another."""
+    latches, the row decoder, the word-line bank and the replica, with the codes one after another,
+    writing in STRESS (in normal mode without stress)."""
     head = characterise.header_lines(header, vdd, temp)
     supply = characterise.header_value(head, r"\s*\.param\s+vdd\s*=\s*(\S+)")
     text = pathlib.Path(netlist).read_text()
     access = access_device(characterise.half_devices(text))
     wire = wires()
-    accesses = schedule(codes, False)
+    accesses = schedule(codes, False, stress)
     times = [item.edge for item in accesses]
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
 
@@ -359,12 +395,13 @@ def edges(found, tag):
     return result
 
 
-def loop_figures(found, codes):
-    """Per code: the STRESS pulse in ns and the word-line edges of the search's write loop."""
+def loop_figures(found, codes, stress=1):
+    """Per code: the write pulse in ns ("pulse_stress" in STRESS, "pulse" in normal mode) and the
+    word-line edges of the search's write loop."""
     result = {code: {} for code in codes}
-    for n, item in enumerate(schedule(codes, False)):
+    for n, item in enumerate(schedule(codes, False, stress)):
         tag = f"{item.code}_{n}"
-        result[item.code]["pulse_stress"] = pulse_ns(found, tag, item.code)
+        result[item.code]["pulse_stress" if stress else "pulse"] = pulse_ns(found, tag, item.code)
         result[item.code]["edges"] = edges(found, tag)
     return result
 
@@ -376,11 +413,11 @@ def pulse_ns(found, tag, code):
     return pulse
 
 
-def loop(folder, header, netlist, load_levels, codes=LOOP_CODES, vdd=None, temp=None):
+def loop(folder, header, netlist, load_levels, codes=LOOP_CODES, vdd=None, temp=None, stress=1, name="loop"):
     """Run the search's write loop and return loop_figures at each simulated code."""
-    lines, names = loop_deck(header, netlist, codes, load_levels, vdd, temp)
-    log = characterise.run_log(folder, "loop", lines, singular_ok=True)
-    return loop_figures(measure.printed_values(log, names), codes)
+    lines, names = loop_deck(header, netlist, codes, load_levels, vdd, temp, stress)
+    log = characterise.run_log(folder, name, lines, singular_ok=True)
+    return loop_figures(measure.printed_values(log, names), codes, stress)
 
 
 # columns of the timing stages: (name, stored bit); one read makes Q rise in the first and fall in the second
@@ -431,7 +468,7 @@ def stages_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
         for name, bit in STAGE_COLUMNS:
             c = f"{p}{name}_"
             lines += [f"X{c}cell {c}bl {c}blb {p}wl0 vdd 0 sram_cell"] + column(c, access, wire, f"{p}sae")
-            lines.append(f"X{c}io {c}bl {c}blb {p}pre_n {p}wen {'vdd' if bit else '0'} vdd 0 col_io")
+            lines.append(f"X{c}io {c}bl {c}blb {p}pre_n {p}wen {'vdd' if bit else '0'} 0 vdd 0 col_io")
             # Q starts at the other bit (Q follows qi), so that the read moves it
             stored, latch = (supply, 0) if bit else (0, supply)
             lines.append(f".ic v(x{c}cell.q)={stored:g} v(x{c}cell.qb)={supply - stored:g} "
@@ -534,7 +571,7 @@ def read_deck(header, netlist, codes, load_levels, word_lines, vdd=None, temp=No
               f"Xwpre pre_n 0 cparasitic c={characterise.value(wire['pre_n']) * 1e15 + (ROWS - 1) * COLUMN_LOAD_FF['pre_n']:.2f}f",
               f"Xwrbl rbl_done 0 cparasitic c={wire['rbl_done']}",
               f"Xwdone sense_done 0 cparasitic c={wire['sense_done']}",
-              "Xcell bl blb wl0 vdd 0 sram_cell"] + column("", access, wire) + ["Xio bl blb pre_n 0 0 vdd 0 col_io"]
+              "Xcell bl blb wl0 vdd 0 sram_cell"] + column("", access, wire) + ["Xio bl blb pre_n 0 0 0 vdd 0 col_io"]
     lines += [f".ic v(xcell.q)={supply} v(xcell.qb)=0 v(xsa.qi)=0 v(xsa.qib)={supply}",
               f".nodeset v(xrep.xssa.qi)=0 v(xrep.xssa.qib)={supply} v(sae)=0"]
     names = []

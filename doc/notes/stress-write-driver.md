@@ -1,0 +1,60 @@
+# A STRESS write harder than the cold corner
+
+At sort (1.08 V, 25 C) the STRESS screen shortened the write pulse and nothing else, and it
+screened nothing. A write through col_io flips only above a trip point of about 30 mV, because the
+bitline never reaches ground: it stops where the write stack's current meets the cell's current
+through its access device. Close to that floor the flip slows, and the held side's bitline, which
+floats at VDD and is discharged by the cell within about a nanosecond, ends the race. A cell whose
+trip point lies a few mV too low never flips, a few mV higher it flips in well under a nanosecond.
+Halving the pulse therefore moved the screen by under 4 mV of trip point, while the weakest cell
+loses 31 to 37 mV of trip point from 25 C to -40 C at the same code and supply.
+
+A STRESS write must then be statically harder by at least that cold shift. Two ways were
+simulated, both as one-cell writes of the search's weakest cell (z = 3) with a source in series
+with its written bitline, which moves the cell's trip point by exactly its value and leaves its
+currents alone (the flip deck of the trim search, this branch, schematic, tt at 1.08 V and 25 C,
+10 ns window, time step capped at 0.02 ns).
+
+| Choice | Smallest trip point that flips, code 0 / 4 / 7 | Shift over a normal write |
+|---|---|---|
+| Normal write | 28.5 / 31.5 / 38 mV | |
+| Weak foot in STRESS (0.4/0.26 um) | 68.5 / 71 / 86 mV | 40 / 39.5 / 48 mV |
+| Word line 30 mV lower in STRESS | 57.5 / 62.5 / 67.5 mV | 29 / 31 / 29.5 mV |
+| Word line 36 mV lower in STRESS | 62.5 / 67.5 / 72.5 mV | 34 mV at each code |
+
+A lower word-line level moves the screen by about 0.95 mV per mV, the same at every code, so it
+imitates the cold cell best. It needs a second level for writes in STRESS, below the tap of each
+code and so below the lowest tap at code 0, and the level generator, its switches and its decoder
+are in the drawn word-line bank. The replica word line is fed from the same level, so the STRESS
+pulse would stretch, and VWL needs 40 ns to settle after a change of tap, so the level could not
+follow the accesses of a March C-.
+
+The weak foot costs eight minimum devices a column and changes no timing path, because its
+enables come from the latched data and from STRESS, which both hold still through an access. Its
+shift grows with the code, which screens the upper codes harder than they need, and it depends
+steeply on the foot's strength. At sf and sort, code 0, widths of 0.45, 0.40, 0.35, 0.30 and 0.20 um
+at 0.13 um length gave about 58, 61, 71, 85 and 103 mV (10 ns window, ngspice's default time
+step). A 0.13 um foot of 0.32 um gave the same 68.5 mV at tt, code 4, as the 0.40/0.26 um foot
+that was chosen, whose larger area halves its own mismatch.
+
+## What was built
+
+col_io takes STRESS. Each write stack has a weak foot of 0.40/0.26 um, gated by the data as
+before, and a strong foot of 1.0/0.13 um, whose gate is a NOR of the data and STRESS. In a normal
+write both feet conduct. In STRESS only the weak one does, so the bitline stays some tens of mV
+above ground against the cell.
+
+The screen's own row (stress_screen_cold) asks that the weakest cell that passes a STRESS write at
+25 C, less its loss of trip point down to -40 C, still flips in a normal write at -40 C within the
+normal pulse, at the code that sort fuses. With a 0.35 um foot at 0.13 um it missed at tt
+(-0.1 mV) and fs (-2.9 mV). The figures of the chosen foot are given in the datasheet's section on
+the STRESS screen and come from the screen testbench.
+
+## How the floor was found
+
+A DC sweep of the series source did not serve: the sweep's first point landed on the cell's
+metastable point (q at 0.55 V) and every cell flipped together at one point of the sweep. A slow
+ramp of the source with the held side's bitline tied to VDD gave the static floor, 3 to 13 mV
+below the one-cell transient, because it leaves out the held side's falling bitline. The cliffs
+are therefore found by a bisection of the series source in the one-cell transient, with every code
+and both modes in one deck a step.
