@@ -19,7 +19,7 @@ def rows(weakest_mv):
 def fake_flips(cliffs_mv, flip_ns=0.5, calls=None):
     """A flip_times stand-in: a cell flips in flip_ns where its trip point, less its offset, lies at
     or above cliffs_mv[(kind, code)], and never below."""
-    def flip_times(folder, header, netlist, chosen, vdd, temp, kinds, name, offsets, window_ns):
+    def flip_times(folder, header, netlist, chosen, vdd, temp, kinds, name, offsets):
         if calls is not None:
             calls.append((name, kinds, sorted(offsets)))
         found = {}
@@ -49,7 +49,7 @@ def test_bisection_takes_the_pulse_as_its_limit(monkeypatch):
     cliffs = {("stress", 3): 60.0}
 
     # flips slower the nearer the trip point lies to the cliff
-    def flip_times(folder, header, netlist, chosen, vdd, temp, kinds, name, offsets, window_ns):
+    def flip_times(folder, header, netlist, chosen, vdd, temp, kinds, name, offsets):
         point = (chosen[0].wtp - 3 * chosen[0].wtp_sigma - offsets[("stress", 3)]) * 1e3
         return {("stress", 3): 0.2 + 4.0 / (point - 60.0) if point > 60.0 else math.inf}
     monkeypatch.setattr(timing, "flip_times", flip_times)

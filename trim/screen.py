@@ -3,19 +3,12 @@
 import dataclasses
 import math
 
-from trim import characterise, timing
+from trim import timing
 
 # Bisection of the trip point between 0 V, where no cell flips, and HIGHEST_TRIP_POINT, which must
 # flip. Eight halvings leave a bracket of 1 mV, and its middle is taken.
 HIGHEST_TRIP_POINT = 0.256
 HALVINGS = 8
-
-# The bisection's runs stop CLIFF_WINDOW_NS after the word line starts to rise, not after the flip
-# window. The bitline of the held side falls within about a nanosecond, so a cell that has not
-# flipped by then never does: the slowest flip beside a cell that did not flip took 1.57 ns, and
-# ladders of cells around the cliff flipped alike in 3 and in 10 ns (tt code 4 in STRESS, sf code 0
-# in both modes, 1.08 V, 25 C, this branch, schematic).
-CLIFF_WINDOW_NS = 3.0
 
 MODES = {"normal": "weak", "stress": "stress"}
 
@@ -34,8 +27,8 @@ def passes(flip_ns, limit_ns):
 def trip_points(folder, header, netlist, rows, limits, vdd=None, temp=None, name="cliff",
                 halvings=HALVINGS, highest=HIGHEST_TRIP_POINT):
     """{(mode, code): V} the smallest trip point whose weakest cell, written in mode ("normal" or
-    "stress"), flips within limits[(mode, code)] ns (math.inf: within the flip window, of which
-    CLIFF_WINDOW_NS is simulated).
+    "stress"), flips within limits[(mode, code)] ns (math.inf: at all, which timing.FLIP_RUN_NS
+    stands for).
 
     Each step runs one deck that holds every asked cell. The weakest cell's trip point (wtp less
     three sigma) is moved to the step's value by a source in series with its written bitline, so
@@ -51,8 +44,7 @@ def trip_points(folder, header, netlist, rows, limits, vdd=None, temp=None, name
     def run(points, step):
         offsets = {(MODES[mode], code): by_code[code].wtp - 3 * by_code[code].wtp_sigma - point
                    for (mode, code), point in points.items()}
-        found = timing.flip_times(folder, header, netlist, chosen, vdd, temp, kinds, f"{name}{step}", offsets,
-                                  CLIFF_WINDOW_NS)
+        found = timing.flip_times(folder, header, netlist, chosen, vdd, temp, kinds, f"{name}{step}", offsets)
         return {key: passes(found[(MODES[key[0]], key[1])], limits[key]) for key in points}
 
     low = {key: 0.0 for key in limits}

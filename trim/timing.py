@@ -31,6 +31,13 @@ WRITE_START_NS = 0.2
 WORD_LINE_START_NS = 0.35
 WORD_LINE_RISE_NS = 0.15
 FLIP_WINDOW_NS = 10.0
+
+# The flip runs stop FLIP_RUN_NS after the word line starts to rise. The held side's bitline is
+# discharged by the cell within about a nanosecond, so a cell that has not flipped by then never
+# does: the slowest flip beside a cell that did not flip took 1.57 ns, and ladders of cells around
+# the cliff flipped alike in 3 or 4 ns and in 10 ns (tt code 4 in STRESS and sf code 0 in both
+# modes at 1.08 V and 25 C, ss code 1 in both modes at 1.08 V and -40 C; this branch, schematic).
+FLIP_RUN_NS = 4.0
 FLIP_RETRY_RELTOLS = (1e-3, 3e-4)  # tried in turn after a stop on the time step at the kit's reltol
 
 # Cap the flip runs' time step. At ngspice's default cap of a fiftieth of the run, 0.2 ns, the weakest
@@ -181,7 +188,7 @@ def writable(row, kind, offset=0.0):
 
 
 def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds=("nom", "weak"), name="flip", offsets=None,
-              window_ns=FLIP_WINDOW_NS):
+              window_ns=FLIP_RUN_NS):
     """Deck of the one-cell writes at each code, where each cell can flip: a nominal cell ("nom")
     and the weakest cell ("weak") written in normal mode, and the weakest cell written in STRESS
     ("stress"). offsets {(kind, code): V} puts a source in series with the written half's bitline,
@@ -242,9 +249,9 @@ def flip_deck(header, netlist, rows, devices, sigmas, vdd=None, temp=None, kinds
 
 
 def flip_times(folder, header, netlist, rows, vdd=None, temp=None, kinds=("nom", "weak"), name="flip", offsets=None,
-               window_ns=FLIP_WINDOW_NS):
+               window_ns=FLIP_RUN_NS):
     """{(kind, code): flip time in ns} of flip_deck's cells: word line at half its loaded level to
-    q at half of VDD, math.inf where the cell never flips within window_ns. name names the run's files."""
+    q at half of VDD, math.inf where the cell never flips (none within window_ns). name names the run's files."""
     offsets = offsets or {}
     text = pathlib.Path(netlist).read_text()
     devices = characterise.half_devices(text)
