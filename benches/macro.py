@@ -369,7 +369,7 @@ def trim_code(vdd=None, temp=None, prefix="", flip_lo=False):
         result = search.decided(folder, vdd=vdd, temp=temp)
         rows = result.rows
         if flip_lo and math.isnan(rows[result.lo].flip_weak):
-            rows = search.with_weak_flips(folder, None, None, rows, vdd, temp, name="flip_lo")
+            rows = search.with_weak_flips(folder, None, None, rows, vdd, temp, name="flip_lo", stress=False)
     except search.SearchError as error:
         print(f"{prefix}found = 0", flush=True)
         raise BenchError(f"trim search: {error}") from None

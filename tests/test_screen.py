@@ -277,6 +277,20 @@ def test_weak_flips_land_on_their_codes(monkeypatch, tmp_path):
     assert [row.flip_stress for row in found] == pytest.approx([0.3 * (code + 1) for code in range(8)])
 
 
+def test_normal_flips_alone_keep_the_stress_flips(monkeypatch, tmp_path):
+    rows = rows_of(SF)
+    asked = []
+
+    def flips(folder, header, netlist, chosen, *args, stress=True, **keywords):
+        asked.append(stress)
+        return [(math.nan, 0.1 * (row.code + 1), math.nan) for row in chosen]
+    monkeypatch.setattr(search.timing, "flips", flips)
+    found = search.with_weak_flips(tmp_path, "header.spice", "cells.spice", rows, stress=False)
+    assert asked == [False]
+    assert [row.flip_weak for row in found] == pytest.approx([0.1 * (code + 1) for code in range(8)])
+    assert [row.flip_stress for row in found] == [row.flip_stress for row in rows]
+
+
 def test_a_failed_flip_run_fails_the_decision(monkeypatch, tmp_path):
     def stopped(*args, **keywords):
         raise search.timing.TimingError("ngspice stopped")

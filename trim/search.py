@@ -405,17 +405,19 @@ def static_rows(folder=None, header=None, netlist=None, vdd=None, temp=None):
         raise SearchError(str(error)) from None
 
 
-def with_weak_flips(folder, header, netlist, rows, vdd=None, temp=None, name="flip"):
+def with_weak_flips(folder, header, netlist, rows, vdd=None, temp=None, name="flip", stress=True):
     """rows with the weakest cell's flip times in a normal write and in STRESS at every code, from
     one run that holds all eight, as the full search's run does. Near its trip point the cell's verdict depends on what else the
     deck holds (sf, code 1: a flip in 0.83 ns alone, none within 10 ns beside the other codes), so
-    the deck is never cut to some codes."""
+    the deck is never cut to some codes. Without stress the STRESS write is left out and the rows
+    keep their STRESS flips."""
     folder, header, netlist = run_inputs(folder, header, netlist)
     try:
-        found = timing.flips(folder, header, netlist, rows, vdd, temp, nominal=False, name=name)
+        found = timing.flips(folder, header, netlist, rows, vdd, temp, nominal=False, name=name, stress=stress)
     except (characterise.CharacteriseError, measure.MeasureError, timing.TimingError) as error:
         raise SearchError(str(error)) from None
-    return [dataclasses.replace(row, flip_weak=weak, flip_stress=weak_stress) for row, (_, weak, weak_stress) in zip(rows, found)]
+    return [dataclasses.replace(row, flip_weak=weak, flip_stress=weak_stress if stress else row.flip_stress)
+            for row, (_, weak, weak_stress) in zip(rows, found)]
 
 
 def decided(folder=None, header=None, netlist=None, vdd=None, temp=None):
