@@ -45,6 +45,22 @@ def test_bisection_finds_each_cliff_within_a_millivolt(monkeypatch):
     assert all(kinds == ("weak", "stress") and len(offsets) == 16 for _, kinds, offsets in calls)
 
 
+def test_cliffs_between_simulated_codes_are_interpolated(monkeypatch):
+    cliffs = {("weak", code): 20.3 + 2 * code for code in range(8)} | {("stress", code): 60.3 + 4 * code for code in range(8)}
+    calls = []
+    monkeypatch.setattr(timing, "flip_times", fake_flips(cliffs, calls=calls))
+    found = screen.with_cliffs("folder", "header", "netlist", rows([40.0 + 40 * code for code in range(8)]), codes=(7, 0, 4))
+    print("codes 0, 4 and 7 simulated, the others on the lines between them")
+    assert all(sorted({code for _, code in offsets}) == [0, 4, 7] for _, _, offsets in calls)
+    for row in found:
+        assert row.cliff * 1e3 == pytest.approx(20.3 + 2 * row.code, abs=0.5)
+        assert row.stress_cliff * 1e3 == pytest.approx(60.3 + 4 * row.code, abs=0.5)
+    with pytest.raises(screen.ScreenError):
+        screen.with_cliffs("folder", "header", "netlist", rows([40.0] * 8), codes=(3,))
+    with pytest.raises(screen.ScreenError):
+        screen.with_cliffs("folder", "header", "netlist", rows([40.0] * 8), codes=(0, 9))
+
+
 def test_bisection_takes_the_pulse_as_its_limit(monkeypatch):
     cliffs = {("stress", 3): 60.0}
 

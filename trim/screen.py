@@ -3,7 +3,7 @@
 import dataclasses
 import math
 
-from trim import timing
+from trim import measure, timing
 
 # Bisection of the trip point between 0 V, where no cell flips, and HIGHEST_TRIP_POINT, which must
 # flip. Eight halvings leave a bracket of 1 mV, and its middle is taken.
@@ -63,13 +63,23 @@ def trip_points(folder, header, netlist, rows, limits, vdd=None, temp=None, name
     return {key: (low[key] + high[key]) / 2 for key in limits}
 
 
-def with_cliffs(folder, header, netlist, rows, vdd=None, temp=None):
+def with_cliffs(folder, header, netlist, rows, vdd=None, temp=None, codes=None):
     """rows with cliff and stress_cliff in V at every code: the smallest trip point whose weakest
-    cell flips within the flip window in a normal write and in STRESS."""
-    limits = {(mode, row.code): math.inf for row in rows for mode in MODES}
+    cell flips within the flip window in a normal write and in STRESS. With codes, only those codes
+    are simulated and the others are interpolated linearly in the code (measure.across_codes),
+    which cuts the runs' cost in proportion; every code is simulated by default."""
+    simulated = sorted(codes) if codes is not None else [row.code for row in rows]
+    if len(simulated) < 2 or any(code not in [row.code for row in rows] for code in simulated):
+        raise ScreenError(f"cannot interpolate the cliffs from codes {simulated}")
+    limits = {(mode, code): math.inf for code in simulated for mode in MODES}
     found = trip_points(folder, header, netlist, rows, limits, vdd, temp)
-    return [dataclasses.replace(row, cliff=found[("normal", row.code)], stress_cliff=found[("stress", row.code)])
-            for row in rows]
+    try:
+        normal = measure.across_codes({code: found[("normal", code)] for code in simulated}, [row.code for row in rows])
+        stress = measure.across_codes({code: found[("stress", code)] for code in simulated}, [row.code for row in rows])
+    except measure.MeasureError as error:
+        raise ScreenError(str(error)) from None
+    return [dataclasses.replace(row, cliff=cliff, stress_cliff=stress_cliff)
+            for row, cliff, stress_cliff in zip(rows, normal, stress)]
 
 
 def cold_shift(warm, cold, code):
