@@ -144,3 +144,10 @@ def test_offset_cells_get_a_series_source_and_the_stress_driver(monkeypatch, tmp
     assert not [line for line in lines if line.startswith("Xwweak3 ")]
     with pytest.raises(timing.TimingError):
         timing.flip_times(tmp_path, header, netlist, table, kinds=("cold",))
+
+
+def test_bench_needs_the_signoff_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(screen_bench.macro.BenchError, match="SIGNOFF_HEADER"):
+        screen_bench.body()

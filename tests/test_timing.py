@@ -187,6 +187,17 @@ def test_schedule_runs_the_codes_upward():
     assert len(timing.schedule((0, 7), True)) == 4
 
 
+def test_loop_writes_in_normal_mode_without_stress(tmp_path):
+    assert [item.cycle.stress for item in timing.schedule((4,), False, stress=0)] == [0]
+    found = {"pulse_4_0": 1.47e-9}
+    found |= {f"{node}_{share}_4_0": (1.00 if node == "rwl" else 1.15) * 1e-9 + share * 1e-12
+              for node in ("rwl", "wl0") for share in (20, 50, 80)}
+    normal = timing.loop_figures(found, (4,), stress=0)
+    stressed = timing.loop_figures(found, (4,), stress=1)
+    assert normal[4]["pulse"] == pytest.approx(1.47) and "pulse_stress" not in normal[4]
+    assert stressed[4]["pulse_stress"] == pytest.approx(1.47) and "pulse" not in stressed[4]
+
+
 def test_steps_change_as_clock_falls_before_the_edge():
     source = timing.steps([0, 1, 1, 0], [1.0, 15.0, 29.0, 43.0])
     assert source == "pwl(0 {0*vdd} 10.000n {0*vdd} 10.100n {1*vdd} 38.000n {1*vdd} 38.100n {0*vdd})"
