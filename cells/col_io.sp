@@ -24,9 +24,9 @@ XMNS4 ds stress vss vss sg13_lv_nmos w=0.15u l=0.13u $ matches the bl side
 * above ground against the cell, and the weakest cell needs about 40 mV more trip point to write
 * than in a normal write, more than it loses from 25 C to -40 C.
 XMNW1 bl wen nbl vss sg13_lv_nmos w=1.2u l=0.13u $ stack pulls the bitline low in about 0.2 ns at ss
-XMNW2 nbl db vss vss sg13_lv_nmos w=0.4u l=0.26u $ weak foot: 40 mV of STRESS screen at tt and sort; long, so that its own mismatch stays small
+XMNW2 nbl db vss vss sg13_lv_nmos w=0.4u l=0.3u $ weak foot: a STRESS write needs 39 to 47 mV more trip point at sort, over the 36 mV cold shift at fs; long, so that its own mismatch stays small
 XMNW5 nbl dbs vss vss sg13_lv_nmos w=1.0u l=0.13u $ strong foot, normal writes only; with the weak foot about as strong as the upper device
 XMNW3 blb wen nblb vss sg13_lv_nmos w=1.2u l=0.13u $ matches the bl stack
-XMNW4 nblb d vss vss sg13_lv_nmos w=0.4u l=0.26u $ matches the bl stack
+XMNW4 nblb d vss vss sg13_lv_nmos w=0.4u l=0.3u $ matches the bl stack
 XMNW6 nblb ds vss vss sg13_lv_nmos w=1.0u l=0.13u $ matches the bl stack
 .ends col_io
