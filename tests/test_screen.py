@@ -12,45 +12,45 @@ from trim import characterise, search
 # this branch, schematic with the extracted bank)
 SF = [
     (0, 351.73, 13.89, 41.64, 17.07, math.inf, math.inf, 0.9622, 114.5),
-    (1, 335.44, 13.94, 79.79, 17.18, 0.9739, math.inf, 0.9338, 124.2),
-    (2, 319.05, 14.00, 118.25, 17.30, 0.1993, 1.1682, 0.9055, 133.9),
-    (3, 302.62, 14.05, 157.00, 17.41, 0.1381, 0.3325, 0.8771, 143.6),
-    (4, 286.18, 14.10, 196.03, 17.53, 0.1123, 0.2489, 0.8487, 153.3),
-    (5, 269.75, 14.11, 235.33, 17.65, 0.0977, 0.2066, 0.8203, 163.0),
-    (6, 253.35, 14.11, 274.91, 17.78, 0.0880, 0.1787, 0.7920, 172.7),
-    (7, 236.99, 14.12, 314.76, 17.91, 0.0812, 0.1585, 0.7636, 182.4),
+    (1, 335.44, 13.94, 79.79, 17.18, 1.0914, math.inf, 0.9338, 124.2),
+    (2, 319.05, 14.00, 118.25, 17.30, 0.2000, math.inf, 0.9055, 133.9),
+    (3, 302.62, 14.05, 157.00, 17.41, 0.1384, 0.3567, 0.8771, 143.6),
+    (4, 286.18, 14.10, 196.03, 17.53, 0.1125, 0.2635, 0.8487, 153.3),
+    (5, 269.75, 14.11, 235.33, 17.65, 0.0979, 0.2175, 0.8203, 163.0),
+    (6, 253.35, 14.11, 274.91, 17.78, 0.0882, 0.1881, 0.7920, 172.7),
+    (7, 236.99, 14.12, 314.76, 17.91, 0.0813, 0.1666, 0.7636, 182.4),
 ]
 SS = [
     (0, 345.47, 13.70, 54.62, 17.38, math.inf, math.inf, 1.2774, 105.0),
-    (1, 328.89, 13.72, 93.47, 17.50, 0.3309, math.inf, 1.2340, 119.5),
-    (2, 312.32, 13.74, 132.61, 17.62, 0.1816, 0.4643, 1.1906, 134.0),
-    (3, 295.75, 13.76, 172.11, 17.74, 0.1363, 0.3344, 1.1471, 148.4),
-    (4, 279.20, 13.78, 211.93, 17.86, 0.1137, 0.2778, 1.1037, 162.9),
-    (5, 262.68, 13.78, 252.08, 18.00, 0.0997, 0.2429, 1.0603, 177.4),
-    (6, 246.20, 13.79, 292.55, 18.13, 0.0903, 0.2175, 1.0168, 191.9),
-    (7, 229.75, 13.80, 333.34, 18.26, 0.0835, 0.1979, 0.9734, 206.4),
+    (1, 328.89, 13.72, 93.47, 17.50, 0.3327, math.inf, 1.2340, 119.5),
+    (2, 312.32, 13.74, 132.61, 17.62, 0.1822, 0.4941, 1.1906, 134.0),
+    (3, 295.75, 13.76, 172.11, 17.74, 0.1367, 0.3502, 1.1471, 148.4),
+    (4, 279.20, 13.78, 211.93, 17.86, 0.1139, 0.2897, 1.1037, 162.9),
+    (5, 262.68, 13.78, 252.08, 18.00, 0.0999, 0.2526, 1.0603, 177.4),
+    (6, 246.20, 13.79, 292.55, 18.13, 0.0905, 0.2263, 1.0168, 191.9),
+    (7, 229.75, 13.80, 333.34, 18.26, 0.0836, 0.2057, 0.9734, 206.4),
 ]
 
 # ss and tt at sort (1.08 V, 25 C), the same runs
 SS_SORT = [
-    (0, 328.17, 13.77, 88.00, 17.30, 0.4169, math.inf, 1.1993, 107.5),
-    (1, 311.80, 13.80, 126.83, 17.39, 0.2023, 0.6148, 1.1674, 122.8),
-    (2, 295.48, 13.83, 165.72, 17.47, 0.1475, 0.4038, 1.1356, 138.1),
-    (3, 279.12, 13.87, 204.90, 17.56, 0.1213, 0.3285, 1.1037, 153.4),
-    (4, 262.76, 13.90, 244.36, 17.64, 0.1057, 0.2848, 1.0719, 168.7),
-    (5, 246.40, 13.92, 284.08, 17.73, 0.0952, 0.2539, 1.0400, 184.0),
-    (6, 230.05, 13.93, 324.07, 17.83, 0.0874, 0.2305, 1.0082, 199.3),
-    (7, 213.73, 13.95, 364.31, 17.92, 0.0816, 0.2113, 0.9763, 214.6),
+    (0, 328.17, 13.77, 88.00, 17.30, 0.4202, math.inf, 1.1993, 107.5),
+    (1, 311.80, 13.80, 126.83, 17.39, 0.2030, 0.6953, 1.1674, 122.8),
+    (2, 295.48, 13.83, 165.72, 17.47, 0.1478, 0.4337, 1.1356, 138.1),
+    (3, 279.12, 13.87, 204.90, 17.56, 0.1215, 0.3501, 1.1037, 153.4),
+    (4, 262.76, 13.90, 244.36, 17.64, 0.1058, 0.3025, 1.0719, 168.7),
+    (5, 246.40, 13.92, 284.08, 17.73, 0.0952, 0.2694, 1.0400, 184.0),
+    (6, 230.05, 13.93, 324.07, 17.83, 0.0874, 0.2443, 1.0082, 199.3),
+    (7, 213.73, 13.95, 364.31, 17.92, 0.0816, 0.2238, 0.9763, 214.6),
 ]
 TT_SORT = [
-    (0, 305.28, 13.85, 117.87, 17.22, 0.1992, math.inf, 0.8579, 108.6),
-    (1, 289.42, 13.89, 155.95, 17.30, 0.1386, 0.3404, 0.8409, 121.3),
-    (2, 273.47, 13.94, 194.30, 17.38, 0.1128, 0.2494, 0.8240, 134.0),
-    (3, 257.44, 13.98, 232.91, 17.47, 0.0980, 0.2045, 0.8070, 146.7),
-    (4, 241.39, 14.02, 271.77, 17.55, 0.0881, 0.1752, 0.7901, 159.4),
-    (5, 225.33, 14.05, 310.85, 17.63, 0.0811, 0.1543, 0.7731, 172.1),
-    (6, 209.26, 14.07, 350.17, 17.72, 0.0759, 0.1385, 0.7562, 184.8),
-    (7, 193.20, 14.09, 389.72, 17.80, 0.0710, 0.1263, 0.7392, 197.5),
+    (0, 305.28, 13.85, 117.87, 17.22, 0.1999, math.inf, 0.8579, 108.6),
+    (1, 289.42, 13.89, 155.95, 17.30, 0.1389, 0.3789, 0.8409, 121.3),
+    (2, 273.47, 13.94, 194.30, 17.38, 0.1130, 0.2718, 0.8240, 134.0),
+    (3, 257.44, 13.98, 232.91, 17.47, 0.0981, 0.2215, 0.8070, 146.7),
+    (4, 241.39, 14.02, 271.77, 17.55, 0.0882, 0.1894, 0.7901, 159.4),
+    (5, 225.33, 14.05, 310.85, 17.63, 0.0812, 0.1665, 0.7731, 172.1),
+    (6, 209.26, 14.07, 350.17, 17.72, 0.0760, 0.1488, 0.7562, 184.8),
+    (7, 193.20, 14.09, 389.72, 17.80, 0.0711, 0.1348, 0.7392, 197.5),
 ]
 BOUND_MV = search.TIMED_WRITE_MARGIN * 1e3
 
@@ -67,14 +67,12 @@ def untimed(rows):
 
 
 # known answers
-def test_sf_times_the_code_whose_weakest_cell_flips_late():
+def test_sf_needs_no_timing_and_gives_its_window():
     rows = rows_of(SF)
-    print("sf: code 1 never flips in STRESS, code 2 flips in 1.17 ns against a 0.91 ns pulse")
+    print("sf: codes 1 and 2 never flip in STRESS, code 3 flips with 104.8 mV")
     assert search.flip_codes(rows) == [1, 2]
-    assert search.timed_codes(rows) == [2]
-    with pytest.raises(search.SearchError, match="code 2 needs"):
-        search.screened(untimed(rows))
-    assert search.decide(search.screened(rows)) == (5, 3, 7)
+    assert search.timed_codes(rows) == []
+    assert search.decide(search.screened(untimed(rows))) == (5, 3, 7)
     assert search.decide([row.passes for row in rows]) == (5, 3, 7)
     assert search.screen_mismatch(rows) == 0
 
@@ -113,7 +111,7 @@ def test_untimed_rows_hold_no_figure():
     assert all(math.isnan(row.pulse_stress) and math.isnan(row.split) and math.isnan(row.flip) for row in rows)
     print("tt at sort: code 0 needs its STRESS flip (66 mV), so the flips ran at every code")
     assert math.isinf(rows[0].flip_stress)
-    assert rows[1].flip_stress == pytest.approx(0.3404) and rows[1].flip_weak == pytest.approx(0.1386)
+    assert rows[1].flip_stress == pytest.approx(0.3789) and rows[1].flip_weak == pytest.approx(0.1389)
 
 
 def test_rows_with_no_flip_code_hold_no_flip():
@@ -159,7 +157,7 @@ def test_a_timed_code_that_fails_its_pulse_moves_the_window():
 
 def test_a_normal_flip_does_not_pass_a_stress_write():
     rows = rows_of(SS_SORT)
-    print("ss at sort, code 0: a normal write flips in 0.42 ns, STRESS never")
+    print("ss at sort, code 0: a normal write flips in 0.42 ns, a STRESS write never")
     assert not rows[0].writes and rows[0].flip_weak < rows[0].pulse_stress
     rows[0] = dataclasses.replace(rows[0], flip_stress=0.5)
     assert rows[0].writes
@@ -188,8 +186,8 @@ def test_screen_counts_a_split_that_fails_where_it_was_not_simulated(failing, fu
 def test_never_flipping_cell_fails_without_its_pulse():
     rows = rows_of(SF)
     assert math.isinf(rows[1].flip_stress)
-    assert search.timed_codes(rows) == [2]
-    assert search.screened(rows)[1] is False
+    assert search.timed_codes(rows) == []
+    assert search.screened(untimed(rows))[1] is False
 
 
 def test_a_cell_that_never_flips_above_the_bound_is_a_mismatch():
@@ -229,7 +227,7 @@ def test_missing_or_garbled_rows_fail(change):
 
 
 # the decision's runs
-@pytest.mark.parametrize("table, timed, expected", [(SF, True, (5, 3, 7)), (SS, True, (5, 2, 7)), (SS_SORT, True, (4, 1, 7)),
+@pytest.mark.parametrize("table, timed, expected", [(SF, False, (5, 3, 7)), (SS, True, (5, 2, 7)), (SS_SORT, True, (4, 1, 7)),
                                                    (TT_SORT, False, (4, 1, 7)), (None, False, (4, 0, 7))])
 def test_decided_runs_the_loop_only_for_timed_codes(monkeypatch, tmp_path, table, timed, expected):
     full = rows_of(table) if table else no_flip_code()

@@ -12,15 +12,17 @@ loses 31 to 37 mV of trip point from 25 C to -40 C at the same code and supply.
 A STRESS write must then be statically harder by at least that cold shift. Two ways were
 simulated, both as one-cell writes of the search's weakest cell (z = 3) with a source in series
 with its written bitline, which moves the cell's trip point by exactly its value and leaves its
-currents alone (the flip deck of the trim search, this branch, schematic, tt at 1.08 V and 25 C,
-10 ns window, time step capped at 0.02 ns).
+currents alone (the flip runs of the trim search with their time step capped at 0.02 ns, this
+branch, schematic, tt at 1.08 V and 25 C). The weak feet were judged by a bisection of the
+source to 1 mV (trim.screen.with_cliffs), the lower word line by ladders of cells 2 to 5 mV apart.
 
-| Choice | Smallest trip point that flips, code 0 / 4 / 7 | Shift over a normal write |
+| Choice | Smallest trip point that flips, code 0 / 4 / 7 | Over a normal write |
 |---|---|---|
-| Normal write | 28.5 / 31.5 / 38 mV | |
-| Weak foot in STRESS (0.4/0.26 um) | 68.5 / 71 / 86 mV | 40 / 39.5 / 48 mV |
-| Word line 30 mV lower in STRESS | 57.5 / 62.5 / 67.5 mV | 29 / 31 / 29.5 mV |
-| Word line 36 mV lower in STRESS | 62.5 / 67.5 / 72.5 mV | 34 mV at each code |
+| Normal write | 27.5 / 30.5 / 38.5 mV | |
+| Weak foot 0.40/0.26 um in STRESS | 68.5 / 71.5 / 86.5 mV | 41 / 41 / 48 mV |
+| Weak foot 0.40/0.30 um in STRESS (built) | 73.5 / 77.5 / 93.5 mV | 46 / 47 / 55 mV |
+| Word line 30 mV lower in STRESS | 57.5 / 62.5 / 67.5 mV | about 30 mV at each code |
+| Word line 36 mV lower in STRESS | 62.5 / 67.5 / 72.5 mV | about 34 mV at each code |
 
 A lower word-line level moves the screen by about 0.95 mV per mV, the same at every code, so it
 imitates the cold cell best. It needs a second level for writes in STRESS, below the tap of each
@@ -32,14 +34,16 @@ follow the accesses of a March C-.
 The weak foot costs eight minimum devices a column and changes no timing path, because its
 enables come from the latched data and from STRESS, which both hold still through an access. Its
 shift grows with the code, which screens the upper codes harder than they need, and it depends
-steeply on the foot's strength. At sf and sort, code 0, widths of 0.45, 0.40, 0.35, 0.30 and 0.20 um
-at 0.13 um length gave about 58, 61, 71, 85 and 103 mV (10 ns window, ngspice's default time
-step). A 0.13 um foot of 0.32 um gave the same 68.5 mV at tt, code 4, as the 0.40/0.26 um foot
-that was chosen, whose larger area halves its own mismatch.
+steeply on the foot's strength. At sf and sort, code 0, 0.13 um feet of 0.45, 0.40, 0.35, 0.30 and
+0.20 um width gave about 58, 61, 71, 85 and 103 mV (ladders at ngspice's default time step). The
+0.40/0.26 um foot left a STRESS write only 35 mV harder than a normal one at fs and sort, codes 0
+to 2, against a cold shift of 36.4 mV there, so the built foot is 0.30 um long. A long foot has
+more area than a short one of the same strength (0.40/0.26 um matched 0.32/0.13 um at tt), so its
+own mismatch is smaller.
 
 ## What was built
 
-col_io takes STRESS. Each write stack has a weak foot of 0.40/0.26 um, gated by the data as
+col_io takes STRESS. Each write stack has a weak foot of 0.40/0.30 um, gated by the data as
 before, and a strong foot of 1.0/0.13 um, whose gate is a NOR of the data and STRESS. In a normal
 write both feet conduct. In STRESS only the weak one does, so the bitline stays some tens of mV
 above ground against the cell.
