@@ -151,3 +151,17 @@ def test_bench_needs_the_signoff_run(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(screen_bench.macro.BenchError, match="SIGNOFF_HEADER"):
         screen_bench.body()
+
+
+def test_cliffs_bench_per_code_known_answer():
+    from benches import cliffs
+
+    warm = [characterise.Margins(code, 1.0, 0.9, 0.2, 0.01, 0.2, 0.01, cliff=0.0275, stress_cliff=0.0735) for code in range(2)]
+    cold = [characterise.Margins(code, 1.0, 0.9, 0.2, 0.01, 0.1633, 0.01, cliff=0.0265) for code in range(2)]
+    found = cliffs.per_code(warm, cold)
+    print("tt code 0: cliffs 27.5 and 73.5 mV, 36.7 mV colder loss, 26.5 mV cold cliff")
+    assert found["cold_shift0_mv"] == pytest.approx(36.7)
+    assert found["stress_over_shift0_mv"] == pytest.approx(73.5 - 27.5 - 36.7)
+    assert found["screen0_mv"] == pytest.approx(73.5 - 36.7 - 26.5)
+    with pytest.raises(screen_bench.macro.BenchError):
+        cliffs.per_code(warm, cold[::-1])

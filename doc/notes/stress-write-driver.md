@@ -50,9 +50,22 @@ above ground against the cell.
 
 The screen's own row (stress_screen_cold) asks that the weakest cell that passes a STRESS write at
 25 C, less its loss of trip point down to -40 C, still flips in a normal write at -40 C within the
-normal pulse, at the code that sort fuses. With a 0.35 um foot at 0.13 um it missed at tt
-(-0.1 mV) and fs (-2.9 mV). The figures of the chosen foot are given in the datasheet's section on
-the STRESS screen and come from the screen testbench.
+normal pulse, at the code that sort fuses. The screen testbench gives, at 1.08 V (`signoff sim
+signoff/sram16x16.toml screen --at vdd=1.08 --at temp=25`, commit 1fe1402, schematic with the
+extracted bank):
+
+| Process | Sort code | Passes STRESS at 25 C from | Cold shift | Normal write at -40 C from | Margin |
+|---|---|---|---|---|---|
+| tt | 4 | 77.5 mV | 36.1 mV | 28.5 mV | 12.9 mV |
+| ss | 4 | 66.5 mV | 33.1 mV | 22.5 mV | 10.9 mV |
+| ff | 4 | 89.5 mV | 31.9 mV | 34.5 mV | 23.1 mV |
+| sf | 5 | 85.5 mV | 31.3 mV | 28.5 mV | 25.7 mV |
+| fs | 4 | 76.5 mV | 35.9 mV | 29.5 mV | 11.1 mV |
+
+With the old driver, which only shortened the pulse, the same testbench gave -27.9 to -33.1 mV on
+every process, and with a 0.35/0.13 um foot it missed at tt (-0.1 mV) and fs (-2.9 mV) at
+ngspice's default time step. Each trip point is bisected to 1 mV, so a margin is good to about
+1 mV.
 
 ## How the floor was found
 
