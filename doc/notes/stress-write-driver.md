@@ -62,6 +62,19 @@ extracted bank):
 | sf | 5 | 85.5 mV | 31.3 mV | 28.5 mV | 25.7 mV |
 | fs | 4 | 76.5 mV | 35.9 mV | 29.5 mV | 11.1 mV |
 
+At every code the cliffs testbench (`signoff sim benches/full_search.toml cliffs`, commit 5ffe9b8,
+schematic with the extracted bank) bisects the smallest trip point that writes, at 1.08 V, in both
+modes at 25 C and in a normal write at -40 C. A STRESS write then needs more trip point than a
+normal one by more than the cold shift, at every code on every process:
+
+| Process | STRESS over normal, codes 0 to 7 | Cold shift | Smallest excess over the cold shift |
+|---|---|---|---|
+| tt | 44 to 55 mV | 35.1 to 36.7 mV | 7.4 mV (code 1) |
+| ss | 39 to 58 mV | 32.0 to 33.7 mV | 5.3 mV (code 1) |
+| ff | 51 to 54 mV | 31.7 to 32.1 mV | 19.1 mV (code 5) |
+| sf | 52 to 62 mV | 31.1 to 31.4 mV | 20.6 mV (code 3) |
+| fs | 39 to 51 mV | 35.1 to 36.4 mV | 2.6 mV (code 0) |
+
 With the old driver, which only shortened the pulse, the same testbench gave -27.9 to -33.1 mV on
 every process, and with a 0.35/0.13 um foot it missed at tt (-0.1 mV) and fs (-2.9 mV) at
 ngspice's default time step. Each trip point is bisected to 1 mV, so a margin is good to about
