@@ -41,7 +41,7 @@ FLIP_RUN_NS = 4.0
 FLIP_RETRY_RELTOLS = (1e-3, 3e-4)  # tried in turn after a stop on the time step at the kit's reltol
 
 # Cap the flip runs' time step. At ngspice's default cap of a fiftieth of the run, 0.2 ns, the weakest
-# cell's flip came out about 10 % fast and its cliff 3 mV low; 0.02 and 0.01 ns agree within 1 mV
+# cell's flip near its cliff came out up to 10 % fast and the cliff 3 mV low; 0.02 and 0.01 ns agree within 1 mV
 # and 3 % (tt, 1.08 V, 25 C, code 4, this branch, schematic).
 FLIP_MAX_STEP_NS = 0.02
 
