@@ -11,6 +11,7 @@ from benches import access, macro  # noqa: E402
 from trim import characterise, controller, measure, params, samples, search, timing  # noqa: E402
 
 STAGE_CODES = (0, 7)
+DIES = 100
 
 
 def show(name, value, digits=4):
@@ -48,6 +49,24 @@ def pulse_ratio(written, code):
     return stress / normal
 
 
+def with_cliffs(rows):
+    """The rows with the smallest trip point that a normal and a STRESS write flip (cliff and
+    stress_cliff). Nothing measures them yet, so they stay nan and the parameter file refuses them."""
+    return rows
+
+
+def characterisation(folder, header, netlist):
+    """(rows, tau_ns, stages, sa_sigma_mv) of the run's corner, as the parameter file needs them."""
+    rows, tau = search.characterised(folder / "search", header, netlist)
+
+    # call point of the cliff measurement
+    rows = with_cliffs(rows)
+
+    stages = timing.stages(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES)
+    sa_sigma, _ = samples.sa_sigma_mv(folder / "samples", header, netlist)
+    return rows, tau, stages, sa_sigma
+
+
 def body():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -57,7 +76,7 @@ def body():
     vdd = macro.vdd()
     try:
         # characterise the blocks at this corner
-        rows, tau = search.characterised(folder / "search", header, netlist)
+        rows, tau, stages, sa_sigma = characterisation(folder, header, netlist)
         search.report_rows(rows)
 
         # hold the cheap decision to the full search on the same figures
@@ -65,8 +84,6 @@ def body():
         timed = search.timed_codes(rows)
         print(f"cheap decision (code, lo, hi): {cheap}, timing simulated for codes {timed or 'none'}", flush=True)
         show("screen_mismatch", search.screen_mismatch(rows), 0)
-        stages = timing.stages(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES)
-        sa_sigma, _ = samples.sa_sigma_mv(folder / "samples", header, netlist)
 
         # write the parameter file and search on the model
         path = folder / "sram16x16.params"
@@ -86,6 +103,15 @@ def body():
             raise macro.BenchError("no code passes on the model")
         print(f"window_codes = {run.hi - run.lo + 1}\nlo = {run.lo}\nhi = {run.hi}\ncode = {run.code}", flush=True)
         show("pulse_ratio", pulse_ratio(written, run.code), 3)
+
+        # the same search on dies drawn without pinning, one Icarus run
+        before = macro.cpu_seconds()
+        spread = controller.tally(controller.run_dies(path, folder / "dies", DIES))
+        print(f"dies = {spread.dies}", flush=True)
+        for code, count in enumerate(spread.codes):
+            print(f"dies_code{code} = {count}")
+        print(f"dies_no_code = {spread.no_code}")
+        show("dies_cpu_s", macro.cpu_seconds() - before, 2)
 
         # access time of the model and of the transistors at the code
         model = controller.model_access_ns(path, folder / "model_access", run.code)

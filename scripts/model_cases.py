@@ -21,6 +21,8 @@ BASE = {
     "wtp_sigma_mv": [25] * 8,
     "flip_ns": [0.150, 0.140, 0.130, 0.120, 0.110, 0.100, 0.095, 0.090],
     "flip_weak_ns": [0.300, 0.280, 0.260, 0.240, 0.220, 0.200, 0.190, 0.180],
+    "cliff_mv": [0.0] * 8,
+    "stress_cliff_mv": [1.0] * 8,
     "pulse_ns": [1.20] * 8,
     "pulse_stress_ns": [0.60] * 8,
     "split_mv": [180, 185, 190, 195, 200, 205, 210, 215],
@@ -32,7 +34,8 @@ BASE = {
 }
 
 # Each setting puts the weakest cell (z = 3) 2 mV or 5 ps to one side of its limit, so a model
-# whose largest offset is not exactly three sigma moves the window.
+# whose largest offset is not exactly three sigma moves the window. The cliffs lie below the 2 mV
+# of trip point left to the weakest cell that passes.
 WRITE_FAILS = ("wtp_mv", 73)        # 73 - 3 * 25 < 0
 WRITE_PASSES = ("wtp_mv", 77)
 SLOW_IN_STRESS = ("flip_weak_ns", 0.605)   # over the 0.6 ns STRESS pulse, within the normal one

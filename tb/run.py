@@ -28,7 +28,8 @@ def plusargs(bench):
     files = sorted(CASES.glob("window_*.params"))
     if not files:
         raise controller.ControllerError(f"no parameter files in {CASES.relative_to(ROOT)}")
-    return [f"+{path.stem}={path}" for path in files]
+    # pin the weakest cells at the closed form's sigmas, which the windows of the files are typed for
+    return [f"+{path.stem}={path}" for path in files] + ["+pinned"]
 
 
 def run(bench, folder):

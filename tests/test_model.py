@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import pathlib
 
@@ -12,7 +13,8 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 def rows():
     return [characterise.Margins(code, 0.92 + 0.04 * code, 0.91 + 0.04 * code, 0.3 - 0.02 * code, 0.014,
                                  0.16 + 0.04 * code, 0.017, flip=0.1 - 0.005 * code,
-                                 flip_weak=math.inf if code == 0 else 0.12, pulse_stress=0.8, split=0.15 + 0.02 * code)
+                                 flip_weak=math.inf if code == 0 else 0.12, pulse_stress=0.8, split=0.15 + 0.02 * code,
+                                 cliff=0.026 - 0.001 * code, stress_cliff=0.031)
             for code in range(8)]
 
 
@@ -33,6 +35,7 @@ def test_parameters_known_answer():
     assert found["snm_mv"][1] == pytest.approx(280.0) and found["wtp_sigma_mv"][4] == pytest.approx(17.0)
     assert found["split_mv"][2] == pytest.approx(190.0) and found["vwl_load_v"][7] == pytest.approx(1.19)
     assert found["flip_weak_ns"][0] == timing.FLIP_WINDOW_NS and found["flip_ns"][2] == pytest.approx(0.09)
+    assert found["cliff_mv"][3] == pytest.approx(23.0) and found["stress_cliff_mv"][5] == pytest.approx(31.0)
 
 
 def test_parameters_reject_missing_or_garbled_input():
@@ -46,6 +49,15 @@ def test_parameters_reject_missing_or_garbled_input():
         params.parameters("tt", 1.2, rows(), math.nan, stages(), 7.9)
     with pytest.raises(params.ParamsError):
         params.parameters("tt", 1.2, rows(), 13.9, {0: stages()[0]}, 7.9)
+
+
+@pytest.mark.parametrize("name", ["cliff", "stress_cliff"])
+def test_parameter_file_refuses_an_unmeasured_cliff(tmp_path, name):
+    broken = rows()
+    broken[4] = dataclasses.replace(broken[4], **{name: math.nan})
+    with pytest.raises(params.ParamsError, match="not measured at codes \\[4\\]"):
+        params.write(tmp_path / "tt.params", "tt", 1.2, broken, 13.9, stages(), 7.9)
+    assert not (tmp_path / "tt.params").exists()
 
 
 def test_parameter_file_holds_every_name_once(tmp_path):

@@ -62,6 +62,8 @@ class Margins:
     pulse: float = math.nan
     pulse_stress: float = math.nan
     split: float = math.nan
+    cliff: float = math.nan  # smallest trip point that a normal write flips within the flip window
+    stress_cliff: float = math.nan  # the same for a STRESS write
 
     @property
     def reads(self):

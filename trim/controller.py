@@ -11,6 +11,7 @@ CONTROLLER = ROOT / "rtl" / "trim_search.sv"
 MODEL = ROOT / "model" / "sram16x16.sv"
 SEARCH_TOP = ROOT / "tb" / "search_top.sv"
 ACCESS_TOP = ROOT / "tb" / "access_top.sv"
+DIE_TOP = ROOT / "tb" / "die_top.sv"
 CODES = range(8)
 MODEL_ERROR = "sram16x16 model error:"
 
@@ -18,9 +19,14 @@ MODEL_ERROR = "sram16x16 model error:"
 PARAMETERS = {
     "corner": 1, "vdd_v": 1, "tau_ns": 1, "vwl_dc_v": 8, "vwl_load_v": 8,
     "snm_mv": 8, "snm_sigma_mv": 8, "wtp_mv": 8, "wtp_sigma_mv": 8,
-    "flip_ns": 8, "flip_weak_ns": 8, "pulse_ns": 8, "pulse_stress_ns": 8,
+    "flip_ns": 8, "flip_weak_ns": 8, "cliff_mv": 8, "stress_cliff_mv": 8, "pulse_ns": 8, "pulse_stress_ns": 8,
     "split_mv": 8, "sa_sigma_mv": 1, "t_clk_ns": 1, "t_wl_ns": 8, "t_sense_ns": 8, "t_out_ns": 1,
 }
+
+
+DIE_LINE = re.compile(
+    r"^die (\d+): found ([01]) code ([0-7]) lo ([0-7]) hi ([0-7]) pass ([01]{8}) read_z (\S+) write_z (\S+) "
+    r"sense_z (\S+)(?: fused_fails ([01]) fixed_fails ([01]{8}))?$", re.M)
 
 
 class ControllerError(RuntimeError):
@@ -34,6 +40,17 @@ class SearchRun:
     hi: int
     code: int
     passing: list
+
+
+@dataclasses.dataclass
+class Die:
+    number: int
+    search: SearchRun
+    read_z: float
+    write_z: float
+    sense_z: float
+    fused_fails: bool = None
+    fixed_fails: list = None
 
 
 def write_params(path, params):
@@ -84,7 +101,8 @@ def compile_sources(folder, sources, name):
 
 def simulate(compiled, plusargs, folder):
     """Run vvp and return its output; a non-zero exit or a model error line raises."""
-    command = ["vvp", "-N", str(compiled)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    command = ["vvp", "-N", str(compiled)] + [f"+{key}" if value is None else f"+{key}={value}"
+                                              for key, value in plusargs.items()]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
@@ -120,14 +138,18 @@ def integer(text, name, allowed):
     return number
 
 
-def run_search(params_path, folder):
-    """Run the controller against the model on one parameter file."""
+def run_search(params_path, folder, die=1, pinned=True):
+    """Run the controller against the model on one parameter file, for one die. Pinned, the die's
+    weakest cells sit at the closed form's three sigma (six for the sense amplifier)."""
     params_path = pathlib.Path(params_path).resolve()
     if not params_path.is_file():
         raise ControllerError(f"missing parameter file {params_path}")
     folder = pathlib.Path(folder)
     compiled = compile_sources(folder, [CONTROLLER, MODEL, SEARCH_TOP], "search_top")
-    text = simulate(compiled, {"params": params_path}, folder)
+    plusargs = {"params": params_path, "die": int(die)}
+    if pinned:
+        plusargs["pinned"] = None
+    text = simulate(compiled, plusargs, folder)
     names = [f"pass{code}" for code in CODES] + ["lo", "hi", "code", "found"]
     values = printed(text, names)
     passing = [bool(integer(values[f"pass{code}"], f"pass{code}", (0, 1))) for code in CODES]
@@ -152,7 +174,7 @@ def model_access_ns(params_path, folder, code):
         raise ControllerError(f"missing parameter file {params_path}")
     folder = pathlib.Path(folder)
     compiled = compile_sources(folder, [MODEL, ACCESS_TOP], "access_top")
-    text = simulate(compiled, {"params": params_path, "code": code}, folder)
+    text = simulate(compiled, {"params": params_path, "code": code, "pinned": None}, folder)
     value = printed(text, ["access_ns"])["access_ns"]
     try:
         access = float(value)
@@ -161,3 +183,77 @@ def model_access_ns(params_path, folder, code):
     if not math.isfinite(access) or access <= 0:
         raise ControllerError(f"access_ns = {value} is not a positive time")
     return access
+
+
+def parsed_dies(text, numbers, at_corner):
+    """The dies of a die_top log, one line each, in the order of numbers."""
+    found = []
+    for match in DIE_LINE.finditer(text):
+        passing = [flag == "1" for flag in match[6]]
+        search = SearchRun(found=int(match[2]), lo=int(match[4]), hi=int(match[5]), code=int(match[3]),
+                           passing=passing)
+        if search.found != any(passing):
+            raise ControllerError(f"die {match[1]}: found = {search.found} disagrees with the pass flags")
+        try:
+            weakest = [float(match[index]) for index in (7, 8, 9)]
+        except ValueError:
+            raise ControllerError(f"die {match[1]}: an offset is not a number") from None
+        if (match[10] is not None) != at_corner:
+            raise ControllerError(f"die {match[1]}: the March results are {'missing' if at_corner else 'unexpected'}")
+        die = Die(int(match[1]), search, *weakest)
+        if at_corner:
+            die.fused_fails = match[10] == "1"
+            die.fixed_fails = [flag == "1" for flag in match[11]]
+        found.append(die)
+    if [die.number for die in found] != list(numbers):
+        raise ControllerError(f"expected dies {numbers[0]} to {numbers[-1]}, the log holds {len(found)} die lines")
+    if "die_top: done" not in text:
+        raise ControllerError("die_top did not finish")
+    return found
+
+
+def run_dies(sort_path, folder, dies, first=1, corner_path=None, pinned=False):
+    """Search at sort for dies first .. first + dies - 1 in one Icarus run, each die with its own draw;
+    with corner_path, also March C- at that corner at the fused code and at every fixed code."""
+    paths = {"sort": sort_path} if corner_path is None else {"sort": sort_path, "corner": corner_path}
+    plusargs = {}
+    for name, path in paths.items():
+        path = pathlib.Path(path).resolve()
+        if not path.is_file():
+            raise ControllerError(f"missing parameter file {path}")
+        plusargs[name] = path
+    if dies < 1:
+        raise ControllerError("at least one die is needed")
+    folder = pathlib.Path(folder)
+    compiled = compile_sources(folder, [CONTROLLER, MODEL, DIE_TOP], "die_top")
+    plusargs.update({"params": plusargs["sort"], "dies": dies, "first": first})
+    if pinned:
+        plusargs["pinned"] = None
+    text = simulate(compiled, plusargs, folder)
+    return parsed_dies(text, range(first, first + dies), corner_path is not None)
+
+
+@dataclasses.dataclass
+class Tally:
+    dies: int
+    codes: list
+    no_code: int
+    fused_fails: int = None
+    fixed_fails: list = None
+
+
+def tally(dies):
+    """Counts over dies: returned codes, dies with no passing code and, where the dies were run at a
+    corner, dies that fail there at their fused code and at each fixed code. A die with no passing
+    code is rejected at sort and is not counted among those that fail at their fused code."""
+    if not dies:
+        raise ControllerError("no dies to count")
+    at_corner = {die.fixed_fails is not None for die in dies}
+    if len(at_corner) != 1:
+        raise ControllerError("some dies were run at the corner and some not")
+    codes = [sum(1 for die in dies if die.search.found and die.search.code == code) for code in CODES]
+    found = Tally(len(dies), codes, sum(1 for die in dies if not die.search.found))
+    if at_corner.pop():
+        found.fused_fails = sum(1 for die in dies if die.search.found and die.fused_fails)
+        found.fixed_fails = [sum(1 for die in dies if die.fixed_fails[code]) for code in CODES]
+    return found

@@ -20,6 +20,9 @@ def parameters(corner, vdd, rows, tau_ns, stages, sa_sigma_mv):
     stages ({code: figures} at the simulated codes) and the sense amplifier's offset sigma in mV."""
     if [row.code for row in rows] != list(range(8)):
         raise ParamsError("the search must give one row for each of the eight codes")
+    unmeasured = [row.code for row in rows if not (math.isfinite(row.cliff) and math.isfinite(row.stress_cliff))]
+    if unmeasured:
+        raise ParamsError(f"the write flip's cliff or STRESS cliff is not measured at codes {unmeasured}")
     if len(stages) < 2:
         raise ParamsError("the timing stages need at least two simulated codes")
     try:
@@ -38,6 +41,8 @@ def parameters(corner, vdd, rows, tau_ns, stages, sa_sigma_mv):
             "wtp_sigma_mv": [row.wtp_sigma * 1e3 for row in rows],
             "flip_ns": [finite_flip(row.flip) for row in rows],
             "flip_weak_ns": [finite_flip(row.flip_weak) for row in rows],
+            "cliff_mv": [row.cliff * 1e3 for row in rows],
+            "stress_cliff_mv": [row.stress_cliff * 1e3 for row in rows],
             "pulse_ns": spread("pulse"),
             "pulse_stress_ns": [row.pulse_stress for row in rows],
             "split_mv": [row.split * 1e3 for row in rows],
