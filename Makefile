@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout plot plots test unit signoff checker checker-own search-full inputs crossings edge clean
+.PHONY: all build netlists layout plot plots test unit signoff checker checker-own search-full inputs crossings edge die-yield clean
 
 all: build checker
 
@@ -79,6 +79,17 @@ crossings: build
 # the transistors against the model at the edge of the trim window, at ss and fs; the logs land in build/edge
 edge: build
 	$(SIGNOFF) sim benches/edge.toml edge --corner ss,fs -j 2 --out build/edge
+
+# the trim search and March C- on the model over many dies of each process (outside CI): the model's
+# parameter files at sort and at each process's own corner, then DIE_YIELD_DIES dies a process; the
+# logs land in build/die_yield
+DIE_YIELD_DIES ?= 1000
+
+die-yield: build
+	$(SIGNOFF) sim benches/die_yield.toml die_params --corner tt,ss,ff,sf,fs --at vdd=1.08 --at temp=25 \
+	  -j $(JOBS) --out build/die_yield/sort
+	$(SIGNOFF) sim benches/die_yield.toml die_params --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/die_yield/corner
+	$(PYTHON) scripts/die_yield.py build/die_yield --dies $(DIE_YIELD_DIES)
 
 clean:
 	rm -rf build

@@ -112,7 +112,7 @@ module die_top;
   endfunction
 
   initial begin
-    string sort_path, corner_path;
+    string sort_path, corner_path, line;
     int dies, first;
     bit pin, at_corner, timed_out, fused_failed, failed;
     logic [7:0] fixed_failed;
@@ -152,10 +152,11 @@ module die_top;
         end
       end
 
-      $display("die %0d: found %0d code %0d lo %0d hi %0d pass %s read_z %0.3f write_z %0.3f sense_z %0.3f%s",
-               number, found, code, lo, hi, flags(controller.passing), macro.largest_read_z(),
-               macro.largest_write_z(), macro.largest_sense_z(),
-               at_corner ? $sformatf(" fused_fails %0d fixed_fails %s", fused_failed, flags(fixed_failed)) : "");
+      line = $sformatf("die %0d: found %0d code %0d lo %0d hi %0d pass %s read_z %0.3f write_z %0.3f sense_z %0.3f",
+                       number, found, code, lo, hi, flags(controller.passing), macro.largest_read_z(),
+                       macro.largest_write_z(), macro.largest_sense_z());
+      if (at_corner) line = {line, $sformatf(" fused_fails %0d fixed_fails %s", fused_failed, flags(fixed_failed))};
+      $display("%s", line);
     end
     $display("die_top: done");
     $finish;

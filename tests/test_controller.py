@@ -93,6 +93,10 @@ def test_write_params_refuses_a_missing_unknown_or_bad_value(tmp_path):
     ("sa_sigma_mv 8", "sa_sigma_mv 8 8"),
     ("snm_sigma_mv 25 25 25 25 25 25 25 25", "snm_sigma_mv 25 25 25 25 25 25 25"),
     ("snm_sigma_mv 25 25 25 25 25 25 25 25", "snm_sigma_mv 25 25 25 25 25 25 25 x"),
+    ("cliff_mv 0 0 0 0 0 0 0 0", ""),
+    ("stress_cliff_mv 1 1 1 1 1 1 1 1", "stress_cliff_mv 1 1 1 1 1 1 1"),
+    ("stress_cliff_mv 1 1 1 1 1 1 1 1", "stress_cliff_mv 1 1 1 1 1 1 1 1mV"),
+    ("flip_weak_ns 0.3 ", "flip_weak_ns 0.15 "),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
     text = (WINDOWS / "window_all.params").read_text()

@@ -82,7 +82,7 @@ def write_params(path, params):
 
 def compile_sources(folder, sources, name):
     """Compile the sources with Icarus into folder/name.vvp and return its path."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{name}.vvp"
     for source in sources:
@@ -238,12 +238,13 @@ class Tally:
     dies: int
     codes: list
     no_code: int
+    passing: list
     fused_fails: int = None
     fixed_fails: list = None
 
 
 def tally(dies):
-    """Counts over dies: returned codes, dies with no passing code and, where the dies were run at a
+    """Counts over dies: returned codes, dies with no passing code, dies passing each code and, where the dies were run at a
     corner, dies that fail there at their fused code and at each fixed code. A die with no passing
     code is rejected at sort and is not counted among those that fail at their fused code."""
     if not dies:
@@ -252,7 +253,8 @@ def tally(dies):
     if len(at_corner) != 1:
         raise ControllerError("some dies were run at the corner and some not")
     codes = [sum(1 for die in dies if die.search.found and die.search.code == code) for code in CODES]
-    found = Tally(len(dies), codes, sum(1 for die in dies if not die.search.found))
+    passing = [sum(1 for die in dies if die.search.passing[code]) for code in CODES]
+    found = Tally(len(dies), codes, sum(1 for die in dies if not die.search.found), passing)
     if at_corner.pop():
         found.fused_fails = sum(1 for die in dies if die.search.found and die.fused_fails)
         found.fixed_fails = [sum(1 for die in dies if die.fixed_fails[code]) for code in CODES]
