@@ -59,7 +59,7 @@ def characterisation(folder, header, netlist):
     """(rows, tau_ns, stages, sa_sigma_mv) of the run's corner, as the parameter file needs them."""
     rows, tau = search.characterised(folder / "search", header, netlist)
 
-    # call point of the cliff measurement
+    # add the write flip's cliffs, the call point of their measurement
     rows = with_cliffs(rows)
 
     stages = timing.stages(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES)
@@ -104,7 +104,7 @@ def body():
         print(f"window_codes = {run.hi - run.lo + 1}\nlo = {run.lo}\nhi = {run.hi}\ncode = {run.code}", flush=True)
         show("pulse_ratio", pulse_ratio(written, run.code), 3)
 
-        # the same search on dies drawn without pinning, one Icarus run
+        # search again on dies drawn without pinning, in one Icarus run
         before = macro.cpu_seconds()
         spread = controller.tally(controller.run_dies(path, folder / "dies", DIES))
         print(f"dies = {spread.dies}", flush=True)
