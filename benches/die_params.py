@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import macro, model  # noqa: E402
-from trim import characterise, controller, measure, params, samples, search, timing  # noqa: E402
+from trim import characterise, controller, measure, params, samples, screen, search, timing  # noqa: E402
 
 CHARACTERISATION = "characterisation.json"
 PARAMS = "sram16x16.params"
@@ -42,7 +42,7 @@ def body():
     vdd = macro.vdd()
     try:
         # characterise the blocks at this condition and keep the figures
-        rows, tau, stages, sa_sigma = model.characterisation(folder, header, netlist)
+        rows, tau, stages, sa_sigma = model.characterisation(folder, header, netlist, cliff_codes=None)
         search.report_rows(rows)
         (folder / CHARACTERISATION).write_text(saved(rows, tau, stages, sa_sigma))
         print(f"wrote {folder / CHARACTERISATION}", flush=True)
@@ -52,7 +52,7 @@ def body():
         written = params.write(folder / PARAMS, corner, vdd, rows, tau, stages, sa_sigma)
         print(f"wrote {folder / PARAMS} for {written['corner']} at {written['vdd_v']:g} V", flush=True)
     except (search.SearchError, characterise.CharacteriseError, measure.MeasureError, timing.TimingError,
-            samples.SampleError, params.ParamsError, controller.ControllerError) as error:
+            samples.SampleError, params.ParamsError, controller.ControllerError, screen.ScreenError) as error:
         raise macro.BenchError(str(error)) from None
 
 

@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import access, macro  # noqa: E402
-from trim import characterise, controller, measure, params, samples, search, timing  # noqa: E402
+from trim import characterise, controller, measure, params, samples, screen, search, timing  # noqa: E402
 
 STAGE_CODES = (0, 7)
 DIES = 100
@@ -49,18 +49,18 @@ def pulse_ratio(written, code):
     return stress / normal
 
 
-def with_cliffs(rows):
-    """The rows with the smallest trip point that a normal and a STRESS write flip (cliff and
-    stress_cliff). Nothing measures them yet, so they stay nan and the parameter file refuses them."""
-    return rows
+# The CI testbench bisects the cliffs at codes 0, 4 and 7 and interpolates between them, which
+# halves their cost for an error of up to 2.5 mV; the die-yield run bisects every code.
+CLIFF_CODES = (0, 4, 7)
 
 
-def characterisation(folder, header, netlist):
-    """(rows, tau_ns, stages, sa_sigma_mv) of the run's corner, as the parameter file needs them."""
+def characterisation(folder, header, netlist, cliff_codes=CLIFF_CODES):
+    """(rows, tau_ns, stages, sa_sigma_mv) of the run's corner, as the parameter file needs them.
+    cliff_codes None bisects the write cliffs at every code."""
     rows, tau = search.characterised(folder / "search", header, netlist)
 
-    # add the write flip's cliffs, the call point of their measurement
-    rows = with_cliffs(rows)
+    # bisect the write cliffs of the weakest cell
+    rows = screen.with_cliffs(folder / "cliffs", header, netlist, rows, codes=cliff_codes)
 
     stages = timing.stages(folder / "stages", header, netlist, [row.vwl_load for row in rows], STAGE_CODES)
     sa_sigma, _ = samples.sa_sigma_mv(folder / "samples", header, netlist)
@@ -127,7 +127,7 @@ def body():
         show("wtp_sigma_model_mv", row.wtp_sigma * 1e3, 2)
         show("wtp_sigma_samples_mv", samples.wtp_sigma_mv(folder / "samples", header, netlist, row.vwl_load)[0], 2)
     except (search.SearchError, characterise.CharacteriseError, measure.MeasureError, timing.TimingError,
-            samples.SampleError, params.ParamsError, controller.ControllerError) as error:
+            samples.SampleError, params.ParamsError, controller.ControllerError, screen.ScreenError) as error:
         raise macro.BenchError(str(error)) from None
     macro.report("model_cpu_s", macro.cpu_seconds())
 
