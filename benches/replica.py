@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read split at sense enable and write pulse, in normal mode and in STRESS."""
+"""Read split at the latch and at the bitlines, and write pulse, in normal mode and in STRESS."""
 
 import math
 import sys
@@ -8,6 +8,7 @@ import pathlib
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import macro
+from trim import timing
 
 COLUMNS = (14, 15)
 WORD = 15
@@ -32,7 +33,9 @@ STRESS_WAIT_NS = 20.0
 READ_TAIL_NS = 3.0
 WRITE_TAIL_NS = 6.0
 
-# (name, cycle index, column, stored bit) of each split taken at sense enable
+# (name, cycle index, column, stored bit) of each read. Its split is taken twice: at the latch nodes
+# as the sense amplifier's footer turns on, which is what the amplifier resolves, and at the
+# bitlines as sense enable rises, which bounds the bitline swing that the sense replica allows.
 READS = [("code_one", 0, 15, 1), ("code_zero", 0, 14, 0), ("lo_one", 3, 15, 1), ("lo_zero", 3, 14, 0),
          ("hi_one", 4, 15, 1), ("hi_zero", 4, 14, 0)]
 # (name, cycle index) of each write of word 15 whose word-line pulse and flip time are taken
@@ -68,6 +71,7 @@ def measures(program, reads=READS, writes=WRITES):
         start = program.edge_ns(n) - 0.5
         for node in ("bl", "blb"):
             lines.append(f".meas tran {node}_{name} find v(xdut.{node}{column}) when v(xdut.sae)='vdd/2' td={start:.3f}n rise=1")
+        lines += timing.latch_measures(name, f"xdut.xsa{column}", start)
         lines.append(f".meas tran sae_{name} trig v(clk) val='vdd/2' td={start:.3f}n rise=1 "
                      f"targ v(xdut.sae) val='vdd/2' td={start:.3f}n rise=1")
     for name, n in writes:
@@ -80,8 +84,8 @@ def measures(program, reads=READS, writes=WRITES):
 
 
 def splits(found, reads=READS):
-    """{read name: split in mV} with the sign that the stored bit gives, so a read of the wrong
-    value comes out negative."""
+    """{read name: bitline split at sense enable in mV} with the sign that the stored bit gives, so
+    a read of the wrong value comes out negative."""
     wanted = [f"{node}_{name}" for name, _, _, _ in reads for node in ("bl", "blb", "sae")]
     if missing := [name for name in wanted if name not in found]:
         raise macro.BenchError(f"no value for {', '.join(missing[:5])}")
@@ -90,6 +94,14 @@ def splits(found, reads=READS):
         difference = found[f"bl_{name}"] - found[f"blb_{name}"]
         result[name] = (difference if stored else -difference) * 1e3
     return result
+
+
+def latch_splits(found, reads=READS):
+    """{read name: latch split as the footer turns on, in mV}, signed as splits() signs it."""
+    try:
+        return {name: timing.latch_split_mv(found, name, stored) for name, _, _, stored in reads}
+    except timing.TimingError as error:
+        raise macro.BenchError(str(error)) from None
 
 
 def weakest_flip_ns(trim):
@@ -128,13 +140,13 @@ def write_figures(found, flip_weak_ns):
 
 def figures(found, flip_weak_ns):
     """The printed figures, in mV, ns and plain ratios."""
-    split = splits(found)
+    bitline, latch = splits(found), latch_splits(found)
     return {
-        "split_mv": min(split.values()),
-        "split_max_mv": max(split.values()),
-        "split_code_mv": min(split["code_one"], split["code_zero"]),
-        "split_lo_mv": min(split["lo_one"], split["lo_zero"]),
-        "split_hi_mv": max(split["hi_one"], split["hi_zero"]),
+        "split_mv": min(latch.values()),
+        "split_max_mv": max(bitline.values()),
+        "split_code_mv": min(latch["code_one"], latch["code_zero"]),
+        "split_lo_mv": min(latch["lo_one"], latch["lo_zero"]),
+        "split_hi_mv": min(latch["hi_one"], latch["hi_zero"]),
         "sae_ns": max(found["sae_code_one"], found["sae_code_zero"]) * 1e9,
     } | write_figures(found, flip_weak_ns)
 
@@ -154,6 +166,7 @@ def body():
         periphery = READ_PERIPHERY
     saves = ["v(clk)", f"v(xdut.wl{WORD})", "v(xdut.sae)", f"v(xdut.xarray.xc{WORD}_15.q)"]
     saves += [f"v(xdut.{node}{column})" for column in COLUMNS for node in ("bl", "blb")]
+    saves += [item for column in COLUMNS for item in timing.latch_saves(f"xdut.xsa{column}")]
     start = macro.cpu_seconds()
     log = macro.simulate(chosen, lines, saves, "replica timing", "replica", kept=KEPT, columns=periphery)
     macro.report("sim_cpu_s", macro.cpu_seconds() - start)

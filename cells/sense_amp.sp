@@ -1,20 +1,32 @@
 * latch sense amplifier
 .subckt sense_amp bl blb sae q vdd vss
 
+* Sense enable closes the isolation devices two gate delays after sae rises and turns on the footer
+* two more gate delays later. The latch nodes keep following the bitlines through the first delay,
+* and they are cut off from them before the latch fires, so the split that the latch resolves is
+* the one it holds when the footer turns on. With the footer on sae the isolation devices were
+* still closing as the latch fired, and the latch saw about a third of the bitline split.
+
+* enable chain
+XMPSB saeb sae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small gate load on sae, which sixteen columns share
+XMNSB saeb sae vss vss sg13_lv_nmos w=0.3u l=0.13u $ small gate load on sae, which sixteen columns share
+XMPII isolate saeb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives both isolation gates
+XMNII isolate saeb vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives both isolation gates
+XMPIB isolate_b isolate vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives one inverter only
+XMNIB isolate_b isolate vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives one inverter only
+XMPFD footer isolate_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives the footer gate
+XMNFD footer isolate_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the footer gate
+
 * bitline isolation
-XMPIL bl sae sl vdd sg13_lv_pmos w=0.6u l=0.13u $ keeps the latch node on the bitline level until sae rises
-XMPIR blb sae slb vdd sg13_lv_pmos w=0.6u l=0.13u $ matches the bl side
+XMPIL bl isolate sl vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the first cut's width halves the lag of the latch node behind a falling bitline
+XMPIR blb isolate slb vdd sg13_lv_pmos w=1.2u l=0.13u $ matches the bl side
 
 * cross-coupled latch
 XMNL sl slb tail vss sg13_lv_nmos w=3.0u l=0.26u $ large area sets the offset sigma
 XMNR slb sl tail vss sg13_lv_nmos w=3.0u l=0.26u $ matched pair
 XMPL sl slb vdd vdd sg13_lv_pmos w=1.2u l=0.26u $ restores the winning node, area keeps its share of offset small
 XMPR slb sl vdd vdd sg13_lv_pmos w=1.2u l=0.26u $ matched pair
-XMNF tail sae vss vss sg13_lv_nmos w=3.0u l=0.13u $ wide footer for a fast resolution
-
-* sense enable complement
-XMPSB saeb sae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives two NOR inputs
-XMNSB saeb sae vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives two NOR inputs
+XMNF tail footer vss vss sg13_lv_nmos w=3.0u l=0.13u $ wide footer for a fast resolution
 
 * set, reset only while sae is high
 XMPS1 ps1 slb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ series pull-up of the NOR

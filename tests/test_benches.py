@@ -103,12 +103,16 @@ def test_power_known_resistor(tmp_path):
     assert power.supply_ua(macro.values(log, {"i_macro"})) == pytest.approx(1200, rel=0.01)
 
 
-def replica_found(splits, pulses=(2.0e-9, 1.0e-9), flips=(0.25e-9, 0.30e-9)):
-    """Measures of the replica testbench for the given signed splits in volts, one per read."""
+def replica_found(splits, pulses=(2.0e-9, 1.0e-9), flips=(0.25e-9, 0.30e-9), latch=None):
+    """Measures of the replica testbench for the given signed bitline splits in volts, one per read,
+    with latch splits of 0.4 times those unless given."""
     found = {}
-    for (name, _, _, stored), split in zip(replica.READS, splits):
+    latch = latch or [0.4 * split for split in splits]
+    for (name, _, _, stored), split, inner in zip(replica.READS, splits, latch):
         found[f"bl_{name}"] = 1.08 if stored else 1.08 - split
         found[f"blb_{name}"] = 1.08 - split if stored else 1.08
+        found[f"sl_{name}"] = 1.10 if stored else 1.10 - inner
+        found[f"slb_{name}"] = 1.10 - inner if stored else 1.10
         found[f"sae_{name}"] = 1.5e-9
     for (name, _), pulse, flip in zip(replica.WRITES, pulses, flips):
         found[f"pulse_{name}"] = pulse
@@ -128,10 +132,11 @@ def searched(lo, flips):
 
 def test_replica_figures_known_answer():
     figures = replica.figures(replica_found(SPLITS), 0.8)
-    assert figures["split_code_mv"] == pytest.approx(180)
-    assert figures["split_lo_mv"] == pytest.approx(120)
-    assert figures["split_hi_mv"] == pytest.approx(350)
-    assert figures["split_mv"] == pytest.approx(120) and figures["split_max_mv"] == pytest.approx(350)
+    # latch splits at code, lo and hi, the smaller of each pair; the largest split at the bitlines
+    assert figures["split_code_mv"] == pytest.approx(72)
+    assert figures["split_lo_mv"] == pytest.approx(48)
+    assert figures["split_hi_mv"] == pytest.approx(132)
+    assert figures["split_mv"] == pytest.approx(48) and figures["split_max_mv"] == pytest.approx(350)
     assert figures["pulse_ns"] == pytest.approx(2.0) and figures["pulse_stress_ns"] == pytest.approx(1.0)
     assert figures["pulse_ratio"] == pytest.approx(0.5)
     assert figures["t_flip_ns"] == pytest.approx(0.25) and figures["t_flip_stress_ns"] == pytest.approx(0.30)
@@ -143,14 +148,14 @@ def test_replica_figures_known_answer():
 @pytest.mark.parametrize("first, second", [(0.12, 0.35), (0.35, 0.12)])
 def test_replica_takes_the_smallest_and_largest_split(first, second):
     figures = replica.figures(replica_found([0.20, 0.18, first, 0.15, 0.30, second]), 0.8)
-    assert figures["split_mv"] == pytest.approx(120)
+    assert figures["split_mv"] == pytest.approx(48)
     assert figures["split_max_mv"] == pytest.approx(350)
 
 
 def test_replica_split_of_the_wrong_sign_is_negative():
     splits = list(SPLITS)
     splits[1] = -0.15
-    assert replica.figures(replica_found(splits), 0.8)["split_mv"] == pytest.approx(-150)
+    assert replica.figures(replica_found(splits), 0.8)["split_mv"] == pytest.approx(-60)
 
 
 def test_replica_missing_measure_fails():

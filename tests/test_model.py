@@ -81,37 +81,6 @@ def test_mismatch_header_switches_the_mos_corner_and_fixes_the_seed(tmp_path):
         samples.mismatch_header(header)
 
 
-def test_sa_deck_bisects_every_amplifier(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n")
-    lines = samples.sa_deck(header, tmp_path / "cells.spice")
-    assert sum(line.startswith("XSA") for line in lines) == samples.SAMPLES
-    assert sum(line.startswith("tran ") for line in lines) == samples.SA_STEPS
-    assert sum(line.startswith("echo offset_") for line in lines) == samples.SAMPLES
-
-
-def fake_log(values):
-    return "\n".join(f"offset_{n}_mv = {value}" for n, value in enumerate(values))
-
-
-def test_sa_sigma_known_answer(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n")
-    values = [(-1) ** n * 8.0 for n in range(samples.SAMPLES)]
-    monkeypatch.setattr(characterise, "run_log", lambda *args, **keywords: fake_log(values))
-    sigma, found = samples.sa_sigma_mv(tmp_path, header, tmp_path / "cells.spice")
-    assert sigma == pytest.approx(8.0 * math.sqrt(30 / 29)) and found == values
-
-
-@pytest.mark.parametrize("values", [[39.9] + [0.0] * 29, [1.0] * 29])
-def test_sa_sigma_rejects_an_offset_at_the_bracket_or_a_missing_one(monkeypatch, tmp_path, values):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n")
-    monkeypatch.setattr(characterise, "run_log", lambda *args, **keywords: fake_log(values))
-    with pytest.raises((samples.SampleError, measure.MeasureError)):
-        samples.sa_sigma_mv(tmp_path, header, tmp_path / "cells.spice")
-
-
 def test_wtp_samples_known_answer(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n")

@@ -206,9 +206,9 @@ def stage_measures(codes):
     found = {}
     for code in codes:
         found[f"pulse_{code}"] = 1.9e-9 - code * 1e-10
-        # the column holding 1 has bl above blb, the one holding 0 splits less
-        found[f"bl_one_{code}"], found[f"blb_one_{code}"] = 1.2, 1.0
-        found[f"bl_zero_{code}"], found[f"blb_zero_{code}"] = 1.05, 1.2
+        # the column holding 1 has sl above slb, the one holding 0 splits less
+        found[f"sl_one_{code}"], found[f"slb_one_{code}"] = 1.2, 1.0
+        found[f"sl_zero_{code}"], found[f"slb_zero_{code}"] = 1.05, 1.2
         found[f"t_clk_{code}"], found[f"t_wl_{code}"], found[f"t_sense_{code}"] = 0.48e-9, 0.28e-9, 0.12e-9
         found[f"t_out_one_{code}"], found[f"t_out_zero_{code}"] = 0.36e-9, 0.40e-9
     return found

@@ -3,15 +3,18 @@
 import pathlib
 import re
 
-from trim import characterise, measure
+from trim import characterise, measure, timing
 
 SAMPLES = 30
 SEED = 7
-SA_SPLIT_V = 0.04  # the bisection's bracket, five times the project's bound on the offset sigma
+SA_SPLIT_V = 0.04  # the bisection's bracket either side of the latch split without shift
 SA_STEPS = 7
-SA_DROP_V = 0.05
+SA_SLOPE_V_NS = 2.3  # the offset testbench's blb fall, sense enable and run, in V/ns and ns
+SA_RAMP_NS = 0.588
 SA_ENABLE_NS = 0.5
-SA_STOP_NS = 2.5
+SA_ENABLE_RISE_NS = 0.1
+SA_STOP_NS = 2.2
+SA_STEP_NS = 0.02
 SNM_SWEEP = (-0.95, 0.95, 0.002)
 WRITE_RAMP_NS = 1000.0  # each third of the write sweep, at 1.2 mV/ns against flips of 0.1 ns
 WRITE_STEP_NS = 5.0
@@ -81,53 +84,101 @@ def wtp_deck(header, netlist, level):
 
 
 def sa_deck(header, netlist):
-    """SAMPLES sense amplifiers on the offset testbench's circuit, each bisected for the split at
-    which its output flips, in one run."""
+    """SAMPLES sense amplifiers on the offset testbench's circuit, bisected side by side in one run,
+    each for the latch split at which its output flips."""
     head = mismatch_header(header)
     vdd = supply(head)
-    middle = vdd - SA_DROP_V
+    fall_ns = SA_RAMP_NS + vdd / SA_SLOPE_V_NS
     lines = ["* sense amplifier offsets of mismatched amplifiers"] + head + [
         f'.include "{netlist}"', "Vdd vdd 0 {vdd}",
-        f"Vsae sae_in 0 pwl(0 0 {SA_ENABLE_NS}n 0 {SA_ENABLE_NS + 0.1}n {{vdd}})"]
-    ics = []
+        f"Vblb blb 0 pwl(0 {vdd} {SA_RAMP_NS}n {vdd} {fall_ns:.4f}n 0)",
+        f"Vsae sae_in 0 pwl(0 0 {SA_ENABLE_NS}n 0 {SA_ENABLE_NS + SA_ENABLE_RISE_NS}n {{vdd}})"]
+    ics, vectors = [], []
     for n in range(SAMPLES):
-        lines += [f"Vbl{n} blsrc{n} 0 {middle:.6f}", f"Vblb{n} blbsrc{n} 0 {middle:.6f}",
-                  f"Rbl{n} blsrc{n} bl{n} 2k", f"Rblb{n} blbsrc{n} blb{n} 2k",
-                  f"XCBL{n} bl{n} 0 cparasitic c=40f", f"XCBLB{n} blb{n} 0 cparasitic c=40f",
-                  f"XSA{n} bl{n} blb{n} sae{n} q{n} vdd 0 sense_amp",
+        lines += [f"Vbl{n} bl{n} 0 {vdd}",
+                  f"XSA{n} bl{n} blb sae{n} q{n} vdd 0 sense_amp",
                   f"XLQ{n} qload{n} q{n} vdd 0 sg13g2_inv_1", f"XCWQ{n} q{n} 0 cparasitic c=10f",
                   f"XBSAE{n} sae{n} sae_in vdd 0 sg13g2_buf_1"]
-        ics.append(f"v(xsa{n}.qi)=0 v(xsa{n}.qib)={vdd} v(bl{n})={middle:.6f} v(blb{n})={middle:.6f} "
-                   f"v(xsa{n}.sl)={middle:.6f} v(xsa{n}.slb)={middle:.6f} v(sae{n})=0 v(xsa{n}.saeb)={vdd}")
+        ics.append(f"v(xsa{n}.qi)=0 v(xsa{n}.qib)={vdd} v(xsa{n}.sl)={vdd} v(xsa{n}.slb)={vdd} v(sae{n})=0 "
+                   f"v(xsa{n}.saeb)={vdd} v(xsa{n}.isolate)=0 v(xsa{n}.isolate_b)={vdd} v(xsa{n}.footer)=0")
+        vectors += [f"v(q{n})"] + timing.latch_saves(f"xsa{n}")
     lines += [".ic " + item for item in ics]
 
-    # Bisect each amplifier on its own, keeping its bracket in string variables, which outlive the
-    # plot of each run (vectors stay behind in the plot in which they were made).
-    control = [".control"]
-    control += [f"set low{n} = -{SA_SPLIT_V}\nset high{n} = {SA_SPLIT_V}" for n in range(SAMPLES)]
+    # Carry each amplifier's bracket and latch splits in string variables, which outlive the plot of
+    # each run (vectors stay behind in the plot in which they were made).
+    control = [".control", "save " + " ".join(vectors)]
 
-    def trial(split):
+    def trial(shift):
         found = []
         for n in range(SAMPLES):
-            found += [f"let level = {middle:.6f} + ({split(n)}) / 2", f"alter vbl{n} dc = $&level",
-                      f"let level = {middle:.6f} - ({split(n)}) / 2", f"alter vblb{n} dc = $&level"]
+            found += [f"let level = {vdd} - ({shift(n)})", f"alter vbl{n} dc = $&level"]
         # Start each trial from the initial conditions, not from an operating point: the idle
-        # latches make every operating point a long gmin stepping. The bitlines settle to the
-        # trial's split through their 80 ps RC well before sense enable.
-        # Steps of up to 0.25 ns before sense enable: the offsets moved by under 0.1 mV at tt.
-        return found + [f"tran 0.1n {SA_STOP_NS}n 0 0.25n uic"]
+        # latches make every operating point a long gmin stepping. The latch nodes settle to their
+        # bitlines through the isolation devices well before sense enable.
+        found.append(f"tran {SA_STEP_NS}n {SA_STOP_NS}n 0 {SA_STEP_NS}n uic")
+        for n in range(SAMPLES):
+            found += [f"let latch = v(xsa{n}.sl) - v(xsa{n}.slb)",
+                      f"meas tran latch{n} find latch when v(xsa{n}.{timing.FOOTER_GATE})={vdd / 2} rise=1"]
+        return found
 
     def output(n):
         return f"v(q{n})[length(v(q{n})) - 1]"
 
+    # read without shift, which must give 1, and centre each bracket on its latch split
+    control += trial(lambda n: "0")
+    for n in range(SAMPLES):
+        control += [f"let read = {output(n)} gt {vdd / 2}", f"echo read_{n} = $&read",
+                    f"let bound = latch{n} - {SA_SPLIT_V}", f"set low{n} = \"$&bound\"",
+                    f"let bound = latch{n} + {SA_SPLIT_V}", f"set high{n} = \"$&bound\"",
+                    f"set above{n} = none", f"set below{n} = none"]
+
+    # bisect, keeping the latch split of the last trial on each side
     for _ in range(SA_STEPS):
         control += trial(lambda n: f"($low{n} + $high{n}) / 2")
         for n in range(SAMPLES):
             control += [f"let middle = ($low{n} + $high{n}) / 2", f"if {output(n)} gt {vdd / 2}",
-                        f"set high{n} = \"$&middle\"", "else", f"set low{n} = \"$&middle\"", "end"]
+                        f"set low{n} = \"$&middle\"", f"set above{n} = \"$&latch{n}\"", "else",
+                        f"set high{n} = \"$&middle\"", f"set below{n} = \"$&latch{n}\"", "end"]
     for n in range(SAMPLES):
-        control += [f"let offset = ($low{n} + $high{n}) / 2 * 1000", f"echo offset_{n}_mv = $&offset"]
+        control += [f"echo above_{n} = $above{n}", f"echo below_{n} = $below{n}"]
     return lines + control + [".endc", ".end"]
+
+
+def sa_offsets_mv(found):
+    """The offset of each amplifier in mV: the mean of its latch splits in the last trials on
+    either side of its flip. An amplifier that reads 0 without shift, or whose bisection never
+    reached one side of its flip, fails."""
+    values = []
+    for n in range(SAMPLES):
+        try:
+            read, above, below = (found[f"{name}_{n}"] for name in ("read", "above", "below"))
+        except KeyError as error:
+            raise SampleError(f"amplifier {n} has no value {error}") from None
+        if read != 1:
+            raise SampleError(f"amplifier {n} reads 0 without shift")
+        if above is None or below is None:
+            raise SampleError(f"amplifier {n} flips outside the bracket of +-{SA_SPLIT_V * 1e3:g} mV")
+        if not (abs(above) < 2 * SA_SPLIT_V and abs(below) < 2 * SA_SPLIT_V and 0 <= above - below < SA_SPLIT_V):
+            raise SampleError(f"amplifier {n} reads 1 at a latch split of {above:g} V and 0 at {below:g} V")
+        values.append((above + below) / 2 * 1e3)
+    return values
+
+
+def sa_printed(log):
+    """{name_n: value} of the offset run's read, above and below lines; a value of none is None."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(read|above|below)_(\d+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        if match[3] == "none":
+            value = None
+        elif measure.NUMBER.match(match[3]):
+            value = float(match[3])
+        else:
+            raise SampleError(f"{match[1]}_{match[2]} reads {match[3]!r}")
+        found[f"{match[1]}_{match[2]}"] = value
+    return found
 
 
 def snm_sigma_mv(folder, header, netlist, level):
@@ -149,9 +200,5 @@ def wtp_sigma_mv(folder, header, netlist, level):
 
 def sa_sigma_mv(folder, header, netlist):
     log = characterise.run_log(folder, "sa_samples", sa_deck(header, netlist), singular_ok=True)
-    found = measure.printed_values(log, {f"offset_{n}_mv" for n in range(SAMPLES)})
-    values = [found[f"offset_{n}_mv"] for n in range(SAMPLES)]
-    resolution = 2 * SA_SPLIT_V * 1e3 / 2 ** SA_STEPS
-    if any(abs(value) >= SA_SPLIT_V * 1e3 - resolution for value in values):
-        raise SampleError(f"an amplifier's offset lies at or outside +-{SA_SPLIT_V * 1e3:g} mV")
+    values = sa_offsets_mv(sa_printed(log))
     return measure.sample_sigma(values), values

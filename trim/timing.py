@@ -48,8 +48,10 @@ TAIL_NS = 8.0
 SETTLE_NS = 40.0
 
 # Gate load of one column's sense amplifier and col_io on sae, pre_n and wen, in fF (as in the
-# whole-macro testbenches), and the top level's wires between the blocks.
-COLUMN_LOAD_FF = {"sae": 10.3, "pre_n": 3.5, "wen": 2.6}
+# whole-macro testbenches), and the top level's wires between the blocks. Sense enable now drives
+# only the amplifier's first inverter: a 0-to-VDD ramp draws 1.7 fF at ss and 1.9 fF at ff
+# (schematic, this branch), where the footer and the isolation devices on sae drew 9.7 and 10.8.
+COLUMN_LOAD_FF = {"sae": 1.8, "pre_n": 3.5, "wen": 2.6}
 TOP = ROOT / "cells" / "sram16x16.sp"
 ARRAY = ROOT / "cells" / "sram_array.sp"
 WIRE = re.compile(r"^XW\w+\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", re.M)
@@ -387,6 +389,37 @@ def loop(folder, header, netlist, load_levels, codes=LOOP_CODES, vdd=None, temp=
 STAGE_COLUMNS = (("one", 1), ("zero", 0))
 STAGES = ("t_clk", "t_wl", "t_sense", "t_out")
 
+# The read split is taken where the latch sees it: sl less slb of sense_amp as its footer gate rises
+# through VDD/2, after the isolation devices have closed. A latch node measured far outside the
+# rails is a garbled figure.
+LATCH_NODES = ("sl", "slb")
+FOOTER_GATE = "footer"
+LATCH_RANGE_V = (-0.5, 2.0)
+
+
+def latch_measures(label, instance, start_ns):
+    """.meas lines sl_<label> and slb_<label>: the latch nodes of the sense amplifier instance as
+    its footer gate first rises through VDD/2 after start_ns."""
+    return [f".meas tran {node}_{label} find v({instance}.{node}) when v({instance}.{FOOTER_GATE})='vdd/2' "
+            f"td={start_ns:.3f}n rise=1" for node in LATCH_NODES]
+
+
+def latch_saves(instance):
+    return [f"v({instance}.{node})" for node in LATCH_NODES + (FOOTER_GATE,)]
+
+
+def latch_split_mv(found, label, stored=1):
+    """The latch split of read label in mV, with the stored bit's sign, so that a read of the wrong
+    value comes out negative."""
+    values = []
+    for node in LATCH_NODES:
+        value = found.get(f"{node}_{label}")
+        if not isinstance(value, (int, float)) or not LATCH_RANGE_V[0] < value < LATCH_RANGE_V[1]:
+            raise TimingError(f"read {label}: latch node {node} at {value!r} V")
+        values.append(value)
+    difference = (values[0] - values[1]) * 1e3
+    return difference if stored else -difference
+
 
 def stages_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
     """Deck and measure names of the timing stages: at each code its own circuit of the whole control,
@@ -445,9 +478,8 @@ def stages_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
         names += [f"{stage}_{code}" for stage in STAGES[:3]]
         for name, bit in STAGE_COLUMNS:
             c = f"{p}{name}_"
-            for node in ("bl", "blb"):
-                lines.append(f".meas tran {node}_{name}_{code} find v({c}{node}) when v({p}sae)='vdd/2' {read} rise=1")
-                names.append(f"{node}_{name}_{code}")
+            lines += latch_measures(f"{name}_{code}", f"x{c}sa", edges_ns[0] - 0.5)
+            names += [f"{node}_{name}_{code}" for node in LATCH_NODES]
             lines.append(f".meas tran t_out_{name}_{code} trig v({p}sae) val='vdd/2' {read} rise=1 "
                          f"targ v({c}q) val='vdd/2' {read} {'rise' if bit else 'fall'}=1")
             names.append(f"t_out_{name}_{code}")
@@ -455,13 +487,14 @@ def stages_deck(header, netlist, codes, load_levels, vdd=None, temp=None):
         lines.append(f".meas tran pulse_{code} trig v({p}wl0) val='vdd/3' {write} rise=1 targ v({p}wl0) val='vdd/3' {write} fall=1")
         names.append(f"pulse_{code}")
     saves = ["v(clk)"] + [f"v(c{code}_{node})" for code in codes for node in ("wl0", "wlen", "sae")]
+    saves += [item for code in codes for name, _ in STAGE_COLUMNS for item in latch_saves(f"xc{code}_{name}_sa")]
     lines += [".save " + " ".join(saves), f".tran 0.5n {edges_ns[-1] + TAIL_NS:.3f}n", ".end"]
     return lines, names
 
 
 def stage_figures(found, codes):
     """Per code: the normal write pulse, the stages in ns (the slower Q edge for t_out) and the
-    smaller read split in mV with the stored bit's sign."""
+    smaller latch split of the two reads in mV with the stored bit's sign."""
     result = {}
     for code in codes:
         figures = {"pulse": pulse_ns(found, code, code)}
@@ -470,10 +503,7 @@ def stage_figures(found, codes):
         for stage, delay in delays.items():
             if not 0 < delay < CYCLE_NS:
                 raise TimingError(f"code {code}: {stage} of {delay:g} ns")
-        splits = []
-        for name, bit in STAGE_COLUMNS:
-            difference = found[f"bl_{name}_{code}"] - found[f"blb_{name}_{code}"]
-            splits.append((difference if bit else -difference) * 1e3)
+        splits = [latch_split_mv(found, f"{name}_{code}", bit) for name, bit in STAGE_COLUMNS]
         result[code] = figures | delays | {"split": min(splits)}
     return result
 
@@ -539,16 +569,16 @@ def read_deck(header, netlist, codes, load_levels, word_lines, vdd=None, temp=No
               f".nodeset v(xrep.xssa.qi)=0 v(xrep.xssa.qib)={supply} v(sae)=0"]
     names = []
     for start, code in zip(starts, order):
-        for node in ("bl", "blb"):
-            lines.append(f".meas tran {node}_{code} find v({node}) when v(sae)='vdd/2' td={start:.3f}n rise=1")
-            names.append(f"{node}_{code}")
-    lines += [".save v(bl) v(blb) v(sae) v(wl0) v(rwl)", f".tran 0.2n {starts[-1] + READ_WINDOW_NS:.3f}n", ".end"]
+        lines += latch_measures(code, "xsa", start)
+        names += [f"{node}_{code}" for node in LATCH_NODES]
+    lines += [".save " + " ".join(["v(bl)", "v(blb)", "v(sae)", "v(wl0)", "v(rwl)"] + latch_saves("xsa")),
+              f".tran 0.2n {starts[-1] + READ_WINDOW_NS:.3f}n", ".end"]
     return lines, names
 
 
 def splits(folder, header, netlist, load_levels, word_lines, codes=LOOP_CODES, vdd=None, temp=None):
-    """{code: split in mV} at the rise of sense enable in a read of a stored 1."""
+    """{code: latch split in mV} as the footer turns on in a read of a stored 1."""
     lines, names = read_deck(header, netlist, codes, load_levels, word_lines, vdd, temp)
     log = characterise.run_log(folder, "read_split", lines, singular_ok=True)
     found = measure.printed_values(log, names)
-    return {code: (found[f"bl_{code}"] - found[f"blb_{code}"]) * 1e3 for code in codes}
+    return {code: latch_split_mv(found, code) for code in codes}
