@@ -44,7 +44,7 @@ let latch = v(xsa.sl) - v(xsa.slb)
 let bitline = v(bl) - v(blb)
 meas tran split_sae find bitline when v(sae)=vhalf rise=1
 meas tran split_latch find latch when v(xsa.footer)=vhalf rise=1
-meas tran q_read find v(q) at=2.2n
+let q_read = v(q)[length(v(q)) - 1]
 let read_ok = q_read gt vhalf
 set read_ok = $&read_ok
 set centre = $&split_latch
@@ -59,7 +59,7 @@ alterparam shift = $&trial
 reset
 tran 5p 2.2n 0 20p
 let vhalf = v(vdd)[0]/2
-meas tran q_high find v(q) at=2.2n
+let q_high = v(q)[length(v(q)) - 1]
 let high_ok = q_high gt vhalf
 set high_ok = $&high_ok
 let trial = $centre + 0.06
@@ -67,7 +67,7 @@ alterparam shift = $&trial
 reset
 tran 5p 2.2n 0 20p
 let vhalf = v(vdd)[0]/2
-meas tran q_low find v(q) at=2.2n
+let q_low = v(q)[length(v(q)) - 1]
 let low_ok = q_low lt vhalf
 set low_ok = $&low_ok
 
@@ -87,7 +87,7 @@ repeat 10
   let vhalf = v(vdd)[0]/2
   let latch = v(xsa.sl) - v(xsa.slb)
   meas tran latch_end find latch when v(xsa.footer)=vhalf rise=1
-  meas tran q_end find v(q) at=2.2n
+  let q_end = v(q)[length(v(q)) - 1]
   if q_end gt vhalf
     set low = $middle
     set latch_high = $&latch_end

@@ -21,7 +21,8 @@ RAMP_POINTS = 12
 SIDES = ("own", "other")
 
 # The project's bound on the sense amplifier's offset sigma (row sa_offset, at most 12 mV at tt).
-# The search judges the split against this bound, so that it needs no mismatch run of its own.
+# The search judges the split against this bound, so that it needs no mismatch run of its own. Both
+# are taken at the latch nodes as the amplifier's footer turns on.
 SA_SIGMA_BOUND = 0.012
 SPLIT_SIGMAS = 6
 
