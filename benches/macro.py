@@ -156,9 +156,9 @@ TOLERANCES = [".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=35 
 
 
 # Gate load of one column's sense amplifier and col_io on sae, pre_n, wen and stress, in fF, from the
-# charge that a 0-to-VDD ramp draws at ss and ff (9.8 and 10.9, 3.3 and 3.8, 2.7 and 2.6, 1.4 and
-# 1.6 fF; stress on col_io of this branch at 1.2 V and 25 C, schematic).
-COLUMN_LOAD_FF = {"sae": 10.3, "pre_n": 3.5, "wen": 2.6, "stress": 1.5}
+# charge that a 0-to-VDD ramp draws at ss and ff (1.7 and 1.9, 3.3 and 3.8, 2.7 and 2.6, 1.4 and
+# 1.6 fF, schematic). Sense enable drives only the amplifier's first inverter.
+COLUMN_LOAD_FF = {"sae": 1.8, "pre_n": 3.5, "wen": 2.6, "stress": 1.5}
 
 
 def reduced_top(kept, columns):
