@@ -18,7 +18,7 @@ XMPFD footer isolate_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives the footer g
 XMNFD footer isolate_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the footer gate
 
 * bitline isolation
-XMPIL bl isolate sl vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the first cut's width halves the lag of the latch node behind a falling bitline
+XMPIL bl isolate sl vdd sg13_lv_pmos w=1.2u l=0.13u $ half the on-resistance of 0.6 um, so the latch node lags a falling bitline half as much
 XMPIR blb isolate slb vdd sg13_lv_pmos w=1.2u l=0.13u $ matches the bl side
 
 * cross-coupled latch
