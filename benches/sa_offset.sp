@@ -4,7 +4,7 @@
 * The bitlines move as in a read of a 1: bl holds, blb falls at slope V/s from tramp. The search's
 * read of code 4 at tt has blb falling at 2.3 V/ns between sense enable and the isolation's
 * closing, and a bitline split of 57 mV as sae crosses VDD/2; tramp puts the same 57 mV here at tt
-* (schematic, this branch). A source of shift in series with bl lowers it, and the bisection on
+* (schematic, commit 438712a). A source of shift in series with bl lowers it, and the bisection on
 * shift finds where q flips. The offset is the latch split (sl less slb) as the footer gate
 * crosses VDD/2 at that point.
 .param shift=0 slope=2.3e9 tsae=0.5n tr=100p tramp=0.588n

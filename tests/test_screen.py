@@ -9,7 +9,7 @@ from trim import characterise, search
 
 # (code, snm, snm sigma, trip point, its sigma in mV, weak flip in a normal write and in STRESS and
 # STRESS pulse in ns, split in mV) as the full search printed them at sf and ss (`make search-full`,
-# this branch, schematic with the extracted bank)
+# commit 1fe1402, schematic with the extracted bank)
 SF = [
     (0, 351.73, 13.89, 41.64, 17.07, math.inf, math.inf, 0.9622, 114.5),
     (1, 335.44, 13.94, 79.79, 17.18, 1.0914, math.inf, 0.9338, 124.2),

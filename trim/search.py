@@ -29,10 +29,11 @@ SORT_TEMP = 25.0
 # The decision simulates the weakest cell's flips only where a code passes the static margins with a
 # write margin (trip point less three sigma) below this, and the STRESS pulse and split only where
 # that cell then flips in STRESS. In the full search at the five corners and at sort on every process
-# (`make search-full`, this branch, schematic with the extracted bank), STRESS failed only codes
+# (`make search-full` at commit 1fe1402, schematic with the extracted bank), STRESS failed only codes
 # with write margins of 66.3 mV or less. Every cell above 74 mV flipped within 0.67 of the STRESS
 # pulse (0.60 at 74.7 mV at ss and sort, 0.66 at 96.8 mV at ff and sort, 0.61 at 97.7 mV at sf and
-# sort), and no split at any code fell below 105 mV against the 72 mV needed.
+# sort), and no latch split at any code fell below 117 mV against the 72 mV needed (`make search-full` at
+# commit 438712a).
 TIMED_WRITE_MARGIN = 0.090
 
 

@@ -36,13 +36,13 @@ FLIP_WINDOW_NS = 10.0
 # discharged by the cell within about a nanosecond, so a cell that has not flipped by then never
 # does: the slowest flip beside a cell that did not flip took 1.57 ns, and ladders of cells around
 # the cliff flipped alike in 3 or 4 ns and in 10 ns (tt code 4 in STRESS and sf code 0 in both
-# modes at 1.08 V and 25 C, ss code 1 in both modes at 1.08 V and -40 C; this branch, schematic).
+# modes at 1.08 V and 25 C, ss code 1 in both modes at 1.08 V and -40 C; the runs of commit ac7b882, schematic).
 FLIP_RUN_NS = 4.0
 FLIP_RETRY_RELTOLS = (1e-3, 3e-4)  # tried in turn after a stop on the time step at the kit's reltol
 
 # Cap the flip runs' time step. At ngspice's default cap of a fiftieth of the run, 0.2 ns, the weakest
 # cell's flip near its cliff came out up to 10 % fast and the cliff 3 mV low; 0.02 and 0.01 ns agree within 1 mV
-# and 3 % (tt, 1.08 V, 25 C, code 4, this branch, schematic).
+# and 3 % (tt, 1.08 V, 25 C, code 4, the runs of commit c2588b9, schematic).
 FLIP_MAX_STEP_NS = 0.02
 
 # Access loop cycles: CLK high for CLOCK_HIGH_NS of each CYCLE_NS, inputs change as CLK falls.
@@ -62,7 +62,7 @@ SETTLE_NS = 40.0
 # Gate load of one column's sense amplifier and col_io on sae, pre_n and wen, in fF (as in the
 # whole-macro testbenches), and the top level's wires between the blocks. Sense enable now drives
 # only the amplifier's first inverter: a 0-to-VDD ramp draws 1.7 fF at ss and 1.9 fF at ff
-# (schematic, this branch), where the footer and the isolation devices on sae drew 9.7 and 10.8.
+# (schematic, the runs of commit 438712a), where the footer and the isolation devices on sae drew 9.7 and 10.8.
 COLUMN_LOAD_FF = {"sae": 1.8, "pre_n": 3.5, "wen": 2.6}
 TOP = ROOT / "cells" / "sram16x16.sp"
 ARRAY = ROOT / "cells" / "sram_array.sp"

@@ -4,7 +4,7 @@ In the first cut the access-pulse latch (XACT and XACTN in ctrl) was set by a pu
 wide on the rising clock edge. The latch had to regenerate within that pulse. At fs the pulse was
 about 147 ps long, and act_n crossed half of VDD about 10 ps after set_n had already returned, so
 the latch set only through its own feedback. act fanned out to five gates and carried no wire load.
-The ctrl testbench of this branch adds 5 fF to act. Run by hand with the first-cut ctrl netlist in
+The ctrl testbench adds 5 fF to act. Run by hand with the first-cut ctrl netlist in
 place of the new one at fs, it gave no word-line enable pulse at all, and every measure of the deck
 failed (schematic).
 

@@ -69,7 +69,7 @@ hi) and 195.3 mV at fs (231.1, 195.3 and 275.7 mV). The largest bitline split at
 ## Offset at the latch
 
 The offset testbench lets blb fall at 2.3 V/ns, the slope of blb between sense enable and the
-closing of the isolation devices in the search's read deck at tt, code 4 (this branch). It lowers
+closing of the isolation devices in the search's read deck at tt, code 4 (commit 438712a). It lowers
 bl by a bisected shift and takes the latch split as the footer turns on, at the shift where Q
 flips. Every device of the amplifier has its own mismatch.
 
@@ -86,6 +86,6 @@ The offset at the latch leaves out what the amplifier's mismatch does to its own
 before the footer turns on. In 30 samples at ss without shift, with sense enable from an ideal
 source, the latch split varied by 10.5 mV (one sigma) on 233 mV. With mismatch in the enable
 chain alone it varied by 8.5 mV, with the isolation devices alone by 1.7 mV and with the latch
-devices alone by 1.1 mV (runs by hand with the model's offset deck cut to one trial, this branch, schematic).
+devices alone by 1.1 mV (runs by hand with the model's offset deck cut to one trial, commit 438712a, schematic).
 The chain sets when the isolation closes, so its part scales the split by about 4 % and does not
 add to the offset. The other two add about 2 mV in quadrature to 6.9 mV.

@@ -64,4 +64,4 @@ fails at its fused code in either run.
 
 Each condition's characterisation took 67 to 78 CPU-seconds, and each process's 1,000 dies 86 to
 93 CPU-seconds of Icarus. The model testbench's 100 dies at a corner take 4.5 to 5.0 CPU-seconds
-(search only, provisional parameter files of the five corners, this branch).
+(search only, provisional parameter files of the five corners, commit 0ba2bd8).
