@@ -196,9 +196,9 @@ def sample_header(tmp_path):
 def test_sa_deck_bisects_every_amplifier_at_its_latch(tmp_path):
     lines = samples.sa_deck(sample_header(tmp_path), tmp_path / "cells.spice")
     assert sum(line.startswith("XSA") for line in lines) == samples.SAMPLES
-    assert sum(line.startswith("tran ") for line in lines) == samples.SA_STEPS + 1
+    assert sum(line.startswith("tran ") for line in lines) == samples.SA_STEPS + 2
     measures = [line for line in lines if line.startswith("meas tran latch")]
-    assert len(measures) == samples.SAMPLES * (samples.SA_STEPS + 1)
+    assert len(measures) == samples.SAMPLES * (samples.SA_STEPS + 2)
     assert "meas tran latch29 find latch when v(xsa29.footer)=0.6 rise=1" in measures
     assert f"Vblb blb 0 pwl(0 1.2 {samples.SA_RAMP_NS}n 1.2 {samples.SA_RAMP_NS + 1.2 / samples.SA_SLOPE_V_NS:.4f}n 0)" in lines
 

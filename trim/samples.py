@@ -124,12 +124,21 @@ def sa_deck(header, netlist):
     def output(n):
         return f"v(q{n})[length(v(q{n})) - 1]"
 
-    # read without shift, which must give 1, and centre each bracket on its latch split
+    # read without shift, which must give 1
     control += trial(lambda n: "0")
     for n in range(SAMPLES):
         control += [f"let read = {output(n)} gt {vdd / 2}", f"echo read_{n} = $&read",
-                    f"let bound = latch{n} - {SA_SPLIT_V}", f"set low{n} = \"$&bound\"",
-                    f"let bound = latch{n} + {SA_SPLIT_V}", f"set high{n} = \"$&bound\"",
+                    f"set split{n} = \"$&latch{n}\""]
+
+    # Shift each bitline by its latch split and centre the bracket where a straight line through the
+    # two latch splits crosses zero. A shift reaches the latch about 1.16 times over at ss and -40 C,
+    # so a bracket centred on the split itself missed the flip there.
+    control += trial(lambda n: f"$split{n}")
+    for n in range(SAMPLES):
+        control += [f"let fall = $split{n} - latch{n}", f"let centre = $split{n}",
+                    f"if fall gt $split{n} / 2", f"let centre = $split{n} * $split{n} / fall", "end",
+                    f"let bound = centre - {SA_SPLIT_V}", f"set low{n} = \"$&bound\"",
+                    f"let bound = centre + {SA_SPLIT_V}", f"set high{n} = \"$&bound\"",
                     f"set above{n} = none", f"set below{n} = none"]
 
     # bisect, keeping the latch split of the last trial on each side
