@@ -237,21 +237,41 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - At ss, code 0, the bitlines have split by 120 mV when sense enable crosses half of VDD, but the
        latch nodes by only 39 mV, and the offset testbench cannot see it.
      - The sense margin is about a third of what the rows claim
-     - Not built yet. The split is still judged at the bitlines. This is the first part of the
-       next piece of work, which follows the CI budget.
-     - None yet. The pending file lists it.
+     - The amplifier closes its isolation devices two gates after sense enable and turns on its
+       footer two gates later, with isolation devices twice as wide. The split is judged at the latch
+       nodes (sl less slb) as the footer gate crosses half of VDD, in the search's read, the timing
+       stages, the replica testbench and the model. The offset testbench ramps blb at the read's
+       2.3 V/ns with every amplifier device in mismatch and takes its offset in the same quantity.
+       Before the change the latch split was 18 to 50 mV at every corner, code and sort condition;
+       after it, 117 mV or more at every code of every window (`make search-full` at commit 438712a,
+       doc/notes, latch split behind the bitline split).
+     - sa_offset (sigma of 30 samples at most 12 mV, now on the latch) and replica_split (at least
+       100 mV, now on the latch, at the searched code and both edges of the window) at every corner
+       in CI, and the search's criterion of six times 12 mV at every code. ``tests/test_latch.py``.
    * - R10
      - At sort the STRESS timing criterion changes no window, because halving the pulse moves the
        screen by under 4 mV of trip point against the 31 mV that -40 C moves it.
      - The screen screens nothing
-     - Not built yet. It is the second part of the next piece of work, with B1.
-     - None yet. The pending file lists it.
+     - In STRESS each write stack of col_io keeps only its weak foot (0.40/0.30 um), so the bitline
+       stays some tens of mV above ground against the cell. A STRESS write then needs 39 to 62 mV more
+       trip point than a normal one at every code and process at 1.08 V and 25 C, against a cold shift
+       of 31 to 37 mV (cliffs testbench at commit 5ffe9b8, doc/notes, a STRESS write harder than the
+       cold corner, which also compares a lower write level). The search's weakest cell must pass a
+       STRESS write with the new driver. Reads at 105 C are not screened; the datasheet states the
+       fall of the weakest cell's read margin from 25 C to 105 C and the row that covers it.
+     - stress_screen_cold at sort on every process (screen testbench in CI), with -27.9 to -33.1 mV
+       on the old driver and 10.9 to 25.7 mV on the new one at commit 1fe1402. The specification's
+       STRESS pulse rows are kept. ``tests/test_stress_screen.py``.
    * - R11
      - The model scales its largest draw to exactly three sigma, so its agreement with the closed
        form cannot fail.
      - Hides a failure
-     - Not built yet. It is the third part of the next piece of work, with B2.
-     - None yet. The pending file lists it.
+     - Each die draws its own read, write and sense-amplifier offsets from its own seed, unscaled.
+       The plusarg ``+pinned`` keeps the closed form's cells (weakest reader and writer at exactly
+       three sigma, largest amplifier offset at six) for the model testbench's search.
+     - The model testbench's search on 100 unpinned dies at every corner in CI (dies_code0 to
+       dies_code7, dies_no_code), ``make die-yield`` over 1,000 dies a process (datasheet, What the trim
+       buys), and ``tests/test_dies.py``.
    * - R12
      - At ss and 25 C, WE rising 27 or 55 ps after the CLK pin crosses half of VDD turns a read into a
        write, and no setup or hold time is stated.
@@ -265,15 +285,20 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
    * - B1
      - A screen row bounded at 0 mV would already be met by the inert screen (-0.8 mV).
      - The screen row would pass with the screen still inert
-     - Not built yet. The bound is to be the smallest trip point that a normal write at -40 C flips
-       within the normal pulse. It comes with R10 in the next piece of work.
-     - None yet. The pending file lists it with R10.
+     - The row's bound is the smallest trip point that a normal write at -40 C flips within the
+       normal pulse at the sort code (22.5 to 34.5 mV at commit 1fe1402), not 0 mV.
+     - stress_screen_cold at sort on every process.
    * - B2
      - The model's flip time is linear in z, while the transistors' has a cliff near 26 mV of trip
        point, and the sense check is one flag per code for every die.
      - The model over dies passes dies that fail
-     - Not built yet. It comes with R11 in the next piece of work.
-     - None yet. The pending file lists it with R11.
+     - A cell's flip time is a + c / (trip point less cliff), fitted through the nominal and the
+       weakest cell's flips, and infinite at or below the cliff. A STRESS write has its own cliff. The
+       cliffs are bisected on the weakest cell in the one-cell write of the trim search. A die holds 16
+       amplifier offsets, and a column whose offset opposes the stored bit by more than the latch
+       split reads wrong. Each die is searched at sort and run at its own process's corner only.
+     - ``tests/test_dies.py`` (a cell 0.3 mV either side of its cliff, STRESS against normal, the flip
+       time within 2 %, a column wrong in one polarity) and ``make die-yield``.
    * - B3
      - The ss checkerboard took 1,101 CPU-seconds, over the 15 minutes of one run, and a corner whose
        own code differs from the sort code ran 64 cycles twice.
@@ -299,7 +324,7 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - The two planned work orders each held several re-timings of every whole-macro row besides the
        drawing of blocks, and neither fitted one session.
      - Neither fits one session
-     - CI and the input timing came first, with no block drawn. The margin repairs (R9 to R11, B1,
-       B2) follow, then the array, the periphery and replica, and last the views and modes.
+     - CI and the input timing came first, with no block drawn, and the margin repairs (R9 to R11,
+       B1, B2) second. The array, the periphery and replica, and last the views and modes follow.
      - The order of the work. The CI run recorded in the README is the one before any further
        drawing.

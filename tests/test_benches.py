@@ -218,7 +218,7 @@ def test_reduced_top_keeps_only_the_listed_cells_and_columns():
     assert any(line.startswith("XC3_15 ") for line in cells) and not any(line.startswith("XC3_13 ") for line in cells)
     assert sum(bool(re.match(r"XWW\d+ ", line)) for line in lines) == 16
     assert [line.split()[0] for line in lines if re.match(r"X(IO|SA)\d+ ", line)] == ["XIO14", "XIO15", "XSA14", "XSA15"]
-    assert "XLOAD_sae sae vss cparasitic c=144.2f" in lines
+    assert "XLOAD_sae sae vss cparasitic c=25.2f" in lines
     assert lines[-1].startswith(".ends") and not any("sram_array.sp" in line for line in lines)
     stimulus = macro.stimulus(replica.program(4, 1, 6), replica.KEPT, replica.COLUMNS)
     assert [line.split()[0] for line in stimulus if line.startswith("Xl_q")] == ["Xl_q14", "Xl_q15"]

@@ -18,7 +18,7 @@ one.
 | D[15:0] | input | Write data, sampled at the rising edge |
 | Q[15:0] | output | Read data, held until the next read |
 | TRIM[2:0] | input | Fused word-line code. The level rises with the code, and code 7 is VDD |
-| STRESS | input | Test mode that shortens the write pulse, for the trim search at sort |
+| STRESS | input | Test mode for the trim search at sort. It shortens the write pulse and leaves each write driver only its weak foot |
 
 ## Operating conditions
 
@@ -164,8 +164,13 @@ shows the model beside the transistors). The layout picture is drawn from the GD
 ### How the code is found
 
 The code is searched at wafer sort, at 1.08 V and 25 C, with STRESS high. In STRESS eight more
-cells join the write replica, so the write pulse shrinks to at most 0.6 of its normal width, and a
-cell that would write only marginally in the field fails on the tester. The procedure, which
+cells join the write replica, so the write pulse shrinks to at most 0.6 of its normal width. The
+write drivers then also pull the bitline low through their weak feet only, which leave it some
+tens of mV above ground against the cell. A cell writes in STRESS only with 39 to 62 mV more trip
+point than in a normal write, at every code and process at 1.08 V and 25 C, and that is more than
+its trip point loses from 25 C to -40 C (31 to 37 mV). A die whose weakest cell writes in STRESS at
+sort therefore also writes in normal mode at -40 C (cliffs testbench of `benches/full_search.toml`
+at commit 5ffe9b8, schematic with the extracted bank). The procedure, which
 `rtl/trim_search.sv` implements against the macro's pins, is:
 
 1. Set STRESS high with CE low.
@@ -196,9 +201,10 @@ simulations. It reads its parameters from a text file given by the plusarg `+par
 | Behaviour | Model |
 |---|---|
 | VWL | Settles to the code's loaded level with the time constant of the string and the capacitor |
-| Cells | 256 cells, each with a fixed-seed offset z, scaled so that the weakest sits at z = 3 |
-| Read failure | SNM less z times its sigma below zero (the cell flips), or a split below six sense-amplifier offset sigmas (Q is X) |
-| Write failure | Write trip point less z times its sigma below zero, or a flip time longer than the write pulse, which is shorter in STRESS |
+| Cells | 256 cells, each with its own read and write offset in sigmas, drawn unscaled from the die's number (plusarg `+die=N`, else the parameter `SEED`). With `+pinned` the weakest reader and writer sit at exactly three sigma |
+| Sense amplifiers | 16, each with its own offset, drawn from the offset sigma. With `+pinned` the largest sits at six sigmas |
+| Read failure | SNM less the cell's read offset times its sigma below zero (the cell flips), or an amplifier offset that opposes the stored bit by more than the latch split (the bit reads wrong) |
+| Write failure | A flip time longer than the write pulse. The flip time is a + c / (trip point less cliff), fitted through the nominal and the weakest cell's flips, and never ends at or below the cliff. A STRESS write has a higher cliff and a shorter pulse |
 | Access time | The sum of the timing stages: CLK to word-line enable, word line, sense, and sense enable to Q |
 
 Illegal use gives X on Q and a message that begins with "sram16x16 model error:". It covers an
