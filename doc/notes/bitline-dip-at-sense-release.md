@@ -26,7 +26,7 @@ Times are from the fall of sae through VDD/2, and each dip is taken from the bit
 moment. The figures are from code 0. At code 7 the times are within 4 ps of them, the dip of blb
 within 1 mV and the dip of bl within 4 mV. They come from the search's read deck (trim/timing.py,
 read_deck) for codes 0 and 7 at tt, 1.2 V and 25 °C, run with ngspice on the schematic of one
-column, with the word-line levels and edges of the tt run of `make search-full` left in the main working tree,
+column, with the word-line levels and edges of the tt run of `make search-full` made for commit 2f677da (the word-line circuit has not changed since),
 the circuit of commit fc41fcb (and the trial chain on it), and the run extended to 16 ns so that sae
 falls in both reads. The load on sae was 1.8 fF a column for the inverters and 3.4 fF for the trial.
 
