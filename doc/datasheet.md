@@ -186,6 +186,26 @@ at commit 5ffe9b8, schematic with the extracted bank). The procedure, which
 The controller's outputs are the code, the window (lo and hi) and found. It needs 1,377 cycles
 (about 28 us at 50 MHz) for the eight codes, as its testbench in Icarus counts them.
 
+### What sort does not screen
+
+Sort does not screen reads at 105 C. From 25 C to 105 C at 1.32 V the read margin of the weakest
+cell (SNM less three sigma) at the code that sort fuses falls by 33 to 41 mV, and at 105 C it is
+still 143.6 mV or more on every process. The row sort_read_snm holds this margin at 40 mV or more
+at ff and fs, 1.32 V and 105 C, at the fused code, so the read at 105 C is covered by design and
+not by the tester.
+
+| Process | Fused code | Read margin at 25 C | At 105 C | Fall |
+|---|---|---|---|---|
+| tt | 4 | 215.8 mV | 178.0 mV | 37.8 mV |
+| ss | 4 | 244.6 mV | 211.1 mV | 33.4 mV |
+| ff | 4 | 184.3 mV | 143.6 mV | 40.6 mV |
+| sf | 5 | 223.6 mV | 189.0 mV | 34.6 mV |
+| fs | 4 | 186.8 mV | 146.6 mV | 40.1 mV |
+
+The margins are the trim search's, with the sigmas taken from its sensitivities (`signoff sim
+benches/full_search.toml cheap_search --corner tt,ss,ff,sf,fs --at vdd=1.32 --at temp=25,105` at
+commit 39ef18f, schematic with the extracted bank).
+
 ### Fusing the code
 
 TRIM is a plain input. Drive it from fuses, or from any register that holds its value from
