@@ -204,7 +204,7 @@ not by the tester.
 
 The margins are the trim search's, with the sigmas taken from its sensitivities (`signoff sim
 benches/full_search.toml cheap_search --corner tt,ss,ff,sf,fs --at vdd=1.32 --at temp=25,105` at
-commit 39ef18f, schematic with the extracted bank).
+commit 6615efa, schematic with the extracted bank).
 
 ### Fusing the code
 
