@@ -245,18 +245,48 @@ corner, and the sort codes from the full search at 1.08 V and 25 C in the same r
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Searched code | Sort code |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 112 | 154 | 196 | 227 | 209 | 191 | 174 | 156 | 4: 209 mV | 4: 209 mV |
-| ss | 2 | 41 | 80 | 119 | 158 | 198 | 238 | 279 | 4: 158 mV | 4: 158 mV |
+| ss | 2 | 41 | 80 | 119 | 158 | 198 | 238 | 279 | 5: 198 mV | 4: 158 mV |
 | ff | 219 | 200 | 182 | 163 | 144 | 125 | 106 | 86 | 4: 144 mV | 4: 144 mV |
-| sf | -10 | 28 | 66 | 105 | 143 | 182 | 222 | 261 | 5: 182 mV | 4: 143 mV |
+| sf | -10 | 28 | 66 | 105 | 143 | 182 | 222 | 261 | 5: 182 mV | 5: 182 mV |
 | fs | 222 | 204 | 185 | 166 | 147 | 128 | 108 | 89 | 4: 147 mV | 4: 147 mV |
-| Worst corner | -10 | 28 | 66 | 105 | 143 | 125 | 106 | 86 | 144 mV | 143 mV |
+| Worst corner | -10 | 28 | 66 | 105 | 143 | 125 | 106 | 86 | 144 mV | 144 mV |
 
 A word line at VDD (code 7), which is what a macro without the trim would use, leaves 86 mV at ff.
-Sort returns code 4 on every process, and the fused code leaves 143 mV at the worst corner (sf), so
-it adds 57 mV over a full-VDD word line. The corner's own search returns code 5 at sf, where the
-weakest cell does not flip at code 1, and code 4 elsewhere. A word line fixed at code 4 would give the
-same 143 mV at these five corners. The trim earns its place where the process moves beyond them, because the
-search then moves the code with the die.
+Sort returns code 5 on sf and code 4 on the other processes, and the fused code leaves 144 mV at the
+worst corner (ff), so it adds 58 mV over a full-VDD word line. The corner's own search returns code
+5 at ss and sf and code 4 elsewhere. The margins are static and do not depend on the write driver,
+but the codes do: they come from the cheap decision of `make search-full` at commit 1fe1402, with
+the STRESS write's weak feet (schematic, extracted bank). A word line fixed at code 4 would give
+143 mV at these five corners. The trim earns its place where the process moves beyond them, and
+across the dies of one process, because the search then moves the code with the die.
+
+### Yield over dies
+
+`make die-yield` runs the trim search of the controller (`rtl/trim_search.sv`) on the real-number
+model for 1,000 dies of each process at sort (1.08 V, 25 C), fuses each die's code, and runs March
+C- on the same die at its process's own corner (tt at 1.2 V and 25 C, ss and sf at 1.08 V and
+-40 C, ff and fs at 1.32 V and 105 C), with the fused code and with each fixed code. Each die draws
+its own read and write offset for each of its 256 cells and its own offset for each of its 16 sense
+amplifiers, unscaled, and the model's parameter files come from the block testbenches at each
+condition, with the write cliffs bisected at every code.
+
+| Process | Fused code | Passing code 0 at sort | Passing code 1 at sort | No passing code | Fail at the fused code | Fail at code 0 | Fail at code 1 | Fail at codes 2 to 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 on every die | 3.3 % | 100 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| ss | 4 on 972 dies, 5 on 28 | 0 % | 97.2 % | 0 % | 0 % | 100 % | 1.1 % | 0 % |
+| ff | 4 on every die | 94.9 % | 100 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| sf | 5 on every die | 0 % | 0 % | 0 % | 0 % | 100 % | 48.1 % | 0 % |
+| fs | 4 on every die | 100 % | 100 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+
+Code 2 passes at sort on 98.7 % of sf dies and every code from 2 up on every die of every process.
+No die fails with its fused code, while a word line fixed at code 0 fails every ss and sf die and
+one fixed at code 1 fails 48.1 % of sf dies and 1.1 % of ss dies at -40 C. The STRESS screen is
+what keeps those codes out: 28 ss dies whose weakest cell fails code 1 in STRESS move up to code 5.
+These shares come from the model (`make die-yield`, 1,000 dies a process, parameter files of the
+schematic with the extracted bank; those at sort written at commit fc41fcb and those at the corners
+at commit 6615efa, which differ only in how the model's offset run brackets each amplifier). The
+parameter file of each condition took 107 to 131 CPU-seconds, and the 1,000 dies of a
+process 84 to 89 CPU-seconds of Icarus.
 
 ![Margins against the code](cell_margins.png)
 
