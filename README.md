@@ -60,11 +60,15 @@ replica word line rise to VWL.
 The replica word line also drives the sense replica, a copy of a data column in which eight cells
 discharge the bitline at once. In a read its detector fires early, and two gates later sense enable
 rises. Because the sense replica's cells are the array's cell on a word line at the trimmed level,
-the timing follows the code and the corner. The sense amplifiers are cut off from the bitlines and
-resolve, and Q follows. The gate that drives sense enable also ends the word-line enable directly,
-so the word line falls about 0.7 ns after sense enable at ss. The split at sense enable is held
-between 100 and 400 mV at every corner and at every code of the trim window, so a read does not
-wait for the write pulse. A read bitline moves about 1.5 mV/ps at ss, and the decoder and the
+the timing follows the code and the corner. Each sense amplifier closes its isolation devices two
+gates after sense enable and turns on its footer two gates later, so its latch nodes keep following
+the bitlines until they are cut off and the latch resolves the split that it then holds. Q follows.
+The gate that drives sense enable also ends the word-line enable directly, so the word line falls
+about 0.7 ns after sense enable at ss. The split at the latch nodes as the footer turns on is at
+least 100 mV, and the bitline split at sense enable at most 400 mV, at every corner and at every
+code of the trim window, so a read does not wait for the write pulse. When the footer and the
+isolation devices fired together on sense enable, the latch saw about a third of the bitline split
+(doc/notes, latch split behind the bitline split). A read bitline moves about 1.5 mV/ps at ss, and the decoder and the
 word-line driver take about 0.55 ns to release the row, so one bitline of each column still swings
 by most of VDD in a read.
 
@@ -73,7 +77,11 @@ a loaded bitline, ends the word-line enable once its detector fires, ahead of th
 latch, which it resets at the same time. The pulse is sized against the trim search's weakest cell
 (three sigma out) at the lowest code of the window, and it gives that cell at least 1.6 times its
 flip time at ss and sf. In STRESS, eight more cells join the write replica and shorten the write
-pulse to at most 0.6 of its normal width.
+pulse to at most 0.6 of its normal width, and each write stack of col_io pulls through its weak
+foot (0.40/0.30 um) alone, which leaves the bitline some tens of mV above ground against the cell.
+A cell then needs 39 to 62 mV more trip point to write in STRESS than in a normal write, more than
+it loses from 25 C to -40 C, so a die that passes sort also writes when cold (doc/notes, a STRESS
+write harder than the cold corner, and the row stress_screen_cold).
 
 Precharge returns two slow gate stages after the pulse ends, which is about as long as the decoder
 and the driver take to pull the row's word line low. CLK must stay high for at least 6 ns, because
@@ -101,15 +109,17 @@ sigmas between them. A code passes where the weakest of the 256 cells, three sig
 writes (read SNM and write trip point above zero), because the tester sees only wrong data. It
 must also pass two timing conditions, which the tester sees in the same way:
 
-- The weakest cell for a write must flip within the STRESS pulse. Its devices are moved three
-  sigma along the gradient of the write trip point, and a one-cell write (word line ramped to the
-  loaded level, bitline pulled by col_io, whose precharge and write enable come through kit
-  buffers) times its flip at every code. A cell whose trip point is below zero never flips. The
+- The weakest cell for a write must flip in a STRESS write within the STRESS pulse. Its devices
+  are moved three sigma along the gradient of the write trip point, and a one-cell write (word line
+  ramped to the loaded level, bitline pulled by col_io in STRESS, whose precharge and write enable
+  come through kit buffers) times its flip at every code. A cell whose trip point is below zero
+  never flips, and one whose trip point is less than the bitline's floor in STRESS never flips
+  either. The
   STRESS pulse comes from a write loop of the control, the decoder, the bank and the replica at
   codes 0 and 7, measured as the replica testbench measures it.
-- The bitline split at the rise of sense enable in a read must be at least six offset sigmas of the
-  sense amplifier. The search takes the project's bound of 12 mV (the sa_offset row), so the limit
-  is 72 mV. The split comes from a read of one column with the sense replica and the control's
+- The latch split (sl less slb of the sense amplifier) as its footer turns on in a read must be at
+  least six offset sigmas of the amplifier, taken in the same quantity. The search takes the
+  project's bound of 12 mV (the sa_offset row), so the limit is 72 mV. The split comes from a read of one column with the sense replica and the control's
   sense-enable gates at codes 0 and 7, whose word lines copy the edges measured in the write loop.
 
 The STRESS pulse and the split are interpolated between codes 0 and 7. The search returns the
@@ -331,11 +341,17 @@ that the model is compared with:
 - the timing stages and the normal write pulse, from a read and then a write at codes 0 and 7 of
   the whole control, the decoder, the bank, the replica and two columns that hold opposite data,
   so that Q rises in one and falls in the other,
-- the sense amplifier's offset sigma, from 30 fixed-seed mismatch samples of the offset
-  testbench's circuit, bisected in one ngspice run.
+- the write cliffs of the weakest cell, the smallest trip point that a normal and a STRESS write
+  flip, bisected with a source in series with its written bitline at codes 0, 4 and 7 and
+  interpolated between them (every code in `make die-yield`),
+- the sense amplifier's offset sigma at the latch, from 30 fixed-seed mismatch samples of the
+  offset testbench's circuit, bisected in one ngspice run.
 
-It writes `sram16x16.params` into the run's folder, runs the controller and the model in Icarus,
-and prints window_codes, lo, hi and code. With no passing code it prints window_codes = 0 and
+It writes `sram16x16.params` into the run's folder, runs the controller and the model in Icarus
+with `+pinned`, which puts the weakest reader and writer at exactly three sigma and the largest
+amplifier offset at six, so that its flags can be held to the closed form, and prints window_codes,
+lo, hi and code. It then runs the same search on 100 unpinned dies in one Icarus run and prints
+the spread of their codes (dies_code0 to dies_code7 and dies_no_code). With no passing code it prints window_codes = 0 and
 fails. It then times a read at that code on the transistors, with the access testbench's program
 on an array reduced to the timed column and the two words that are read, and prints the model's
 access time beside it. Last it prints the model's sigma of SNM and of the write trip point at the
@@ -446,6 +462,8 @@ The project needs these tools on the PATH:
 | `make crossings` | Runs each block's shortest testbench at the crossing corners (outside CI) |
 | `make checker-own` | Runs the checkerboard at each corner's own code instead of the code fused at sort (outside CI) |
 | `make inputs` | Measures the inputs' setup and hold by bisection at every corner (outside CI) |
+| `make search-full` | Runs the full trim search and the cheap decision at the five corners and at sort (outside CI). The cliffs testbench of the same file (`signoff sim benches/full_search.toml cliffs`) gives every code's write cliffs at sort and at -40 C |
+| `make die-yield` | Writes the model's parameter files at sort and at each process's corner, then runs the trim search and March C- on 1,000 dies a process (outside CI) |
 | `make test` | Builds everything, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 `make` first says what it runs and about how long it takes, then prints the trim searches' decks
