@@ -38,8 +38,10 @@ The inputs pass through latches that are transparent while CLK is low and close 
 At the rising edge with CE high the macro starts a self-timed access. The addressed word line and the
 replica word line rise to VWL.
 
-In a read, a sense replica (eight cells on the replica word line) tells when the bitlines have split
-by 100 to 400 mV. Sense enable then fires, the latch sense amplifiers resolve and Q changes. The
+In a read, a sense replica (eight cells on the replica word line) fires sense enable once the
+bitlines have begun to split. Each sense amplifier cuts its latch off from the bitlines two gates
+later and fires it two gates after that, when the latch nodes hold a split of at least 100 mV, and
+Q changes. The
 word line is ended by the same gate that fires sense enable, and it falls about 0.7 ns after sense
 enable at ss. Q holds its value until the next read. A write leaves Q unchanged.
 
