@@ -252,7 +252,7 @@ def test_decided_runs_the_loop_only_for_timed_codes(monkeypatch, tmp_path, table
         return {code: full[code].split * 1e3 for code in (0, 7)}
     monkeypatch.setattr(search.timing, "loop", loop)
     monkeypatch.setattr(search.timing, "splits", splits)
-    result = search.decided(tmp_path, "header.spice", "cells.spice")
+    result = search.decision(tmp_path, "header.spice", "cells.spice")
     print(f"decided {result.code, result.lo, result.hi} after {runs or 'no timing run'}")
     assert (result.code, result.lo, result.hi) == expected
     assert runs == (["loop", "splits"] if timed else [])

@@ -3,9 +3,12 @@
 
 import argparse
 import dataclasses
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
+import pickle
 import re
 import resource
 import sys
@@ -421,7 +424,60 @@ def with_weak_flips(folder, header, netlist, rows, vdd=None, temp=None, name="fl
             for row, (_, weak, weak_stress) in zip(rows, found)]
 
 
+# The decision runs with the kit's mismatch switched off, so every mismatch sample of a corner, and
+# every testbench at the same corner, supply and temperature, gets the same one. The first run to
+# need it computes it and leaves it here, and the others wait for it and read it back.
+DECISIONS = ROOT / "build" / "trim_decisions"
+DECISION_SOURCES = sorted((ROOT / "trim").glob("*.py")) + [LEVELS_DECK]
+
+
+def decision_key(header, netlist, vdd=None, temp=None):
+    """A digest of all that the decision reads: the header as the search uses it, with its comments
+    and mismatch seed left out, the netlist, the supply and temperature, and the search's sources."""
+    digest = hashlib.sha256()
+    try:
+        lines = characterise.header_lines(header, vdd, temp)
+        texts = [pathlib.Path(netlist).read_bytes()] + [path.read_bytes() for path in DECISION_SOURCES]
+    except (characterise.CharacteriseError, OSError) as error:
+        raise SearchError(f"cannot read the decision's inputs: {error}") from None
+    for line in lines:
+        if line.lstrip().startswith("*"):
+            continue
+        digest.update((re.sub(r"\bseed=\S+", "", line, flags=re.I) + "\n").encode())
+    digest.update(f"vdd={vdd} temp={temp}\n".encode())
+    for text in texts:
+        digest.update(hashlib.sha256(text).digest())
+    return digest.hexdigest()[:24]
+
+
 def decided(folder=None, header=None, netlist=None, vdd=None, temp=None):
+    """The cheap decision for the run's inputs, computed once for every run with the same inputs."""
+    folder, header, netlist = run_inputs(folder, header, netlist)
+    key = decision_key(header, netlist, vdd, temp)
+    DECISIONS.mkdir(parents=True, exist_ok=True)
+    stored = DECISIONS / f"{key}.pickle"
+
+    # hold the lock while the first run computes, so that the others wait for it
+    with open(DECISIONS / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            try:
+                result = pickle.loads(stored.read_bytes())
+            except (pickle.UnpicklingError, EOFError, AttributeError, TypeError) as error:
+                raise SearchError(f"unreadable stored decision {stored}: {error}") from None
+            if not isinstance(result, Result):
+                raise SearchError(f"{stored} holds no decision")
+            print(f"trim decision {key} taken from a run with the same inputs", flush=True)
+            return result
+        result = decision(folder, header, netlist, vdd, temp)
+        partial = stored.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps(result))
+        os.replace(partial, stored)
+        print(f"trim decision {key} stored for the runs with the same inputs", flush=True)
+        return result
+
+
+def decision(folder=None, header=None, netlist=None, vdd=None, temp=None):
     """The Result of the cheap decision, which returns the full search's code and window: the levels
     and static margins at every code, the weakest cell's flips at the flip codes, and the write loop
     and read split only when timed_codes asks for them. Figures that were not simulated hold nan."""
