@@ -138,17 +138,25 @@ Every testbench that needs only the code (snm, wm and the whole-macro testbenche
 `macro.trim_code` and `macro.sort_code`) takes it from a cheaper decision, `search.decided`, which
 returns the same code and window. It runs the levels and the static margins at every code, as the
 full search does. Only where a code passes the static margins with a write margin (trip point less
-three sigma) below 40 mV does it run the weakest cell's flip, and then at every code in one deck,
-as the full search does: near its trip point the cell's verdict depends on the rest of the deck
-(doc/notes, write flip verdict that depends on the deck). The write loop and the read split run
-only where such a code's weakest cell flips. A cell that never flips fails whatever the pulse. In
-the full search at the five corners and at sort on every process, every weakest cell at 36 mV of
-write margin or more flipped within 0.34 of the STRESS pulse, and no split at any code fell below
-105 mV against the 72 mV needed, so above 40 mV the timing criteria are taken as met. The rows of
-a decision hold nan where a figure was not simulated. The checkerboard testbench runs the levels
-and the static margins at its corner, which is all that it reads there, and takes its code from
-the decision at sort. `python3 trim/search.py --full` runs the full search, and `make
-search-full` runs it with the cheap decision beside it at the five corners and at sort.
+three sigma) below 90 mV does it run the weakest cell's flips, in a normal and in a STRESS write,
+and then at every code in one deck, as the full search does: near its trip point the cell's verdict
+depends on the rest of the deck (doc/notes, write flip verdict that depends on the deck). The write
+loop and the read split run only where such a code's weakest cell flips in STRESS. A cell that never
+flips fails whatever the pulse. In the full search at the five corners and at sort on every
+process, STRESS failed only codes with write margins of 66.3 mV or less, every weakest cell above
+74 mV flipped within 0.67 of the STRESS pulse (`make search-full` at commit 1fe1402), and no latch
+split at any code fell below 117 mV against the 72 mV needed (`make search-full` at commit
+438712a), so above 90 mV the timing criteria are taken as met. The rows of a decision hold nan
+where a figure was not simulated. The checkerboard testbench runs the levels and the static margins
+at its corner, which is all that it reads there, and takes its code from the decision at sort.
+`python3 trim/search.py --full` runs the full search, and `make search-full` runs it with the cheap
+decision beside it at the five corners and at sort.
+
+The decision runs with the kit's mismatch switched off, so it is the same for every mismatch sample
+of a corner and for every testbench at the same corner, supply and temperature. The first run that
+needs it computes it and stores it under build/trim_decisions, keyed by a digest of the header (less
+its comments and mismatch seed), the netlist, the supply and temperature and the search's sources.
+The other runs wait for it and read it back, and say so in their logs.
 
 The model testbench keeps the full characterisation and also applies the cheap decision to the
 same figures. It prints the number of differences in code, lo and hi as screen_mismatch, which the
@@ -173,6 +181,37 @@ search prints, the time of its decks alone; the full search includes the nominal
 in the model testbench. The two returned the same code, lo and hi at all ten conditions.
 
 ## Results
+
+The fresh-clone `.ci/run` of commit e397abe (8 cores, empty HOME, pytest, matplotlib and their
+dependencies removed first) passed, and both configurations ended SIGNOFF PASS. It took 1,155 s of
+wall time and 116.8 CPU-minutes (115.9 of user and 0.9 of system time). The 30 minutes of wall time
+and the 120 CPU-minutes are met. The checkerboard at ss took 930 s, over the 15 CPU-minutes of one
+run, and the 100 CPU-minutes before the drawn blocks are not met either (signoff/pending). The
+tables below this paragraph still come from the run of commit 2f677da unless they name another.
+
+| Testbench, CI run of commit e397abe | Runs | Seconds | Largest run |
+|---|---|---|---|
+| checker | 5 | 4,006 | 930 s (ss) |
+| model | 5 | 852 | 180 s (sf) |
+| startup | 3 | 346 | 133 s (ss) |
+| replica | 5 | 322 | 76 s (ss) |
+| access | 2 | 193 | 106 s (ss) |
+| inputs | 5 | 156 | 33 s (sf) |
+| fault stress_cells_never_join (model) | 1 | 155 | 155 s (tt) |
+| power | 1 | 142 | 142 s (tt) |
+| replica_writes | 5 | 140 | 36 s (ss, at 1.08 V and 25 C) |
+| screen | 5 | 138 | 35 s (ss, at 1.08 V and 25 C) |
+| flow | 1 | 107 | 107 s |
+| fault set_from_latch_output (ctrl) | 5 | 84 | 19 s (ff) |
+| sa_offset | 30 | 78 | 3 s (tt, a sample) |
+| wm | 60 | 55 | 17 s (ss, a sample) |
+| ctrl | 5 | 48 | 10 s (sf) |
+| snm | 60 | 30 | 5 s (fs, a sample) |
+| levels | 1 | 23 | 23 s (tt) |
+| leak | 1 | 17 | 17 s (ff) |
+| logic, reset and the March fault | 3 | 3 | 1 s |
+| wl_bank: levels on the extracted bank | 3 | 60 | 21 s (ss) |
+| all | 206 | 6,955 (115.9 min) | |
 
 The fresh-clone `.ci/run` of commit 2f677da (8 cores, empty HOME) passed, and both configurations
 ended SIGNOFF PASS: sram16x16 with every row of the specification and of the project met (the
