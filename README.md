@@ -162,6 +162,9 @@ The model testbench keeps the full characterisation and also applies the cheap d
 same figures. It prints the number of differences in code, lo and hi as screen_mismatch, which the
 project's row of that name holds at 0 at every corner.
 
+The next table is from commit 5c2f793, before the STRESS feet and the 90 mV threshold, and has not been
+run again since (the windows of the current circuit are in the datasheet).
+
 | Search condition | Passing codes below 40 mV of write margin | Flip deck | Loop and split | Cheap decision | Full search | CPU, full | CPU, cheap |
 |---|---|---|---|---|---|---|---|
 | tt | none | skipped | skipped | 4 (0 to 7) | 4 (0 to 7) | 12.2 s | 5.1 s |

@@ -188,6 +188,15 @@ at commit 5ffe9b8, schematic with the extracted bank). The procedure, which
 The controller's outputs are the code, the window (lo and hi) and found. It needs 1,377 cycles
 (about 28 us at 50 MHz) for the eight codes, as its testbench in Icarus counts them.
 
+The row stress_screen_cold holds this at sort on every process: the trip point at 25 C of the weakest
+cell that still passes a STRESS write at the fused code, less its loss to -40 C, over the smallest
+trip point that a normal write flips within its pulse at -40 C (CI run of commit e397abe, schematic
+with the extracted bank; -27.9 to -33.1 mV with the old driver at commit 1fe1402).
+
+| Process | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Screen margin, at least 0 mV | 12.9 mV | 10.9 mV | 23.1 mV | 25.7 mV | 11.1 mV |
+
 ### What sort does not screen
 
 Sort does not screen reads at 105 C. From 25 C to 105 C at 1.32 V the read margin of the weakest
