@@ -303,7 +303,9 @@ process 84 to 89 CPU-seconds of Icarus.
 
 ## Results
 
-Every figure comes from the fresh-clone CI run of commit 2f677da (`signoff run
+These figures predate the latch and STRESS-driver changes and have not been retyped from the CI run
+of commit e397abe, in which every row was met again (access time at ss 2.10 ns there, schematic with the
+extracted bank). Every figure comes from the fresh-clone CI run of commit 2f677da (`signoff run
 signoff/sram16x16.toml`), on the transistor schematic with the word-line bank as extracted from its
 layout, unless the source says model or flow. The worst corner is named, and the other corners are
 in brackets where the row has several.
