@@ -232,7 +232,10 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        *sram16x16 architecture* (Simulation budget) are met; its 100 CPU-minutes before the drawn
        blocks are not, after three attempts (signoff/pending). Not met. The runs of the work in
        commit b6baf16 took 121.1 to 145.2 CPU-minutes (commits 1bce616, 976cd8c, 8507783 and
-       af52432, not kept; their work is in commit b6baf16).
+       af52432, not kept; their work is in commit b6baf16). The fresh-clone run of commit f897b00, after
+       the latch, STRESS and model repairs, took 1,428 s and 142.1 CPU-minutes, with the
+       checkerboard at ss at 1,148 s, so the 15 and the 120 CPU-minutes are not met now either
+       (signoff/pending).
    * - R9
      - At ss, code 0, the bitlines have split by 120 mV when sense enable crosses half of VDD, but the
        latch nodes by only 39 mV, and the offset testbench cannot see it.
@@ -308,8 +311,10 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - The checkerboard's CPU time a cycle in the README: 11.6 s at ss in the CI run of commit
        2f677da, and 12.1, 14.9, 13.6 and 12.6 s in the CI runs of commits b76cc43, 8507783, 976cd8c
        and 1bce616 (not kept; their work is in commit b6baf16), against 17.2 s at commit 816edf9. Only the
-       fused code runs in CI. At sf, the one corner whose own code (5) differs from it, ``make
-       checker-own`` read 512 of 512 bits at code 5 (commit 8507783 (not kept; its work is in commit b6baf16)).
+       fused code runs in CI. At sf, when its own code (5) differed from the fused one, ``make
+       checker-own`` read 512 of 512 bits at code 5 (commit 8507783 (not kept; its work is in commit
+       b6baf16)). Now ss is the one corner whose own code (5) differs from the fused one (4), and
+       ``make checker-own`` has not been run there (signoff/pending).
    * - B4
      - replica_flip_ratio timed a nominal cell (0.13 ns at ss), while the weakest cell at ss, code 1
        needs 0.32 ns.
@@ -317,9 +322,9 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - The normal pulse is sized from the trim search's flip time of the weakest cell (z = 3) at the
        lowest code of the window, and replica_flip_ratio divides the normal pulse at the searched
        code by that flip time.
-     - replica_flip_ratio at ss and sf: 6.42 and 7.86 in the CI run of commit 2f677da, with the
-       weakest cell's flip at code 1 (ss, 0.33 ns) and code 2 (sf, 0.20 ns), and normal pulses
-       of 2.11 ns (ss) and 1.56 ns (sf).
+     - replica_flip_ratio at ss and sf: 11.07 and 11.29 in the CI run of commit f897b00, with the
+       weakest cell's flip at the window's lowest code, code 2 (ss, 0.182 ns) and code 3 (sf,
+       0.138 ns), and normal pulses at code 5 of 2.017 ns (ss) and 1.562 ns (sf).
    * - B5
      - The two planned work orders each held several re-timings of every whole-macro row besides the
        drawing of blocks, and neither fitted one session.

@@ -185,102 +185,79 @@ in the model testbench. The two returned the same code, lo and hi at all ten con
 
 ## Results
 
-The fresh-clone `.ci/run` of commit e397abe (8 cores, empty HOME, pytest, matplotlib and their
-dependencies removed first) passed, and both configurations ended SIGNOFF PASS. It took 1,155 s of
-wall time and 116.8 CPU-minutes (115.9 of user and 0.9 of system time). The 30 minutes of wall time
-and the 120 CPU-minutes are met. The checkerboard at ss took 930 s, over the 15 CPU-minutes of one
-run, and the 100 CPU-minutes before the drawn blocks are not met either (signoff/pending). The
-tables below this paragraph still come from the run of commit 2f677da unless they name another.
+The fresh-clone `.ci/run` of commit f897b00, whose circuits, testbenches and scripts are those of
+commit e397abe, passed on 8 cores with an empty HOME, and both configurations ended SIGNOFF PASS.
+pytest and matplotlib were not installed on the machine before it (`python3 -m pip list`), so CI
+installed them from `requirements.txt`. It took 1,428 s of wall time and 142.1 CPU-minutes (141.0
+of user and 1.1 of system time). The 30 minutes of wall time are met. Not met: the 120 CPU-minutes
+of *sram16x16 architecture* (Simulation budget) on this machine, the 15 CPU-minutes of one run (the
+checkerboard at ss, 1,148 s) and the 100 CPU-minutes before the drawn blocks (signoff/pending). The
+fresh-clone run of commit e397abe, with the same circuits, took 1,155 s and 116.8 CPU-minutes on
+an earlier day, with the checkerboard at ss at 930 s. Every testbench took longer in this run: the whole run 1.22 times as long, and the checkerboard at ss 17.4 CPU-seconds a cycle
+against 13.7 s.
 
-| Testbench, CI run of commit e397abe | Runs | Seconds | Largest run |
+The time of each testbench, summed over corners and samples, comes from `scripts/cpu_table.py`,
+which .ci/run prints. It is the time from the start of each tool that signoff runs to the last
+write of its log, searches included. Each run takes one thread, so it is about the run's CPU time.
+
+| Testbench, CI run of commit f897b00 | Runs | Seconds | Largest run |
 |---|---|---|---|
-| checker | 5 | 4,006 | 930 s (ss) |
-| model | 5 | 852 | 180 s (sf) |
-| startup | 3 | 346 | 133 s (ss) |
-| replica | 5 | 322 | 76 s (ss) |
-| access | 2 | 193 | 106 s (ss) |
-| inputs | 5 | 156 | 33 s (sf) |
-| fault stress_cells_never_join (model) | 1 | 155 | 155 s (tt) |
-| power | 1 | 142 | 142 s (tt) |
-| replica_writes | 5 | 140 | 36 s (ss, at 1.08 V and 25 C) |
-| screen | 5 | 138 | 35 s (ss, at 1.08 V and 25 C) |
-| flow | 1 | 107 | 107 s |
-| fault set_from_latch_output (ctrl) | 5 | 84 | 19 s (ff) |
-| sa_offset | 30 | 78 | 3 s (tt, a sample) |
-| wm | 60 | 55 | 17 s (ss, a sample) |
-| ctrl | 5 | 48 | 10 s (sf) |
-| snm | 60 | 30 | 5 s (fs, a sample) |
-| levels | 1 | 23 | 23 s (tt) |
-| leak | 1 | 17 | 17 s (ff) |
-| logic, reset and the March fault | 3 | 3 | 1 s |
-| wl_bank: levels on the extracted bank | 3 | 60 | 21 s (ss) |
-| all | 206 | 6,955 (115.9 min) | |
+| checker | 5 | 4,866 | 1,148 s (ss) |
+| model | 5 | 1,097 | 236 s (sf) |
+| startup | 3 | 394 | 151 s (ss) |
+| replica | 5 | 383 | 86 s (ss) |
+| access | 2 | 264 | 150 s (ss) |
+| fault stress_cells_never_join (model) | 1 | 189 | 189 s (tt) |
+| inputs | 5 | 162 | 35 s (ss) |
+| power | 1 | 160 | 160 s (tt) |
+| screen | 5 | 157 | 39 s (ss, at 1.08 V and 25 C) |
+| replica_writes | 5 | 153 | 38 s (ss, at 1.08 V and 25 C) |
+| flow | 1 | 147 | 147 s |
+| sa_offset | 30 | 95 | 5 s (tt, a sample) |
+| fault set_from_latch_output (ctrl) | 5 | 90 | 21 s (ff) |
+| wm | 60 | 82 | 20 s (ss, a sample) |
+| ctrl | 5 | 53 | 12 s (ss) |
+| snm | 60 | 39 | 7 s (fs, a sample) |
+| levels | 1 | 37 | 37 s (tt) |
+| leak | 1 | 24 | 24 s (ff) |
+| logic, reset and the March fault | 3 | 4 | 2 s |
+| wl_bank: levels on the extracted bank | 3 | 63 | 22 s (ss) |
+| all | 206 | 8,460 (141.0 min) | |
 
-The fresh-clone `.ci/run` of commit 2f677da (8 cores, empty HOME) passed, and both configurations
-ended SIGNOFF PASS: sram16x16 with every row of the specification and of the project met (the
-stretch leakage row missed, which gates nothing), and wl_bank with DRC, LVS, its rows and its
-planted fault. Before it, pytest, matplotlib and the packages that they had brought were removed
-from the machine (`python3 -m pip uninstall`), so CI installed them from `requirements.txt`.
+The checkerboard is 58 % of the total. Its first run at ss stopped on its time step at 302 ns (node
+a0) and was repeated with the other node shunt, which cost the 75 s of the first run. Next come the
+model testbench, which keeps the full search and the transistor access run at every corner, and the
+startup and replica testbenches. Of the 120 mismatch samples, one run of each corner computes
+the trim decision and the others read it back, so all of them took 121 s.
 
-The run took 986 s of wall time and 106.4 CPU-minutes (105.4 of user and 1.0 of system time), and
-no testbench run took more than 762 s (the checkerboard at ss). The 30 minutes of wall time, the
-15 CPU-minutes of one run and the 120 CPU-minutes of *sram16x16 architecture* (Simulation budget)
-are met. The 100 CPU-minutes that the same section asks for before the drawn blocks are not: the
-run is 6.4 CPU-minutes over, and signoff/pending lists it with the three attempts made. No run
-stopped on its time step.
-
-Against the runs of the work in commit b6baf16 (121.1 to 145.2 CPU-minutes, on this machine on
-other days) three changes made the difference. The whole-macro testbenches run trapezoidal at trtol
-35 instead of 25, which moves the access time by under 1 % against gear (solver note in doc/notes)
-and cut the checkerboard's iterations by about a tenth. The trim decision simulates the weakest
-cell's flip only where a write margin lies below 40 mV, and the write loop and the read split only
-where that cell then flips, so the mismatch samples at ss no longer repeat them. And the
-checkerboard run takes only the levels and static margins at its corner.
+The best figure against the 100 CPU-minutes is the fresh-clone run of commit 2f677da, before the
+latch, STRESS and model repairs: 986 s and 106.4 CPU-minutes, with no run above 762 s (the
+checkerboard at ss). Against the runs of the work in commit b6baf16 (121.1 to 145.2 CPU-minutes,
+on the machines of those days) three changes made the difference. The whole-macro testbenches run
+trapezoidal at trtol 35 instead of 25, which moves the access time by under 1 % against gear
+(solver note in doc/notes) and cut the checkerboard's iterations by about a tenth. The trim decision
+simulates the weakest cell's flip only where a write margin lies below 40 mV (90 mV since the
+STRESS feet), and the write loop and the read split only where that cell then flips, so the mismatch
+samples at ss no longer repeat them. And the checkerboard run takes only the levels and static
+margins at its corner.
 
 | Checker run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
+| CPU of the ngspice run, commit f897b00 | 923 s | 1,111 s | 917 s | 934 s | 864 s |
+| CPU a cycle, commit f897b00 | 14.4 s | 17.4 s | 14.3 s | 14.6 s | 13.5 s |
 | CPU of the ngspice run, commit 2f677da | 658 s | 743 s | 629 s | 687 s | 624 s |
 | CPU a cycle, commit 2f677da | 10.3 s | 11.6 s | 9.8 s | 10.7 s | 9.7 s |
 | CPU a cycle, commit 1bce616 (not kept; its work is in commit b6baf16) | 11.6 s | 12.6 s | 10.7 s | 12.1 s | 11.2 s |
 | CPU a cycle, commit 816edf9 (before the pulse change) | 13.8 s | 17.2 s | 13.0 s | 15.6 s | 13.2 s |
 
 The CPU a cycle is the checker's `cpu_per_cycle_s`, the CPU time of its ngspice run (power-up
-included) over its 64 cycles. On an 8-cycle copy at ss run by hand the pulse change cut the Newton
-iterations by 21 % (8,446 to 6,657) and the time points by 8 % (doc/notes, checkerboard CPU a cycle).
+included, and at ss the stopped first run too) over its 64 cycles. On an 8-cycle copy at ss run by
+hand the pulse change cut the Newton iterations by 21 % (8,446 to 6,657) and the time points by 8 %
+(doc/notes, checkerboard CPU a cycle). The rows come from runs on different days, not on one
+machine, and the row of commit f897b00 also carries the sense amplifier's enable chain and col_io's
+STRESS feet.
 
-The time of each testbench in the CI run of commit 2f677da, summed over corners and samples, comes
-from `scripts/cpu_table.py`, which .ci/run prints. It is the time from the start of each tool that
-signoff runs to the last write of its log, searches included. Each run takes one thread, so it is
-about the run's CPU time.
-
-| Testbench | Runs | Seconds | Largest run |
-|---|---|---|---|
-| checker | 5 | 3,407 | 762 s (ss) |
-| model | 5 | 607 | 133 s (ss) |
-| wm | 60 | 405 | 7 s (ss, a sample) |
-| snm | 60 | 345 | 8 s (ff, a sample) |
-| startup | 3 | 291 | 107 s (ss) |
-| replica | 5 | 245 | 52 s (ss) |
-| access | 2 | 154 | 82 s (ss) |
-| inputs | 5 | 138 | 29 s (sf) |
-| power | 1 | 125 | 125 s (tt) |
-| fault stress_cells_never_join (model) | 1 | 119 | 119 s (tt) |
-| replica_writes | 5 | 113 | 28 s (ss, at 1.08 V and 25 C) |
-| flow | 1 | 105 | 105 s |
-| fault set_from_latch_output (ctrl) | 5 | 85 | 19 s (ff) |
-| sa_offset | 30 | 58 | 2 s (tt, a sample) |
-| ctrl | 5 | 46 | 10 s (ss) |
-| levels | 1 | 21 | 21 s (tt) |
-| leak | 1 | 16 | 16 s (ff) |
-| logic, reset and the March fault | 3 | 3 | 1 s |
-| wl_bank: levels on the extracted bank | 3 | 61 | 23 s (ss) |
-| all | 201 | 6,345 (105.8 min) | |
-
-The checkerboard is now 54 % of the total. What else remains is the model testbench, which keeps
-the full search and the transistor access run at every corner, and the 120 mismatch samples, each
-of which still runs the levels and the static margins of the trim decision (6 to 7 s a sample).
-
-Every figure below comes from the CI run of commit 2f677da (`signoff run signoff/sram16x16.toml`),
+Every figure below comes from the CI run of commit f897b00 (`signoff run signoff/sram16x16.toml`),
 on the schematic with the word-line bank as extracted from its layout. signoff labels these rows
 "met on the schematic", because the other blocks have no layout. Figures of the model are marked
 so. The datasheet (doc/datasheet.md) gives the same rows for a user of the macro.
@@ -289,31 +266,31 @@ so. The datasheet (doc/datasheet.md) gives the same rows for a user of the macro
 |---|---|---|---|---|
 | checkerboard_tt | at least 512 bits | 512 bits | tt | transistors |
 | checkerboard | at least 512 bits | 512 bits at every corner | all | transistors |
-| access_time | at most 4.0 ns | 1.955 ns (sf 1.524 ns) | ss | transistors |
+| access_time | at most 4.0 ns | 2.102 ns (sf 1.673 ns) | ss | transistors |
 | read_snm, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | transistors |
-| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 152.9 mV (sf 176.6 mV) | ss | transistors |
+| write_margin, mean less 3 sigma of 30 samples | at least 40 mV | 176.6 mV (ss 192.7 mV) | sf | transistors |
 | trim_span | at least 150 mV | 280.0 mV | tt | transistors |
 | trim_monotonic (smallest step) | at least 1 mV | 40.0 mV | tt | transistors |
-| supply_current | at most 400 uA | 221.0 uA | tt | transistors |
-| trim_search (codes in the window) | at least 1 | 6 codes at sf, 7 at ss, 8 at tt, ff and fs | sf | model |
-| model_agreement | at most 15 % | 4.27 % (tt 0.51, ff 1.33, sf 2.83, fs 1.16 %) | ss | model against transistors |
+| supply_current | at most 400 uA | 233.7 uA | tt | transistors |
+| trim_search (codes in the window) | at least 1 | 5 codes at sf, 6 at ss, 8 at tt, ff and fs | sf | model |
+| model_agreement | at most 15 % | 2.84 % (tt 0.44, ff 0.80, sf 2.55, fs 0.73 %) | ss | model against transistors |
 | logic_bench | 0 failures | 0 | none | controller and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | none | controller in Icarus |
 | flow_violations | 0 | 0 | none | OpenROAD flow |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.305 ns and 0.114 ns (hold) | none | OpenROAD flow, 5 % derate, outputs constrained by the macro's setup and hold |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.3046 ns and 0.1135 ns (both hold) | none | OpenROAD flow, 5 % derate, outputs constrained by the macro's setup and hold |
 | standby_leakage (stretch) | at most 1.5 nA | 3.69 nA, missed | ff | transistors |
-| access_time_stretch (stretch) | at most 3.0 ns | 1.955 ns | ss | transistors |
+| access_time_stretch (stretch) | at most 3.0 ns | 2.102 ns | ss | transistors |
 
 The project adds rows of its own, from the same run.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| sa_offset, sigma of 30 samples | at most 12 mV | 7.95 mV | tt |
-| replica_split | at least 100 mV | 125.5 mV (tt 159, ff 204, sf 140, fs 219 mV) | ss |
-| replica_split_max | at most 400 mV | 342.8 mV (tt 250, ss 197, ff 323, sf 185 mV) | fs |
-| replica_pulse_ratio | at most 0.6 | 0.503 (ss 0.484) | sf |
-| replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.553 (tt 0.520, ss 0.509, sf 0.504, fs 0.551) | ff |
-| replica_flip_ratio, on the weakest cell at the window's lowest code | at least 1.6 | 6.42 (sf 7.86) | ss |
+| sa_offset, sigma of 30 samples, at the latch | at most 12 mV | 7.06 mV | tt |
+| replica_split, at the latch | at least 100 mV | 148.1 mV (tt 153.2, ff 187.8, sf 164.9, fs 195.3 mV) | ss |
+| replica_split_max, at the bitlines | at most 400 mV | 135.9 mV (tt 93.5, ss 82.7, sf 86.7, fs 121.4 mV) | ff |
+| replica_pulse_ratio | at most 0.6 | 0.503 (ss 0.489) | sf |
+| replica_pulse_ratio_sort, at 1.08 V and 25 C | at most 0.6 | 0.5508 (tt 0.5340, ss 0.4983, ff 0.5507, sf 0.5170) | fs |
+| replica_flip_ratio, on the weakest cell at the window's lowest code | at least 1.6 | 11.07 (sf 11.29) | ss |
 | ctrl_set_margin | at least 50 ps | 178 ps (tt 248, ss 398, sf 314, fs 221 ps) | ff |
 | ctrl_single_pulse | 0 pulses | 0 at every corner | all |
 | inputs_wrong_at_stated | 0 edges | 0 at every corner | all |
@@ -321,19 +298,22 @@ The project adds rows of its own, from the same run.
 | startup_word_lines | 0 word lines | 0 at tt, ss and ff | all |
 | startup_reads | at least 48 bits | 48 at tt, ss and ff | all |
 | sort_read_snm, from the search's sigma, in the checkerboard run | at least 40 mV | 143.6 mV (fs 146.6 mV) | ff |
-| sort_write_margin, from the search's sigma, in the checkerboard run | at least 40 mV | 143.5 mV (ss 158.3 mV) | sf |
+| sort_write_margin, from the search's sigma, in the checkerboard run | at least 40 mV | 158.3 mV (sf 182.4 mV) | ss |
 | model_pulse_ratio, on the model | at most 0.6 | 0.536 | tt |
 | screen_mismatch, cheap decision against the full search | 0 codes | 0 at every corner | all |
+| stress_screen_cold, at 1.08 V and 25 C | at least 0 mV | 10.9 mV (tt 12.9, ff 23.1, sf 25.7, fs 11.1 mV) | ss |
 
 The three planted faults of sram16x16 were each caught by their row: the access-pulse latch set
 from its own output (ctrl_single_pulse, 2 stray pulses at every corner), the stress cells that
-never join (model_pulse_ratio, 0.991), and the March element that runs up (logic_bench, 12
+never join (model_pulse_ratio, 0.996), and the March element that runs up (logic_bench, 12
 failures); in the wl_bank configuration the missing Via1 on a tap was caught by LVS. The
-checkerboard ran the code fused at sort, which is 4 on every process. The corner's own code is 4 as
-well, except at sf, where it is 5. `make checker-own` runs the checkerboard at the own code at
-every corner. At sf it read 512 of 512 bits at code 5 with no wrong word line, in 824 CPU-seconds
-(`signoff sim benches/checker_own.toml checker_own --corner sf` at commit 8507783 (not kept; its work is in commit b6baf16); not repeated since). At the other corners the own code is the fused one,
-which the CI run covers.
+checkerboard ran the code fused at sort, which is 5 on sf and 4 on the other processes. The
+corner's own code is 5 at ss and sf and 4 at tt, ff and fs, so ss is the one corner whose own code
+differs from the fused one. `make checker-own` runs the checkerboard at the own code at every
+corner. It has not been run at ss with code 5 on these circuits. Its last run, at sf with code 5
+when the fused code there was 4, read 512 of 512 bits with no wrong word line, in 824 CPU-seconds
+(`signoff sim benches/checker_own.toml checker_own --corner sf` at commit 8507783 (not kept; its
+work is in commit b6baf16)).
 
 ### Bitcell margins after trim
 
@@ -346,23 +326,21 @@ at ss and sf, and the smaller of the two at tt.
 | Corner | Counts | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Window | Code | After trim |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | read and write | 281 / 112 | 263 / 154 | 245 / 196 | 227 / 238 | **209 / 280** | 191 / 323 | 174 / 366 | 156 / 409 | 0 to 7 | 4 | 209 mV |
-| ss | write | 304 / 2 | 288 / 41 | 271 / 80 | 254 / 119 | **238 / 158** | 221 / 198 | 205 / 238 | 188 / 279 | 1 to 7 | 4 | 158 mV |
+| ss | write | 304 / 2 | 288 / 41 | 271 / 80 | 254 / 119 | 238 / 158 | **221 / 198** | 205 / 238 | 188 / 279 | 2 to 7 | 5 | 198 mV |
 | ff | read | 219 / 234 | 200 / 279 | 182 / 324 | 163 / 370 | **144 / 417** | 125 / 464 | 106 / 512 | 86 / 562 | 0 to 7 | 4 | 144 mV |
-| sf | write | 310 / -10 | 294 / 28 | 277 / 66 | 260 / 105 | 244 / 143 | **227 / 182** | 211 / 222 | 195 / 261 | 2 to 7 | 5 | 182 mV |
+| sf | write | 310 / -10 | 294 / 28 | 277 / 66 | 260 / 105 | 244 / 143 | **227 / 182** | 211 / 222 | 195 / 261 | 3 to 7 | 5 | 182 mV |
 | fs | read | 222 / 247 | 204 / 292 | 185 / 338 | 166 / 384 | **147 / 431** | 128 / 478 | 108 / 525 | 89 / 574 | 0 to 7 | 4 | 147 mV |
 
 Worst corner after trim: 144 mV at ff, code 4. Best fixed code: 4, worst corner 143 mV at sf.
 
-Generated by `scripts/margin_table.py` from `make search-full` at commit 5c2f793, full search, one run a corner (schematic with the extracted bank).
+Generated by `scripts/margin_table.py` from the model testbench's full search in the fresh-clone CI run of commit f897b00, one run a corner (schematic with the extracted bank).
 
-The window counts the search's timing conditions too. They take code 0 out of it at ss, and codes 0
-and 1 at sf, where the weakest cell (z = 3) does not flip within 10 ns at code 1 (28 mV of write
-margin). Its flip deck now drives precharge and write enable through kit buffers of its own. With
-the ideal 50 ps edges it had before, the deck stopped on its time step at sf, and the retry at
-reltol 1e-3 flipped the cell in 0.82 ns, which kept code 1 in the window (solver note on the write
-flip in doc/notes). The edge testbench confirms the new edge on the transistors: at sf, code 1 read 16 of 32
-bits of a weakest-biased word right, and code 2 all 32 (`signoff sim benches/edge.toml edge
---corner sf` at commit bec0284 (not kept; its work is in commit b6baf16), schematic). The search therefore returns code 5 at sf and code 4
+The window counts the search's timing conditions too. At ss they take out code 0, whose weakest
+cell (z = 3) does not flip in a normal write, and code 1, whose weakest cell flips in a normal write
+in 0.33 ns but not in a STRESS write, as its trip point less three sigma (41 mV) lies below the
+smallest trip point that a STRESS write flips at that code (55.5 mV). At sf they take out code 0,
+whose trip point lies below zero, and codes 1 and 2, whose weakest cells (28 and 66 mV) lie below
+that STRESS cliff (72.3 and 71.0 mV). The search therefore returns code 5 at ss and sf and code 4
 at the other corners, and the worst margin after trim is 144 mV (read at ff). A word line fixed at
 code 4 would give 143 mV (write at sf), so with this cell the trim buys about 1 mV at the corners
 themselves. For the first cut (commit 2e1ecaa, the same command and script) the worst margin after
@@ -402,20 +380,20 @@ the kit's mismatch on.
 
 | Corner | Window | Code | Model access | Transistor access | Error | SNM sigma, model / samples | Trip-point sigma, model / samples | Offset sigma | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 to 7 | 4 | 1.198 ns | 1.192 ns | 0.51 % | 14.3 / 9.2 mV | 17.4 / 16.1 mV | 7.8 mV | 118 s |
-| ss | 1 to 7 | 4 | 2.039 ns | 1.956 ns | 4.27 % | 13.8 / 9.5 mV | 17.9 / 15.7 mV | 8.0 mV | 132 s |
-| ff | 0 to 7 | 4 | 0.843 ns | 0.854 ns | 1.33 % | 14.7 / 9.5 mV | 17.4 / 17.0 mV | 7.2 mV | 113 s |
-| sf | 2 to 7 | 5 | 1.567 ns | 1.524 ns | 2.83 % | 14.1 / 9.5 mV | 17.7 / 16.4 mV | 7.9 mV | 126 s |
-| fs | 0 to 7 | 4 | 1.024 ns | 1.036 ns | 1.16 % | 14.7 / 9.5 mV | 17.3 / 16.4 mV | 7.5 mV | 112 s |
+| tt | 0 to 7 | 4 | 1.3140 ns | 1.3082 ns | 0.44 % | 14.25 / 9.19 mV | 17.41 / 16.13 mV | 5.65 mV | 204 s |
+| ss | 2 to 7 | 5 | 2.1620 ns | 2.1024 ns | 2.84 % | 13.78 / 9.47 mV | 18.00 / 16.01 mV | 5.28 mV | 217 s |
+| ff | 0 to 7 | 4 | 0.9330 ns | 0.9405 ns | 0.80 % | 14.65 / 9.50 mV | 17.43 / 17.02 mV | 6.15 mV | 205 s |
+| sf | 3 to 7 | 5 | 1.7140 ns | 1.6714 ns | 2.55 % | 14.11 / 9.49 mV | 17.65 / 16.35 mV | 5.43 mV | 234 s |
+| fs | 0 to 7 | 4 | 1.1300 ns | 1.1383 ns | 0.73 % | 14.65 / 9.45 mV | 17.25 / 16.36 mV | 6.01 mV | 226 s |
 
-The figures come from the model testbench in the CI run of commit 2f677da, schematic with the
-extracted bank, with the CPU time of each run's simulations as the testbench prints it (model_cpu_s). The search's SNM sigma is
-about 1.5 times that of the samples, because it adds the shifts of both lobes while a sample takes
-the smaller lobe. At ss code 0 fails because the weakest cell, whose trip point lies 2 mV above
-zero, does not flip within 10 ns. At sf code 0 fails on its trip point, which lies below zero, and
-code 1 because its weakest cell does not flip within 10 ns either. The model testbench also applies
-the cheap decision of the other testbenches to its full figures and prints screen_mismatch, which
-was 0 at every corner.
+The figures come from the model testbench in the CI run of commit f897b00, schematic with the
+extracted bank, with the CPU time of each run's simulations as the testbench prints it
+(model_cpu_s). The offset sigma is the amplifier's at its latch nodes, from the testbench's own 30
+samples at the corner. The search's SNM sigma is 1.46 to 1.55 times that of the samples, because it
+adds the shifts of both lobes while a sample takes the smaller lobe. The codes that each window
+leaves out are those of the margin table above, for the reasons given beneath it. All 100 unpinned
+dies of each corner took the corner's code. The model testbench also applies the cheap decision of
+the other testbenches to its full figures and prints screen_mismatch, which was 0 at every corner.
 
 ## Word-line bank layout
 
@@ -511,8 +489,9 @@ The project needs these tools on the PATH:
 `make` first says what it runs and about how long it takes, then prints the trim searches' decks
 and each of the checkerboard's 64 cycles as it completes, with the minutes since the start. It
 ends with the figures, the verdict on the two checkerboard rows and the folder of the logs
-(build/checker/spec/checker/tt). The checkerboard run at tt takes about 11 minutes of one core (658
-CPU-seconds of ngspice and about 10 s of trim search in the CI run of commit 2f677da).
+(build/checker/spec/checker/tt). The checkerboard run at tt took 923 CPU-seconds of ngspice and
+about 17 s of trim search in the CI run of commit f897b00, about 16 minutes of one core, while
+`make` announces about 11 minutes, the figure of the runs of commit 2f677da.
 
 `.ci/run` checks the tools, installs the Python packages and runs `make test`. Then it prints
 ngspice's elapsed time by testbench (`scripts/cpu_table.py`), and its own wall and CPU time. The

@@ -137,14 +137,14 @@ bisection at commit 7932c1f (not kept; its work is in commit b6baf16), before th
 gave the same figures at tt, ff and fs, a CE hold 3 ps longer at ss, and at sf holds 3 to 7 ps
 shorter, by which the hold of WE and of A and D came to lie up to 1.5 ps beyond the table of that
 time. The CI run of commit 976cd8c (not kept; its work is in commit b6baf16) still read 0 on both rows with that older table, and the
-fresh-clone CI run of commit 2f677da read 0 on both rows at every corner with this one.
+fresh-clone CI run of commit f897b00 read 0 on both rows at every corner with this one.
 
 The trim-search controller's flow constrains its outputs to the macro (mem_ce, mem_we, mem_a and
 mem_d) by this table. Their maximum output delay is the largest setup time of any input and corner
 (-0.021 ns), and their minimum output delay is minus the largest hold time (-0.235 ns), so the
 flow's hold check sees the macro's hold. With these delays the flow (`bash flow/run.sh` in the CI
-run of commit 2f677da) routed the controller with no violation and a worst slack of 0.305 ns at the slow corner
-and 0.114 ns at the fast corner, with the 5 % derate.
+run of commit f897b00) routed the controller with no violation and a worst slack of 0.3046 ns at the
+slow corner and 0.1135 ns at the fast corner, with the 5 % derate.
 
 ## Trim
 
@@ -160,7 +160,7 @@ one makes writes easier.
 ![VWL against the code](vwl_levels.png)
 
 The plots of this datasheet are drawn by `make plots` (scripts/plots.py) from the logs of the model
-testbench in the CI run of commit 2f677da (schematic with the extracted bank; the access plot
+testbench in the CI run of commit f897b00 (schematic with the extracted bank; the access plot
 shows the model beside the transistors). The layout picture is drawn from the GDS by `make plot`.
 
 ### How the code is found
@@ -303,46 +303,52 @@ process 84 to 89 CPU-seconds of Icarus.
 
 ## Results
 
-These figures predate the latch and STRESS-driver changes and have not been retyped from the CI run
-of commit e397abe, in which every row was met again (access time at ss 2.10 ns there, schematic with the
-extracted bank). Every figure comes from the fresh-clone CI run of commit 2f677da (`signoff run
-signoff/sram16x16.toml`), on the transistor schematic with the word-line bank as extracted from its
-layout, unless the source says model or flow. The worst corner is named, and the other corners are
-in brackets where the row has several.
+Every figure comes from the fresh-clone CI run of commit f897b00 (`signoff run
+signoff/sram16x16.toml`), whose circuits are those of commit e397abe, on the transistor schematic
+with the word-line bank as extracted from its layout, unless the source says model or flow. The
+worst corner is named, and the other corners are in brackets where the row has several. Each row is
+taken at the code that the corner's own search returns, 5 at ss and sf and 4 at tt, ff and fs. The
+checkerboard runs the code that sort fuses, 5 on sf and 4 on the other processes.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Checkerboard written and read back at 50 MHz | 512 bits | 512 bits | every corner | extracted bank |
-| Read access time, CLK to Q | at most 4.0 ns | 1.96 ns (sf 1.52 ns) | ss | extracted bank |
-| Read access time, stretch | at most 3.0 ns | 1.96 ns | ss | extracted bank |
+| Read access time, CLK to Q | at most 4.0 ns | 2.10 ns (sf 1.67 ns) | ss | extracted bank |
+| Read access time, stretch | at most 3.0 ns | 2.10 ns | ss | extracted bank |
 | Read SNM, mean less 3 sigma of 30 samples | at least 40 mV | 155.6 mV (fs 159.4 mV) | ff | schematic |
-| Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 152.9 mV (sf 176.6 mV) | ss | schematic |
+| Write margin, mean less 3 sigma of 30 samples | at least 40 mV | 176.6 mV (ss 192.7 mV) | sf | schematic |
 | Word-line level span over the codes | at least 150 mV | 280.0 mV | tt | extracted bank |
 | Smallest step between codes (monotonic) | at least 1 mV | 40.0 mV | tt | extracted bank |
-| Average supply current, alternating read and write at 50 MHz | at most 400 uA | 221.0 uA | tt | extracted bank |
+| Average supply current, alternating read and write at 50 MHz | at most 400 uA | 233.7 uA | tt | extracted bank |
 | Array standby leakage per bit, stretch | at most 1.5 nA | 3.69 nA, missed | ff | schematic |
-| Codes in the trim search's window | at least 1 | 6 (ss 7, tt, ff, fs 8) | sf | model |
-| Model against transistors on read access time | at most 15 % | 4.27 % (tt 0.51, ff 1.33, sf 2.83, fs 1.16 %) | ss | model and extracted bank |
+| Codes in the trim search's window | at least 1 | 5 (ss 6; tt, ff and fs 8) | sf | model |
+| Model against transistors on read access time | at most 15 % | 2.84 % (tt 0.44, ff 0.80, sf 2.55, fs 0.73 %) | ss | model and extracted bank |
 | Controller testbench failures | 0 | 0 | none | controller and model in Icarus |
 | Unknown controller outputs after reset | 0 | 0 | none | controller in Icarus |
 | Router and DRC violations of the controller | 0 | 0 | none | OpenROAD flow |
-| Worst slack at the slow and the fast corner, 5 % derate | at least 0 ns | 0.305 and 0.114 ns | none | OpenROAD flow |
+| Worst slack at the slow and the fast corner, 5 % derate | at least 0 ns | 0.3046 and 0.1135 ns | none | OpenROAD flow |
+
+The access time runs from CLK at half of VDD to the slower of a rising and a falling Q at half of
+VDD, with CLK and every input driven by a kit buffer (sg13g2_buf_1) and each Q loaded by
+sg13g2_inv_1 and 10 fF. The falling Q is the slower: 2.10 ns against 1.96 ns at ss, and 1.67 ns
+against 1.56 ns at sf.
 
 The leakage row is a stretch goal and is missed. The leakage comes from the sg13_lv devices of the
 cell at 105 C, and a longer NMOS leaked more, not less (see doc/notes).
 
-The model's access time follows the transistors within 4.3 % at every corner (model testbench of
+The model's access time follows the transistors within 2.9 % at every corner (model testbench of
 the same run, transistors on an array reduced to the timed column and the two words read).
 
 ![Access time against the corner](access_time.png)
 
-The model's read sigma is about 1.5 times that of 30 transistor samples and its write sigma about
-1.1 times, so its margins are pessimistic. The transistor macro was also run in STRESS at the edge
-of the window, with a word of cells displaced three sigma towards a failed write. At ss it failed
-at code 0 and passed at code 1, as the model does, and at fs, where the model fails no code, it
-passed at codes 0 and 7 (doc/window_edge.md). At sf it read 16 of 32 bits right at code 1, which
-the search now fails, and all 32 at code 2 (`signoff sim benches/edge.toml edge --corner sf` at
-commit bec0284 (not kept; its work is in commit b6baf16)).
+In the same run the model's read sigma was 1.46 to 1.55 times that of 30 transistor samples and its
+write sigma 1.02 to 1.12 times, so its margins are pessimistic. The transistor macro was also run in
+STRESS at the edge of the window, with a word of cells displaced three sigma towards a failed
+write, at commits before the STRESS write's weak feet, and has not been run since. At ss it failed
+at code 0 and passed at code 1, and at fs it passed at codes 0 and 7 (doc/window_edge.md, commit
+68361bd). At sf it read 16 of 32 bits right at code 1 and all 32 at code 2 (`signoff sim
+benches/edge.toml edge --corner sf` at commit bec0284 (not kept; its work is in commit b6baf16)).
+The model now fails codes 0 and 1 at ss and codes 0 to 2 at sf.
 
 ## Layout
 
