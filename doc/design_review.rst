@@ -322,7 +322,8 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
      - The normal pulse is sized from the trim search's flip time of the weakest cell (z = 3) at the
        lowest code of the window, and replica_flip_ratio divides the normal pulse at the searched
        code by that flip time.
-     - replica_flip_ratio at ss and sf: 11.07 and 11.29 in the CI run of commit f897b00, with the
+     - replica_flip_ratio at ss and sf: 11.07 and 11.29 in the CI run of commit f897b00 (schematic
+       with the extracted bank), with the
        weakest cell's flip at the window's lowest code, code 2 (ss, 0.182 ns) and code 3 (sf,
        0.138 ns), and normal pulses at code 5 of 2.017 ns (ss) and 1.562 ns (sf).
    * - B5

@@ -340,7 +340,8 @@ cell (z = 3) does not flip in a normal write, and code 1, whose weakest cell fli
 in 0.33 ns but not in a STRESS write, as its trip point less three sigma (41 mV) lies below the
 smallest trip point that a STRESS write flips at that code (55.5 mV). At sf they take out code 0,
 whose trip point lies below zero, and codes 1 and 2, whose weakest cells (28 and 66 mV) lie below
-that STRESS cliff (72.3 and 71.0 mV). The search therefore returns code 5 at ss and sf and code 4
+that STRESS cliff (72.3 and 71.0 mV); flip times and cliffs from the model testbench of the same
+run. The search therefore returns code 5 at ss and sf and code 4
 at the other corners, and the worst margin after trim is 144 mV (read at ff). A word line fixed at
 code 4 would give 143 mV (write at sf), so with this cell the trim buys about 1 mV at the corners
 themselves. For the first cut (commit 2e1ecaa, the same command and script) the worst margin after

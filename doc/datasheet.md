@@ -328,10 +328,10 @@ checkerboard runs the code that sort fuses, 5 on sf and 4 on the other processes
 | Router and DRC violations of the controller | 0 | 0 | none | OpenROAD flow |
 | Worst slack at the slow and the fast corner, 5 % derate | at least 0 ns | 0.3046 and 0.1135 ns | none | OpenROAD flow |
 
-The access time runs from CLK at half of VDD to the slower of a rising and a falling Q at half of
-VDD, with CLK and every input driven by a kit buffer (sg13g2_buf_1) and each Q loaded by
-sg13g2_inv_1 and 10 fF. The falling Q is the slower: 2.10 ns against 1.96 ns at ss, and 1.67 ns
-against 1.56 ns at sf.
+The access time runs from CLK at half of VDD to the slower of a rising and a falling Q15 at half of
+VDD, Q15 being the bit farthest from the decoder and the control, with CLK and every input driven
+by a kit buffer (sg13g2_buf_1) and each Q loaded by sg13g2_inv_1 and 10 fF. The falling Q is the
+slower: 2.10 ns against 1.96 ns at ss, and 1.67 ns against 1.56 ns at sf.
 
 The leakage row is a stretch goal and is missed. The leakage comes from the sg13_lv devices of the
 cell at 105 C, and a longer NMOS leaked more, not less (see doc/notes).
