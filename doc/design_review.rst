@@ -232,9 +232,9 @@ the schematic, in `signoff sim` runs of commit aabe7e0 unless a row names anothe
        *sram16x16 architecture* (Simulation budget) are met; its 100 CPU-minutes before the drawn
        blocks are not, after three attempts (signoff/pending). Not met. The runs of the work in
        commit b6baf16 took 121.1 to 145.2 CPU-minutes (commits 1bce616, 976cd8c, 8507783 and
-       af52432, not kept; their work is in commit b6baf16). The fresh-clone run of commit f897b00, after
-       the latch, STRESS and model repairs, took 1,428 s and 142.1 CPU-minutes, with the
-       checkerboard at ss at 1,148 s, so the 15 and the 120 CPU-minutes are not met now either
+       af52432, not kept; their work is in commit b6baf16). The fresh-clone runs of commits f897b00 and
+       6178614, after the latch, STRESS and model repairs, took 1,428 s and 1,316 s and 142.1 and
+       131.9 CPU-minutes, with the checkerboard at ss at 1,148 s and 1,046 s, so the 15 and the 120 CPU-minutes are not met now either
        (signoff/pending).
    * - R9
      - At ss, code 0, the bitlines have split by 120 mV when sense enable crosses half of VDD, but the

@@ -185,50 +185,61 @@ in the model testbench. The two returned the same code, lo and hi at all ten con
 
 ## Results
 
-The fresh-clone `.ci/run` of commit f897b00, whose circuits, testbenches and scripts are those of
-commit e397abe, passed on 8 cores with an empty HOME, and both configurations ended SIGNOFF PASS.
-pytest and matplotlib were not installed on the machine before it (`python3 -m pip list`), so CI
-installed them from `requirements.txt`. It took 1,428 s of wall time and 142.1 CPU-minutes (141.0
-of user and 1.1 of system time). The 30 minutes of wall time are met. Not met: the 120 CPU-minutes
-of *sram16x16 architecture* (Simulation budget) on this machine, the 15 CPU-minutes of one run (the
-checkerboard at ss, 1,148 s) and the 100 CPU-minutes before the drawn blocks (signoff/pending). The
-fresh-clone run of commit e397abe, with the same circuits, took 1,155 s and 116.8 CPU-minutes on
-an earlier day, with the checkerboard at ss at 930 s. Every testbench took longer in this run: the whole run 1.22 times as long, and the checkerboard at ss 17.4 CPU-seconds a cycle
-against 13.7 s.
+Two fresh-clone `.ci/run`s on 8 cores with an empty HOME passed, and in each both configurations
+ended SIGNOFF PASS. pytest and matplotlib were not installed on the machine before either
+(`python3 -m pip list`, and `python3 -m pip uninstall` after the first), so CI installed them from
+`requirements.txt`. The run of commit f897b00, whose circuits, testbenches and scripts are those of
+commit e397abe, made every figure of the tables below. It ran in a clone outside the project's
+folder, where signoff had no lock to compare. The run of commit 6178614, which changes documents
+alone, ran in a clone beside the project, where signoff compared the lock and passed it, and it
+printed the same figure for every row at every corner (its values.csv equals the first's).
+
+| CI run | Wall time | CPU-minutes | User | System | Checkerboard at ss |
+|---|---|---|---|---|---|
+| commit f897b00 | 1,428 s | 142.1 | 141.0 | 1.1 | 1,148 s |
+| commit 6178614 | 1,316 s | 131.9 | 131.0 | 1.0 | 1,046 s |
+
+The 30 minutes of wall time are met. Not met in either run: the 120 CPU-minutes of *sram16x16
+architecture* (Simulation budget) on this machine, the 15 CPU-minutes of one run (the checkerboard
+at ss) and the 100 CPU-minutes before the drawn blocks (signoff/pending). The fresh-clone run of
+commit e397abe, with the same circuits, took 1,155 s and 116.8 CPU-minutes on an earlier day, with
+the checkerboard at ss at 930 s (13.7 CPU-seconds a cycle, against 17.4 s and 15.9 s in the two
+runs here).
 
 The time of each testbench, summed over corners and samples, comes from `scripts/cpu_table.py`,
 which .ci/run prints. It is the time from the start of each tool that signoff runs to the last
 write of its log, searches included. Each run takes one thread, so it is about the run's CPU time.
 
-| Testbench, CI run of commit f897b00 | Runs | Seconds | Largest run |
-|---|---|---|---|
-| checker | 5 | 4,866 | 1,148 s (ss) |
-| model | 5 | 1,097 | 236 s (sf) |
-| startup | 3 | 394 | 151 s (ss) |
-| replica | 5 | 383 | 86 s (ss) |
-| access | 2 | 264 | 150 s (ss) |
-| fault stress_cells_never_join (model) | 1 | 189 | 189 s (tt) |
-| inputs | 5 | 162 | 35 s (ss) |
-| power | 1 | 160 | 160 s (tt) |
-| screen | 5 | 157 | 39 s (ss, at 1.08 V and 25 C) |
-| replica_writes | 5 | 153 | 38 s (ss, at 1.08 V and 25 C) |
-| flow | 1 | 147 | 147 s |
-| sa_offset | 30 | 95 | 5 s (tt, a sample) |
-| fault set_from_latch_output (ctrl) | 5 | 90 | 21 s (ff) |
-| wm | 60 | 82 | 20 s (ss, a sample) |
-| ctrl | 5 | 53 | 12 s (ss) |
-| snm | 60 | 39 | 7 s (fs, a sample) |
-| levels | 1 | 37 | 37 s (tt) |
-| leak | 1 | 24 | 24 s (ff) |
-| logic, reset and the March fault | 3 | 4 | 2 s |
-| wl_bank: levels on the extracted bank | 3 | 63 | 22 s (ss) |
-| all | 206 | 8,460 (141.0 min) | |
+| Testbench | Runs | Seconds, run of f897b00 | Largest run | Seconds, run of 6178614 | Largest run |
+|---|---|---|---|---|---|
+| checker | 5 | 4,866 | 1,148 s (ss) | 4,468 | 1,046 s (ss) |
+| model | 5 | 1,097 | 236 s (sf) | 1,039 | 225 s (sf) |
+| startup | 3 | 394 | 151 s (ss) | 379 | 150 s (ss) |
+| replica | 5 | 383 | 86 s (ss) | 347 | 82 s (sf) |
+| access | 2 | 264 | 150 s (ss) | 209 | 114 s (ss) |
+| fault stress_cells_never_join (model) | 1 | 189 | 189 s (tt) | 182 | 182 s (tt) |
+| inputs | 5 | 162 | 35 s (ss) | 174 | 36 s (ff) |
+| power | 1 | 160 | 160 s (tt) | 160 | 160 s (tt) |
+| screen | 5 | 157 | 39 s (ss, at 1.08 V and 25 C) | 163 | 42 s (ss, at 1.08 V and 25 C) |
+| replica_writes | 5 | 153 | 38 s (ss, at 1.08 V and 25 C) | 161 | 41 s (ss, at 1.08 V and 25 C) |
+| flow | 1 | 147 | 147 s | 119 | 119 s |
+| sa_offset | 30 | 95 | 5 s (tt, a sample) | 87 | 5 s (tt, a sample) |
+| fault set_from_latch_output (ctrl) | 5 | 90 | 21 s (ff) | 98 | 21 s (fs) |
+| wm | 60 | 82 | 20 s (ss, a sample) | 60 | 17 s (ss, a sample) |
+| ctrl | 5 | 53 | 12 s (ss) | 60 | 14 s (tt) |
+| snm | 60 | 39 | 7 s (fs, a sample) | 34 | 6 s (fs, a sample) |
+| levels | 1 | 37 | 37 s (tt) | 22 | 22 s (tt) |
+| leak | 1 | 24 | 24 s (ff) | 22 | 22 s (ff) |
+| logic, reset and the March fault | 3 | 4 | 2 s | 3 | 1 s |
+| wl_bank: levels on the extracted bank | 3 | 63 | 22 s (ss) | 64 | 24 s (ss) |
+| all | 206 | 8,460 (141.0 min) |  | 7,851 (130.9 min) |  |
 
-The checkerboard is 58 % of the total. Its first run at ss stopped on its time step at 302 ns (node
-a0) and was repeated with the other node shunt, which cost the 75 s of the first run. Next come the
-model testbench, which keeps the full search and the transistor access run at every corner, and the
-startup and replica testbenches. Of the 120 mismatch samples, one run of each corner computes
-the trim decision and the others read it back, so all of them took 121 s.
+The checkerboard is 57 to 58 % of the total. In both runs its first run at ss stopped on its time
+step at 302 ns (node a0) and was repeated with the other node shunt, which cost the 75 s and 49 s of
+the first run. Next come the model testbench, which keeps the full search and the transistor access
+run at every corner, and the startup and replica testbenches. Of the 120 mismatch samples, one run
+of each corner computes the trim decision and the others read it back, so all of them took 121 s
+and 94 s.
 
 The best figure against the 100 CPU-minutes is the fresh-clone run of commit 2f677da, before the
 latch, STRESS and model repairs: 986 s and 106.4 CPU-minutes, with no run above 762 s (the
@@ -245,6 +256,7 @@ margins at its corner.
 |---|---|---|---|---|---|
 | CPU of the ngspice run, commit f897b00 | 923 s | 1,111 s | 917 s | 934 s | 864 s |
 | CPU a cycle, commit f897b00 | 14.4 s | 17.4 s | 14.3 s | 14.6 s | 13.5 s |
+| CPU a cycle, commit 6178614 | 13.2 s | 15.9 s | 12.9 s | 14.1 s | 12.2 s |
 | CPU of the ngspice run, commit 2f677da | 658 s | 743 s | 629 s | 687 s | 624 s |
 | CPU a cycle, commit 2f677da | 10.3 s | 11.6 s | 9.8 s | 10.7 s | 9.7 s |
 | CPU a cycle, commit 1bce616 (not kept; its work is in commit b6baf16) | 11.6 s | 12.6 s | 10.7 s | 12.1 s | 11.2 s |
